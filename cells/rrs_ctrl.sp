@@ -1,0 +1,225 @@
+* rrs_ctrl: control of the macro, all always-on (1.8 V domain).
+*  - test gating (review R3): TEST (weak long-L pull-down) selects the self-test port; each input
+*    from the switched domain VDDB goes into a NAND with TEST whose series pull-down is cut while
+*    TEST=0, so a floating TCE/TWE/TA/TD draws no crowbar current. Outputs TN* are active-low test
+*    bits for the flops' test muxes.
+*  - clock gate (R5): a latch passes RDY while CLK is low; GCLK = CLK and latched RDY, so an edge
+*    while RDY is low (an access running, lines not restored, retention, VGND high) is dropped whole.
+*  - sequencer: a START pulse (delayed GCLK, so CEQ has settled) sets BUSY; PCHB follows BUSY;
+*    WLEN rises a little later and ends at the replica trip (reads: straight from the RBL detector,
+*    two gates, R1) or at the later of the trip and a minimum write width (writes, R2), held by the
+*    STOP latch; SAE fires after the replica wordline has fallen; LAT pulses; DONE resets BUSY.
+*  - RET arbiter (R4): RETG follows RET only while idle with GCLK low; ACT falls only when RETG is
+*    set with no access running; CLMP holds every wordline low in retention.
+*  - VGND-low detector (R4): enabled only from wake until VGND is seen under about 50 mV; RDY waits
+*    for it and for the replica bitline to be restored.
+* Every PMOS has L >= 0.25 um (pfet_01v8 at L 0.15 leaks 57 nA/um at ff 85 C; review R9).
+* Gate primitives are defined inside this block; their sizes are set per instance, with reasons.
+
+.subckt rrs_ctrl CLK RET TEST TCE TWE TA0 TA1 TA2 TA3 TD0 TD1 CEQ WEQ RBL RWL VGND
++ GCLK TESTB TNCE TNWE TNA0 TNA1 TNA2 TNA3 TND0 TND1 PCHB WLEN WEN SAE LAT ACT CLMP RDY VDD VSS
+
+* ---- primitives (junctions: W x 0.29 um per lone diffusion end) ----
+.subckt c_inv a y vdd vss wn=0.42 wp=0.84 ln=0.15 lp=0.25
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={ln} ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends c_inv
+.subckt c_nand2 a b y vdd vss wn=0.84 wp=0.84
+* a is the input nearest the output
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xna y a m vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.15} pd={2*wn+0.58} ps={wn}
+xnb m b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.29} pd={wn} ps={2*wn+0.58}
+.ends c_nand2
+.subckt c_nand3 a b c y vdd vss wn=1.26 wp=0.84
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xna y a m1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.15} pd={2*wn+0.58} ps={wn}
+xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.15} pd={wn} ps={wn}
+xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.29} pd={wn} ps={2*wn+0.58}
+.ends c_nand3
+.subckt c_nor2 a b y vdd vss wn=0.42 wp=1.68
+* a is the input nearest the output
+xpa y a m vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.15} pd={2*wp+0.58} ps={wp}
+xpb m b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.15} as={wp*0.29} pd={wp} ps={2*wp+0.58}
+xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends c_nor2
+.subckt c_nor3 a b c y vdd vss wn=0.42 wp=2.52
+xpa y a m1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.15} pd={2*wp+0.58} ps={wp}
+xpb m1 b m2 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.15} as={wp*0.15} pd={wp} ps={wp}
+xpc m2 c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.15} as={wp*0.29} pd={wp} ps={2*wp+0.58}
+xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xnc y c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends c_nor3
+* delay stage: long-L inverter into a gate load; one stage is about 90 ps at tt, 160 ps at ss
+.subckt c_dly a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xc vss y vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends c_dly
+* static latch: transparent while en=1 (enb=0), output q; feedback by a clocked inverter
+.subckt c_lat d en enb q vdd vss
+xtn d en x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtp d enb x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xi x qb vdd vss c_inv
+xo qb q vdd vss c_inv
+* clocked feedback inverter qb -> x, on while en=0
+xfp1 f1 qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.061 pd=1.42 ps=0.42
+xfp2 x en f1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.061 as=0.122 pd=0.42 ps=1.42
+xfn2 x enb f2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.42
+xfn1 f2 qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.42 ps=1.42
+.ends c_lat
+
+* ================= test gating (R3) =================
+* weak pull-down: nfet 0.42/8 sinks about 4 uA when TEST is driven high, and holds TEST low when
+* nothing drives it (long L keeps the pin's drive fight small)
+xtpd TEST VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtinv TEST TESTB VDD VSS c_inv wn=0.84 wp=1.68
+* NAND(TEST, Tx): TEST on the lower NMOS cuts the stack while TEST=0; each output drives one flop
+* test input (TND0/TND1 drive eight flops each: wider)
+xg0 TCE TEST TNCE VDD VSS c_nand2
+xg1 TWE TEST TNWE VDD VSS c_nand2
+xg2 TA0 TEST TNA0 VDD VSS c_nand2
+xg3 TA1 TEST TNA1 VDD VSS c_nand2
+xg4 TA2 TEST TNA2 VDD VSS c_nand2
+xg5 TA3 TEST TNA3 VDD VSS c_nand2
+xg6 TD0 TEST TND0 VDD VSS c_nand2 wn=1.68 wp=1.68
+xg7 TD1 TEST TND1 VDD VSS c_nand2 wn=1.68 wp=1.68
+
+* ================= clock gate (R5) =================
+xcki CLK CLKB VDD VSS c_inv
+* RDY is latched while CLK is low (enable = CLKB) and held while CLK is high
+xcgl RDYI CLKB CLK ENL VDD VSS c_lat
+xcgn CLK ENL GCLKB VDD VSS c_nand2 wn=1.26 wp=1.26
+* GCLK drives 23 flop clock inputs and about 60 fF of wire
+xcgd GCLKB GCLK VDD VSS c_inv wn=3 wp=6
+
+* ================= start pulse and BUSY =================
+* GCLKD: GCLK delayed past the flops' clock-to-Q, so CEQ and WEQ are settled (4 stages)
+xd1 GCLK g1 VDD VSS c_dly
+xd2 g1 g2 VDD VSS c_dly
+xd3 g2 g3 VDD VSS c_dly
+xd4 g3 GCLKD VDD VSS c_dly
+* pulse width: three more stages (inverting) give GCLKDDB
+xd5 GCLKD g5 VDD VSS c_dly
+xd6 g5 g6 VDD VSS c_dly
+xd7 g6 GCLKDDB VDD VSS c_dly
+xst GCLKD GCLKDDB CEQ STARTB VDD VSS c_nand3 wn=0.84 wp=0.42
+* BUSY set by STARTB (active low), reset by DONEB (active low); set wins
+xbs1 STARTB NB BUSY VDD VSS c_nand2
+xbs2 BUSY DONEB NB VDD VSS c_nand2
+xbi BUSY BUSYB VDD VSS c_inv
+* PCHB (precharge off while high) drives 16 columns' precharge PMOS gates and the replica's
+xpc1 BUSYB PCHBB VDD VSS c_inv wn=1.26 wp=2.52
+xpc2 PCHBB PCHB VDD VSS c_inv wn=4 wp=8
+* BUSYD: two gate delays after PCHB so the precharge is off before a wordline rises
+xbd1 PCHB BUSYDB VDD VSS c_inv
+
+* ================= wordline enable and its end (R1, R2) =================
+* RBL detector for reads: NOR(RBL, WEQ) rises when RBL falls to about 0.8 V in a read; it ends
+* WLEN through one more gate (two gates from RBL to WLEN, then the wordline driver)
+xtr RBL WEQ TRIPR VDD VSS c_nor2 wn=0.42 wp=2
+* generic trip for the STOP latch
+xta RBL TRIPA VDD VSS c_inv wn=0.42 wp=1
+* WLEN = BUSYD and not STOP and not TRIPR; drives 17 wordline drivers (about 100 fF)
+xwl TRIPR BUSYDB STOP WLEN VDD VSS c_nor3 wn=2 wp=6
+* minimum write width: WLEN delayed by eight long-L stages (about 0.7 ns at tt, 1.3 ns at ss)
+xm1 WLEN m1 VDD VSS c_dly
+xm2 m1 m2 VDD VSS c_dly
+xm3 m2 m3 VDD VSS c_dly
+xm4 m3 m4 VDD VSS c_dly
+xm5 m4 m5 VDD VSS c_dly
+xm6 m5 m6 VDD VSS c_dly
+xm7 m6 m7 VDD VSS c_dly
+xm8 m7 MINWD VDD VSS c_dly
+xm9 MINWD MINWDB VDD VSS c_inv
+* ENDOK = read, or minimum write width elapsed
+xeo WEQ MINWDB ENDOK VDD VSS c_nand2
+xss TRIPA ENDOK SETSB VDD VSS c_nand2
+* STOP latch: set by SETSB, cleared while BUSY is low
+xsl1 SETSB STOPN STOP VDD VSS c_nand2
+xsl2 STOP BUSY STOPN VDD VSS c_nand2
+
+* ================= write enable =================
+xwe1 BUSY WEQ WENB VDD VSS c_nand2
+* WEN drives 32 write-stack gates (16 columns x 2)
+xwe2 WENB WEN VDD VSS c_inv wn=2 wp=4
+
+* ================= sense and latch timing (reads) =================
+* the replica wordline, loaded like a wordline, tells when every wordline has fallen
+xrw RWL RWLB VDD VSS c_inv
+xwei WEQ RDQ VDD VSS c_inv
+* SAE = STOP and read and RWL low and BUSY
+xsa1 STOP RDQ RWLB SAEA VDD VSS c_nand3
+xsa2 SAEA BUSYB SAEN VDD VSS c_nor2 wn=0.84 wp=3.36
+* SAEN is SAE inverted twice; SAE drives 16 sense amplifier tails and isolation gates
+xsa3 SAEN SAEI VDD VSS c_inv wn=1.26 wp=2.52
+xsa4 SAEI SAE VDD VSS c_inv wn=4 wp=8
+* LAT opens about 0.35 ns (tt) after SAE and closes about 0.3 ns later
+xl1 SAE s1 VDD VSS c_dly
+xl2 s1 s2 VDD VSS c_dly
+xl3 s2 s3 VDD VSS c_dly
+xl4 s3 SAED1 VDD VSS c_dly
+xl5 SAED1 s5 VDD VSS c_dly
+xl6 s5 s6 VDD VSS c_dly
+xl7 s6 SAED2B VDD VSS c_dly
+xla1 SAED1 SAED2B LATB VDD VSS c_nand2
+* LAT drives 16 output latches
+xla2 LATB LAT VDD VSS c_inv wn=2 wp=4
+xl8 SAED2B SAED2 VDD VSS c_inv
+* DONE: read done after the LAT pulse; write done once the wordline is down after STOP
+xdw STOP WEQ RWLB DWB VDD VSS c_nand3
+xdr SAED2 SAED2N VDD VSS c_inv
+* DONEB = not (SAED2 or write done) = NAND(SAED2N, DWB)... inverted: DONE = NAND(SAED2N, DWB)
+xdn SAED2N DWB DONE VDD VSS c_nand2
+xdi DONE DONEB VDD VSS c_inv
+
+* ================= RET arbiter (R4) =================
+* RETG follows RET only while no access runs and GCLK is low
+xra GCLK BUSY RETEN VDD VSS c_nor2
+xrai RETEN RETENB VDD VSS c_inv
+xrl RET RETEN RETENB RETG VDD VSS c_lat
+xrgi RETG RETGB VDD VSS c_inv
+* ACT = not (RETG and idle and GCLK low); drives the footer switch gate (about 60 fF)
+xac1 RETG BUSYB GCLKB ACTB VDD VSS c_nand3
+xac2 ACTB ACTI VDD VSS c_inv wn=1 wp=2
+xac3 ACTI ACT VDD VSS c_inv wn=3 wp=6
+* CLMP = not ACT: holds every wordline low in retention (17 clamp gates)
+xcl ACT CLMP VDD VSS c_inv wn=1 wp=2
+
+* ================= VGND-low detector (R4) =================
+* enabled (DEN=1) from wake until VLOW is latched. A bias NMOS (diode) and a sense NMOS of twice
+* its width, the sense one with its source on VGND, each fed 10 uA by equal PMOS: with VGND at
+* 0 the sense device wins and X falls; VGND above about 40-60 mV leaves X high.
+xdn1 RETG VLOW DENB VDD VSS c_nor2
+xdni DENB DEN VDD VSS c_inv
+xdnj DEN DENBB VDD VSS c_inv
+* current sources: pfet 1/2 um, gate on DENBB (low = on): about 10 uA each at tt
+xmp1 NBIAS DENBB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2 X DENBB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bias diode and sense device: long and wide for matching (offset well under the 50 mV window)
+xmb NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms X NBIAS VGND VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* disabled: NBIAS held at VSS, X held high ("VGND high"), no current
+xmd1 NBIAS DENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmd2 X DEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xxi X XB VDD VSS c_inv wn=0.42 wp=0.42
+* VLOW latch: set when enabled and X low, reset by RETG
+xvs DEN XB VSETB VDD VSS c_nand2
+xvl1 VSETB VLOWN VLOW VDD VSS c_nand2
+xvl2 VLOW RETGB VLOWN VDD VSS c_nand2
+
+* ================= RDY (R4, R5) =================
+* RBL restored: skewed inverter (strong PMOS, weak NMOS) whose output falls only above about 1.2 V
+xrh RBL RBLHB VDD VSS c_inv wn=0.42 wp=4 ln=1
+* RDY = idle and not RETG and VLOW and RBL restored
+xry1 RBLHB BUSY RETG RDYA VDD VSS c_nor3
+xry2 RDYA VLOW RDYNB VDD VSS c_nand2
+xry3 RDYNB RDYI VDD VSS c_inv
+* pin driver: RDY drives 20 fF off the macro
+xry4 RDYI RDYB2 VDD VSS c_inv
+xry5 RDYB2 RDY VDD VSS c_inv wn=1 wp=2
+.ends rrs_ctrl

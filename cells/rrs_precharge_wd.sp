@@ -1,0 +1,27 @@
+* rrs_precharge_wd: column precharge, equaliser, write driver and bitline load.
+* PCHB=0: BL and BLB are pulled to VDD and shorted together (equalised).
+* WEN=1 with D=1 pulls BLB low (writes 1, Q high); WEN=1 with DB=1 pulls BL low (writes 0).
+* Every PMOS has L >= 0.25 um for off current (pfet_01v8 at L 0.15 leaks 57 nA/um at ff 85 C);
+* in retention PCHB is low, so the precharge devices are on with no drain-source bias.
+* Junction areas: lone diffusion end W x 0.29 um; a diffusion shared by two devices counted once.
+.subckt rrs_precharge_wd BL BLB PCHB WEN D DB VDD VSS
+* precharge: 1.5/0.25 gives about 80 uA at ss, so a 60 fF line written to 0 V is back within
+* 50 mV of VDD in about 1.5 ns at ss (the 2 ns restore target); wider only adds BL junction load
+xpc1 BL PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpc2 BLB PCHB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* equaliser: shorts BL to BLB so a read that follows a write starts with no residual split
+* (a residual split is an SA offset); 1.0/0.25 settles the pair to well under 1 mV
+xeq BL PCHB BLB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* write stacks: WEN device on the bitline side, so D and DB toggling during a read never couple
+* into a floating bitline; 2.0/0.15 each, the stack sinks about 0.5 mA at ss and takes a 60 fF
+* line to under 0.1 V within about 0.2 ns, well inside the 1 ns flip budget at slow n, fast p
+xwe1 BLB WEN nb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0 pd=4.58 ps=0
+xwd1 nb D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwe0 BL WEN na VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0 pd=4.58 ps=0
+xwd0 na DB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bitline load (review R1): kit MIM capacitor on each line, sized so that 16 cells' junctions,
+* about 8 fF of wire, this block and the SA come to about 60 fF; a cell's 25 uA then slews the
+* line near 0.4 mV/ps, so the split takes about 0.5 ns and the replica tracks most of it
+xcb BL VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcbb BLB VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+.ends rrs_precharge_wd

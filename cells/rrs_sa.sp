@@ -1,0 +1,31 @@
+* rrs_sa: latch-type sense amplifier with PMOS isolation.
+* SAE=0: isolation PMOS on, tail off; the latch nodes SL/SLB follow BL/BLB (precharged to VDD).
+* SAE=1: isolation off, tail on; the cross-coupled pair regenerates the split it holds.
+* The side holding the higher voltage stays high: BL > BLB gives SLB low, DOUT = 1.
+* DOUT is valid and stable while SAE=1; it reads 0 while SAE=0.
+* Every PMOS has L >= 0.25 um (off current); junction areas W x 0.29 um a lone diffusion end.
+.subckt rrs_sa BL BLB SAE DOUT VDD VSS
+* isolation: 1.0/0.25 lets the latch nodes (about 10 fF) track the bitlines within a few ps
+* while adding only about 1 fF of junction to each bitline; off while SAE=1 so the latch never
+* kicks back into the array
+xis1 SL SAE BL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xis2 SLB SAE BLB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* latch NMOS pair: sets the input offset (kit Vt mismatch 3.4 mV um / sqrt(WL) with its small-device
+* factors): 2.0/0.3 gives about 6 mV a device, under 10 mV for the pair, inside 15 mV with the PMOS;
+* short enough to regenerate an 80 mV split in well under 0.4 ns at ss
+xn1 SL SLB T VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0 pd=4.58 ps=0
+xn2 SLB SL T VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0 pd=4.58 ps=0
+* latch PMOS pair: they start off (gates at VDD) and only restore the high side, so they matter
+* little to the offset; 1.0/0.35 is larger than the 0.25 floor for matching and standby leakage
+xp1 SL SLB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 SLB SL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail: 3.0/0.15, wider than the pair so it does not limit the regeneration current; its source
+* and the pair's shared source are one diffusion (T) counted once above
+xtl T SAE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* output inverter from SLB and an equal dummy on SL, so both latch nodes see the same load;
+* 1.0/0.25 p and 0.5/0.15 n drive the output latch's input gates (a few fF) in tens of ps
+xop DOUT SLB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon DOUT SLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdp DUM SL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdn DUM SL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends rrs_sa
