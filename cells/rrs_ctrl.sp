@@ -20,9 +20,9 @@
 + GCLK TESTB TNCE TNWE TNA0 TNA1 TNA2 TNA3 TND0 TND1 PCHB WLEN WEN SAE LAT ACT CLMP RDY VDD VSS
 
 * ---- primitives (junctions: W x 0.29 um per lone diffusion end) ----
-.subckt c_inv a y vdd vss wn=0.42 wp=0.84 ln=0.15 lp=0.25
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={ln} ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+.subckt c_inv a y vdd vss wn=0.42 wp=0.84 lenn=0.15 lenp=0.25
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lenp} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lenn} ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends c_inv
 .subckt c_nand2 a b y vdd vss wn=0.84 wp=0.84
 * a is the input nearest the output
@@ -54,11 +54,12 @@ xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} 
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 xnc y c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends c_nor3
-* delay stage: long-L inverter into a gate load; one stage is about 90 ps at tt, 160 ps at ss
+* delay stage: an inverter slowed by L 0.25 on its NMOS and a gate load; one stage is about
+* 95 ps at tt, 145 ps at ss, 75 ps at ff (8-stage chain, dev bench)
 .subckt c_dly a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xc vss y vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xc vss y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends c_dly
 * static latch: transparent while en=1 (enb=0), output q; feedback by a clocked inverter
 .subckt c_lat d en enb q vdd vss
@@ -98,35 +99,46 @@ xcgn CLK ENL GCLKB VDD VSS c_nand2 wn=1.26 wp=1.26
 xcgd GCLKB GCLK VDD VSS c_inv wn=3 wp=6
 
 * ================= start pulse and BUSY =================
-* GCLKD: GCLK delayed past the flops' clock-to-Q, so CEQ and WEQ are settled (4 stages)
-xd1 GCLK g1 VDD VSS c_dly
-xd2 g1 g2 VDD VSS c_dly
-xd3 g2 g3 VDD VSS c_dly
-xd4 g3 GCLKD VDD VSS c_dly
-* pulse width: three more stages (inverting) give GCLKDDB
-xd5 GCLKD g5 VDD VSS c_dly
-xd6 g5 g6 VDD VSS c_dly
-xd7 g6 GCLKDDB VDD VSS c_dly
-xst GCLKD GCLKDDB CEQ STARTB VDD VSS c_nand3 wn=0.84 wp=0.42
-* BUSY set by STARTB (active low), reset by DONEB (active low); set wins
-xbs1 STARTB NB BUSY VDD VSS c_nand2
+* START: a pulse (three long-L stages, about 0.25 ns at tt) on each accepted GCLK rise; it sets
+* BUSY at once, so RDY falls within a few gates of the edge and the clock gate refuses any later
+* edge (R5)
+xsd1 GCLK gs1 VDD VSS c_dly
+xsd2 gs1 gs2 VDD VSS c_dly
+xsd3 gs2 gs3 VDD VSS c_dly
+xst GCLK gs3 STARTB VDD VSS c_nand2
+* BUSY set by STARTB (active low), reset by DONEB (active low); BUSY drives about 20 fF of gates
+xbs1 STARTB NB BUSY VDD VSS c_nand2 wn=1.26 wp=2.52
 xbs2 BUSY DONEB NB VDD VSS c_nand2
 xbi BUSY BUSYB VDD VSS c_inv
-* PCHB (precharge off while high) drives 16 columns' precharge PMOS gates and the replica's
-xpc1 BUSYB PCHBB VDD VSS c_inv wn=1.26 wp=2.52
+* PCHB (precharge off while high) drives 16 columns' and the replica's precharge gates
+xpc1 BUSY PCHBB VDD VSS c_inv wn=1.26 wp=2.52
 xpc2 PCHBB PCHB VDD VSS c_inv wn=4 wp=8
-* BUSYD: two gate delays after PCHB so the precharge is off before a wordline rises
-xbd1 PCHB BUSYDB VDD VSS c_inv
+* GO: BUSY delayed by four long-L stages (about 0.4 ns at tt, 0.65 ns at ss), past the flops'
+* clock-to-Q and the predecoders, so no wordline glitches on an old address; by then the
+* precharge is long off
+xd1 BUSY g1 VDD VSS c_dly
+xd2 g1 g2 VDD VSS c_dly
+xd3 g2 g3 VDD VSS c_dly
+xd4 g3 GO VDD VSS c_dly
+* GOB = not (GO and CEQ and BUSY): a cycle with CE low runs no wordline and no write, and no
+* wordline can rise once BUSY has fallen while GO is still high
+xgo GO CEQ BUSY GOB VDD VSS c_nand3 wn=0.84 wp=0.84
 
 * ================= wordline enable and its end (R1, R2) =================
-* RBL detector for reads: NOR(RBL, WEQ) rises when RBL falls to about 0.8 V in a read; it ends
-* WLEN through one more gate (two gates from RBL to WLEN, then the wordline driver)
-xtr RBL WEQ TRIPR VDD VSS c_nor2 wn=0.42 wp=2
-* generic trip for the STOP latch
-xta RBL TRIPA VDD VSS c_inv wn=0.42 wp=1
-* WLEN = BUSYD and not STOP and not TRIPR; drives 17 wordline drivers (about 100 fF)
-xwl TRIPR BUSYDB STOP WLEN VDD VSS c_nor3 wn=2 wp=6
-* minimum write width: WLEN delayed by eight long-L stages (about 0.7 ns at tt, 1.3 ns at ss)
+* RBL detector for reads: NOR(RBL, WEQ) rises as RBL falls through its threshold in a read and
+* ends WLEN through one more gate (two gates from RBL to WLEN, then the wordline driver)
+* NOR2 skewed so that it trips high, near 1 V, while RBL still falls fast: wide series PMOS, and a
+* long weak NMOS on RBL
+xtrp1 tm1 WEQ VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=0.9 pd=12.58 ps=6
+xtrp2 TRIPR RBL tm1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=0.9 as=1.74 pd=6 ps=12.58
+xtrn1 TRIPR RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrn2 TRIPR WEQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* trip seen by the STOP latch, reads and writes: the same skew as an inverter
+xta RBL TRIPA VDD VSS c_inv wn=0.42 wp=2 lenn=1
+* WLEN = GO and CE and not STOP and not TRIPR; drives 17 wordline drivers (about 100 fF)
+xwl TRIPR GOB STOP WLEN VDD VSS c_nor3 wn=3 wp=8
+* minimum write width (R2): WLEN delayed by eight long-L stages (about 0.7 ns at tt, 1.3 ns at
+* ss); MARGIN does not touch it
 xm1 WLEN m1 VDD VSS c_dly
 xm2 m1 m2 VDD VSS c_dly
 xm3 m2 m3 VDD VSS c_dly
@@ -139,12 +151,16 @@ xm9 MINWD MINWDB VDD VSS c_inv
 * ENDOK = read, or minimum write width elapsed
 xeo WEQ MINWDB ENDOK VDD VSS c_nand2
 xss TRIPA ENDOK SETSB VDD VSS c_nand2
-* STOP latch: set by SETSB, cleared while BUSY is low
+* STOP latch: set by SETSB, cleared once GO is low (so it outlives BUSY and the wordline cannot
+* rise again while the lines are being restored)
 xsl1 SETSB STOPN STOP VDD VSS c_nand2
-xsl2 STOP BUSY STOPN VDD VSS c_nand2
+xsl2 STOP GO STOPN VDD VSS c_nand2
 
 * ================= write enable =================
-xwe1 BUSY WEQ WENB VDD VSS c_nand2
+* WEN = GO and CE and WE (not before the address has settled) and BUSY: it falls with BUSY, two
+* gates before PCHB, so the write stacks never fight the precharge
+xwe0 GOB GOQ VDD VSS c_inv
+xwe1 GOQ WEQ BUSY WENB VDD VSS c_nand3 wn=0.84 wp=0.84
 * WEN drives 32 write-stack gates (16 columns x 2)
 xwe2 WENB WEN VDD VSS c_inv wn=2 wp=4
 
@@ -169,13 +185,17 @@ xl7 s6 SAED2B VDD VSS c_dly
 xla1 SAED1 SAED2B LATB VDD VSS c_nand2
 * LAT drives 16 output latches
 xla2 LATB LAT VDD VSS c_inv wn=2 wp=4
-xl8 SAED2B SAED2 VDD VSS c_inv
-* DONE: read done after the LAT pulse; write done once the wordline is down after STOP
+* DONE ends BUSY: a read after the LAT pulse (SAED2B low); a write once STOP is set and the
+* wordline is down; a cycle with CE low once GO has risen
 xdw STOP WEQ RWLB DWB VDD VSS c_nand3
-xdr SAED2 SAED2N VDD VSS c_inv
-* DONEB = not (SAED2 or write done) = NAND(SAED2N, DWB)... inverted: DONE = NAND(SAED2N, DWB)
-xdn SAED2N DWB DONE VDD VSS c_nand2
+xce CEQ CEB VDD VSS c_inv
+xdc GO CEB DCB VDD VSS c_nand2
+* DONE = 1 when any of the three ends is reached
+xdn SAED2B DWB DCB DONE VDD VSS c_nand3
 xdi DONE DONEB VDD VSS c_inv
+* BSY2 = BUSY or DONE: the sequencer is not idle until DONE has cleared too, so no new start can
+* meet a reset still held
+xbs3 BUSYB DONEB BSY2 VDD VSS c_nand2
 
 * ================= RET arbiter (R4) =================
 * RETG follows RET only while no access runs and GCLK is low
@@ -194,12 +214,11 @@ xcl ACT CLMP VDD VSS c_inv wn=1 wp=2
 * enabled (DEN=1) from wake until VLOW is latched. A bias NMOS (diode) and a sense NMOS of twice
 * its width, the sense one with its source on VGND, each fed 10 uA by equal PMOS: with VGND at
 * 0 the sense device wins and X falls; VGND above about 40-60 mV leaves X high.
-xdn1 RETG VLOW DENB VDD VSS c_nor2
-xdni DENB DEN VDD VSS c_inv
-xdnj DEN DENBB VDD VSS c_inv
-* current sources: pfet 1/2 um, gate on DENBB (low = on): about 10 uA each at tt
-xmp1 NBIAS DENBB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp2 X DENBB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdn1 RETG VLOW DEN VDD VSS c_nor2
+xdni DEN DENB VDD VSS c_inv
+* current sources: pfet 1/2 um, gate on DENB (low = on): about 10 uA each at tt
+xmp1 NBIAS DENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2 X DENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bias diode and sense device: long and wide for matching (offset well under the 50 mV window)
 xmb NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xms X NBIAS VGND VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -214,9 +233,9 @@ xvl2 VLOW RETGB VLOWN VDD VSS c_nand2
 
 * ================= RDY (R4, R5) =================
 * RBL restored: skewed inverter (strong PMOS, weak NMOS) whose output falls only above about 1.2 V
-xrh RBL RBLHB VDD VSS c_inv wn=0.42 wp=4 ln=1
-* RDY = idle and not RETG and VLOW and RBL restored
-xry1 RBLHB BUSY RETG RDYA VDD VSS c_nor3
+xrh RBL RBLHB VDD VSS c_inv wn=0.42 wp=4 lenn=1
+* RDY = idle (neither BUSY nor DONE) and not RETG and VLOW and RBL restored
+xry1 RBLHB BSY2 RETG RDYA VDD VSS c_nor3
 xry2 RDYA VLOW RDYNB VDD VSS c_nand2
 xry3 RDYNB RDYI VDD VSS c_inv
 * pin driver: RDY drives 20 fF off the macro
