@@ -19,9 +19,12 @@ xwe1 BLB WEN nb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0 pd=4.58 ps=0
 xwd1 nb D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwe0 BL WEN na VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0 pd=4.58 ps=0
 xwd0 na DB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* bitline load (review R1): kit MIM capacitor on each line, sized so that 16 cells' junctions,
-* about 8 fF of wire, this block and the SA come to about 60 fF; a cell's 25 uA then slews the
-* line near 0.4 mV/ps, so the split takes about 0.5 ns and the replica tracks most of it
-xcb BL VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcbb BLB VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* bitline load (review R1): kit MIM capacitor on each line. The rest of the line (16 cells'
+* junctions, 8 fF of wire, this block, the SA) is about 26 fF; the cell's read current spans
+* 18 uA (fast n slow p, 85 C, 1.62 V) to 31 uA (ff, 1.98 V, 85 C). 4.6 x 4.6 um (45 fF with the
+* kit's 0.15 um edge growth) makes C_BL about 71 fF, so the slope stays within 0.25-0.45 mV/ps
+* at every corner and 200 mV takes at least 0.55 ns to build (ff). 4 x 4 (61 fF) let ff slew at
+* 0.52 mV/ps and build 200 mV in 0.49 ns.
+xcb BL VSS sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcbb BLB VSS sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 .ends rrs_precharge_wd

@@ -23,9 +23,11 @@ xp2 SLB SL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps
 * and the pair's shared source are one diffusion (T) counted once above
 xtl T SAE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * output inverter from SLB and an equal dummy on SL, so both latch nodes see the same load;
-* 1.0/0.25 p and 0.5/0.15 n drive the output latch's input gates (a few fF) in tens of ps
-xop DOUT SLB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xon DOUT SLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdp DUM SL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdn DUM SL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 2.0/0.25 p and 1.0/0.15 n: DOUT feeds the output latch's pass gate, and the latch node X
+* shares its charge with DOUT when LAT opens; at 1.0/0.5 that sharing held X back about 35 ps
+* at ss. The extra gate load on SL/SLB costs the latch about 5 ps.
+xop DOUT SLB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xon DOUT SLB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp DUM SL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdn DUM SL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends rrs_sa

@@ -205,6 +205,7 @@ let trest1 = rr0 - pf0
 
 * read 1 (c1, about 200 mV): build, slope, current, C_BL
 meas tran wu1 when v(wl)=$&vh rise=2
+meas tran res1 find spl at=$&wu1
 meas tran sae1 when v(sae)=$&vh rise=1
 meas tran sp1 find spl at=$&sae1
 meas tran do1 when v(dout)=$&vh rise=1 td=$&sae1
@@ -216,7 +217,7 @@ meas tran qb1max max v(x0.qb) from=$&wu1 to=$&sae1
 * read 1 (c2, about 80 mV)
 meas tran sae2 when v(sae)=$&vh rise=2
 meas tran sp2 find spl at=$&sae2
-meas tran do2 when v(dout)=$&vh rise=2
+meas tran do2 when v(dout)=$&vh rise=1 td=$&sae2
 let tsa80 = do2 - sae2
 meas tran la2 when v(lat)=$&vh fall=2
 meas tran q2 find v(q) at=$&la2
@@ -231,6 +232,7 @@ let trest0 = rr3 - pf3
 
 * read 0 (c4, about 200 mV): DOUT stays 0, resolve read on the latch node SL
 meas tran wu4 when v(wl)=$&vh rise=5
+meas tran res4 find spl at=$&wu4
 meas tran sae4 when v(sae)=$&vh rise=3
 meas tran sp4 find nspl at=$&sae4
 meas tran sl4 when v(xsa.sl)=$&vh fall=1 td=$&sae4
@@ -242,7 +244,7 @@ meas tran q4max max v(x0.q) from=$&wu4 to=$&sae4
 * read 0 (c5, about 80 mV)
 meas tran sae5 when v(sae)=$&vh rise=4
 meas tran sp5 find nspl at=$&sae5
-meas tran sl5 when v(xsa.sl)=$&vh fall=2
+meas tran sl5 when v(xsa.sl)=$&vh fall=1 td=$&sae5
 let tsl80 = sl5 - sae5
 meas tran la5 when v(lat)=$&vh fall=4
 meas tran q5 find v(q) at=$&la5
@@ -282,6 +284,9 @@ echo "read_bump_mV            $&x / $&y (low storage node during the read)"
 let x = dof*1e3
 echo "DOUT_glitch_read0_mV    $&x"
 echo "Q_after_reads_V         $&q2 / $&q5 (80 mV reads of 1 / 0)"
+let x = res1*1e3
+let y = res4*1e3
+echo "residual_split_at_WL_mV $&x / $&y (BL-BLB after write 1 / write 0)"
 echo "cell_Q_at_end_V         $&qend (0 expected)"
 .endc
 .end
