@@ -10,13 +10,15 @@
 * kicks back into the array
 xis1 SL SAE BL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xis2 SLB SAE BLB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* latch NMOS pair: sets the input offset (kit Vt mismatch 3.4 mV um / sqrt(WL) with its small-device
-* factors): 2.0/0.3 gives about 6 mV a device, under 10 mV for the pair, inside 15 mV with the PMOS;
-* short enough to regenerate an 80 mV split in well under 0.4 ns at ss
+* latch NMOS pair: sets the input offset (kit Vt mismatch 3.356 mV um / sqrt(WL) times its
+* small-device factors): 2.0/0.3 gives 6.2 mV a device, 8.8 mV for the pair, and the pair's Vt
+* shift refers to the input one for one, so the offset sigma is about 9 mV (6 sigma 54 mV, under
+* the 80 mV minimum split); short enough to resolve 80 mV in 0.17 ns at ss
 xn1 SL SLB T VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0 pd=4.58 ps=0
 xn2 SLB SL T VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0 pd=4.58 ps=0
-* latch PMOS pair: they start off (gates at VDD) and only restore the high side, so they matter
-* little to the offset; 1.0/0.35 is larger than the 0.25 floor for matching and standby leakage
+* latch PMOS pair: they start off (gates at VDD) and only restore the high side: a Vt shift on one
+* refers to the input at about 2%, so their 9.9 mV a device adds nothing to the offset;
+* 1.0/0.35 is larger than the 0.25 floor for standby leakage
 xp1 SL SLB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2 SLB SL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * tail: 3.0/0.15, wider than the pair so it does not limit the regeneration current; its source

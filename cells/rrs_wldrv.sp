@@ -1,25 +1,41 @@
 * rrs_wldrv: wordline driver. WL = PA & PB & WLEN; CLMP=1 holds WL at VSS (retention).
-* NAND3 (WLEN on the device nearest the output) then one skewed inverter into the wordline.
-* Load: 32 pass-gate gates (nfet 0.42 x 2 um) plus about 10 fF of wire, about 0.25 pF in all.
-* The fall after WLEN falls is on the replica's untracked path (review R1), so both devices on
-* that path (NAND3 WLEN pull-up, driver pull-down) are wide; the other edge only meets its budget.
-* Junction areas: lone diffusion end W x 0.29 um; the NAND3 stack's inner nodes are shared.
+* Load: 32 pass-gate gates (nfet 0.42 x 2 um) plus about 10 fF of wire. Only the 16 pass gates on
+* the cells' '0' side form a channel, so the line is about 0.12 pF (0.25 pF if all 32 did).
+* The WL fall after WLEN falls is on the replica's untracked path (review R1). Any falling WL has
+* to pass a PMOS pull-up (L >= 0.25) and then an NMOS, so that pull-up node is kept light: a local
+* inverter WLEN -> WB drives only a wide pull-down XX on WL, and ends the wordline in two small
+* stages. The NAND3 -> driver-inverter path carries the rise and turns the driver PMOS off a little
+* later; XX overpowers the driver PMOS for that short overlap (about 6:1 in drive at ss).
+* Pin loads: WLEN about 45 fF, PA and PB about 10 fF each (see the wldrv dev bench).
+* Junction areas: lone diffusion end W x 0.29 um; inner nodes of the NAND3 stack W x 0.15 um.
 .subckt rrs_wldrv PA PB WLEN CLMP WL VDD VSS
-* NAND3 pull-ups. WLEN's pull-up sets the critical WL fall: it charges the driver gate (about
-* 50 fF); L 0.25 per the macro's PMOS rule. It is on whenever WLEN is low, so it never sits off
-* with bias across it. PA and PB pull-ups are off only while this row is selected; minimum width.
-xpw  NB WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=WPW l=0.25 ad=ADPW as=ADPW pd=PDPW ps=PDPW
+* ---- NAND3 NB = not(PA & PB & WLEN); NB drives the driver PMOS gate ----
+* WLEN pull-up: only ends the driver-PMOS overlap after WLEN falls (XX has already pulled WL down);
+* 3 um keeps WLEN's load small and the overlap under about 0.25 ns at ss
+xpw  NB WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* PA and PB pull-ups hold NB high in unselected rows: minimum width (no timing role)
 xpa  NB PA   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpb  NB PB   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* NAND3 stack: WLEN on top (nearest NB), so PA and PB have already discharged the inner nodes
-* when WLEN rises; the stack only has to meet the WL rise budget (250 ps at ss).
-xnw  NB WLEN N1 VSS sky130_fd_pr__nfet_01v8 w=WNS l=0.15 ad=ADNS as=0 pd=PDNS ps=0
-xna  N1 PA   N2 VSS sky130_fd_pr__nfet_01v8 w=WNS l=0.15 ad=0 as=0 pd=0 ps=0
-xnb  N2 PB   VSS VSS sky130_fd_pr__nfet_01v8 w=WNS l=0.15 ad=0 as=ADNS pd=0 ps=PDNS
-* driver: wide NMOS for the critical fall; the PMOS only meets the 250 ps ss rise, and is off in
-* retention with WL low and VDD across it, so L 0.25 (2 pA/um at ff 85 C)
-xdp  WL NB VDD VDD sky130_fd_pr__pfet_01v8 w=WDP l=0.25 ad=ADDP as=ADDP pd=PDDP ps=PDDP
-xdn  WL NB VSS VSS sky130_fd_pr__nfet_01v8 w=WDN l=0.15 ad=ADDN as=ADDN pd=PDDN ps=PDDN
+* stack: WLEN nearest NB (PA and PB have settled first and discharged the inner nodes); 6 um each
+* pulls the 14 um driver PMOS gate down in about 45 ps at ss (4 um left the ss rise at 244 ps)
+xnw  NB WLEN N1  VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=0.9 pd=12.58 ps=6
+xna  N1 PA   N2  VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.9 as=0.9 pd=6 ps=6
+xnb  N2 PB   VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.9 as=1.74 pd=6 ps=12.58
+* ---- driver inverter on NB ----
+* PMOS: sets the WL rise (<= 250 ps at ss from WLEN); off in retention with VDD across it, so L 0.25
+* (about 2 pA/um at ff 85 C, 28 pA)
+xdp  WL NB VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.25 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* NMOS: only holds unselected WLs low while WLEN is high (XX does the fast fall): 1 um
+xdn  WL NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- fast end of the wordline: WB = not WLEN, XX pulls WL down ----
+* local inverter PMOS: the first of the two critical stages; 14 um charges the 12 um XX gate
+* (about 20 fF) as WLEN falls; wider buys little, as the rest of the delay is WLEN's own edge.
+* Its NMOS only has to drop WB before NB falls (2 um)
+xip  WB WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.25 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xin  WB WLEN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pull-down: 12 um discharges the 0.12 pF line in about 60 ps at ss against the 14 um PMOS still on
+* (4.3 mA against 0.75 mA); also holds every WL low while WLEN is low
+xxx  WL WB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * retention clamp: always-on NMOS from WL to VSS, gate CLMP; 1 um holds WL against the driver
 * PMOS's off current with a wide margin, and adds only about 1 fF to WL
 xcl  WL CLMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -70,8 +70,9 @@ def pwl(points):
     return "pwl(" + " ".join(out) + ")"
 
 
-def stimulus(seq: Seq, defaults: dict, clk_extra=None):
-    """PWL sources for every input pin. Inputs change half a cycle before their CLK rise."""
+def stimulus(seq: Seq, defaults: dict, clk_extra=None, extra=None):
+    """PWL sources for every input pin. Inputs change half a cycle before their CLK rise;
+    extra = {pin: [(t_ns, level)]} adds edges of its own (race benches)."""
     lines = []
     state = dict(defaults)
     pts = {p: [(0.0, defaults.get(p, 0))] for p in INPUTS}
@@ -81,6 +82,8 @@ def stimulus(seq: Seq, defaults: dict, clk_extra=None):
             if state.get(p) != v:
                 pts[p].append((tch, v))
                 state[p] = v
+    for p, evs in (extra or {}).items():
+        pts[p] = sorted(pts[p] + list(evs))
     for p in INPUTS:
         lines.append(f"v{p.lower()} s{p.lower()} 0 {pwl(pts[p])}")
         lines.append(f"r{p.lower()} s{p.lower()} {p.lower()} {R_SRC}")
@@ -215,7 +218,8 @@ def bench_rw():
     lines = [HEADER.format(title="rw: whole macro, checkerboard and its inverse written to every word and read back")]
     lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0})
     lines += dut_lines()
-    save = save_reads() + ["v(xm.wl0)", "v(xm.rwl)"]
+    save = save_reads() + ["v(xm.rwl)"] + [f"v(xm.wl{r})" for r in range(N)]
+    save += [f"v(xm.xarr.xr{r}c{c}.{n})" for r in range(N) for c in (0, N - 1) for n in ("q", "qb")]
     c = control_common(seq.end(), save)
     c += bl_diffs()
     c += read_checks(seq)
@@ -238,6 +242,19 @@ def bench_rw():
             c.append(f"meas tran s{k}_{col} find d{col} at=ts{k}")
             c.append(f"let mrat = max(mrat, 100*abs(s{k}_{col})/abs(s{kn}_{col}))")
     c.insert(c.index("let err = 0") + 1, "let merr = 0")
+    # writes of the inverse pass flip every cell: the flipped node's crossing against the
+    # wordline's fall, in columns 0 and 15 (review R2)
+    c.append("let wmarg = 10")
+    n_first = 2 * N
+    for k in range(n_first, n_first + N):
+        op = seq.cycles[k][2]
+        a = op[1]
+        tk = seq.clk_time(k)
+        te = tk + seq.lengths[k] - 0.3
+        c.append(f"meas tran tw{k} when v(xm.wl{a})=$&vh fall=1 from={tk:.3f}n to={te:.3f}n")
+        for col in (0, N - 1):
+            c.append(f"meas tran tx{k}_{col} when v(xm.xarr.xr{a}c{col}.q)=v(xm.xarr.xr{a}c{col}.qb) cross=1 from={tk:.3f}n to={te:.3f}n")
+            c.append(f"let wmarg = min(wmarg, tw{k} - tx{k}_{col})")
     c += [
         'echo "errors = $&err"',
         'let tacc_ns = tacc*1e9',
@@ -251,6 +268,8 @@ def bench_rw():
         'echo "split_untracked_pct = $&upct"',
         'echo "margin_errors = $&merr"',
         'echo "margin_split_pct = $&mrat"',
+        'let wmarg_ns = wmarg*1e9',
+        'echo "write_flip_before_wl_fall_ns = $&wmarg_ns"',
         ".endc",
         ".end",
     ]
@@ -437,10 +456,187 @@ def bench_startup():
     return "\n".join(lines + c) + "\n"
 
 
+def bench_race():
+    """race: mode changes and clock edges that race an access (reviews R4 and R5), at tt.
+    - RET rising from 1 ns before to 1 ns after the CLK edge of a read;
+    - a read clocked 0.5 to 3 ns after RET falls (RDY must hold it off until VGND is low);
+    - a second CLK edge 1, 2 and 4 ns into a write, with the address and data already changed
+      to another word, and a 100 ps runt into a write and into a read.
+    A read that races either completes (Q is the new word) or is refused (Q keeps the previous
+    word, its inverse); a mix of the two is counted as wrong bits. Every word is read back at the
+    end; no two wordlines may be high at once."""
+    T = 15.0
+    seq = Seq(period_ns=T, t0_ns=10.0)
+    mem = {}
+    ret_ev = [(0.0, 0)]
+    clk_ev = []
+    checks = []   # (k, addr, word): a read that may be refused
+    for a in range(N):
+        w = checkerboard(a, False)
+        mem[a] = w
+        lv = {"CE": 1, "WE": 1}
+        lv.update({f"A{i}": (a >> i) & 1 for i in range(4)})
+        lv.update({f"D{i}": (w >> i) & 1 for i in range(N)})
+        seq.add(("w", a, w), **lv)
+    # a read of word 1 so that Q holds 0xAAAA before the first race
+    seq.add(("r", 1, mem[1]), CE=1, WE=0, A0=1, A1=0, A2=0, A3=0)
+    last = 1
+    word = 2
+    # R4: RET edge around the CLK of a read
+    for d in (-1.0, -0.5, 0.0, 0.5, 1.0):
+        a = word if last % 2 == 1 else word + 1
+        a %= N
+        k = len(seq.cycles)
+        lv = {"CE": 1, "WE": 0}
+        lv.update({f"A{i}": (a >> i) & 1 for i in range(4)})
+        seq.add(("x", a, mem[a]), **lv)
+        tk = seq.clk_time(k)
+        ret_ev += [(tk + d, 1), (tk + T + 40.0, 0)]
+        checks.append((k, a))
+        seq.add(None, clk=False, length=40.0, CE=0)
+        seq.add(None, clk=False, length=40.0)
+        last = a
+        word += 2
+    # R4: a read clocked soon after RET falls
+    for d in (0.5, 1.0, 2.0, 3.0):
+        k0 = len(seq.cycles)
+        seq.add(None, clk=False, length=40.0, CE=0)
+        t_fall = seq.clk_time(k0) + 40.0
+        ret_ev += [(seq.clk_time(k0) + 1.0, 1), (t_fall, 0)]
+        a = (last + 1) % N
+        k = len(seq.cycles)
+        lv = {"CE": 1, "WE": 0}
+        lv.update({f"A{i}": (a >> i) & 1 for i in range(4)})
+        seq.add(("x", a, mem[a]), clk=False, length=T, **lv)
+        clk_ev += [(t_fall + d, 1), (t_fall + d + T / 2, 0)]
+        checks.append((k, a, t_fall + d))
+        seq.add(None, clk=False, length=30.0, CE=0)
+        last = a
+    # R5: a second CLK edge 1, 2, 4 ns into a write; A and D already moved to another word
+    for d, (a, b) in zip((1.0, 2.0, 4.0), ((4, 9), (6, 11), (8, 13))):
+        w = mem[a] ^ 0xFFFF
+        k = len(seq.cycles)
+        lv = {"CE": 1, "WE": 1}
+        lv.update({f"A{i}": (a >> i) & 1 for i in range(4)})
+        lv.update({f"D{i}": (w >> i) & 1 for i in range(N)})
+        seq.add(("w", a, w), clk=False, **lv)
+        mem[a] = w
+        tk = seq.clk_time(k)
+        wb = mem[b] ^ 0xFFFF
+        moved = {f"A{i}": (b >> i) & 1 for i in range(4)}
+        moved.update({f"D{i}": (wb >> i) & 1 for i in range(N)})
+        clk_ev += [(tk, 1), (tk + d / 2, 0), (tk + d, 1), (tk + T / 2, 0)]
+        for pin, lvl in moved.items():
+            seq.cycles[k][0].setdefault("_moves", []).append((pin, lvl, tk + d / 2 - 0.2))
+        seq.add(None, clk=False, length=T, CE=0)
+    # R5: a 100 ps runt 2 ns into a write and into a read
+    for kind, a in (("w", 10), ("r", 3)):
+        k = len(seq.cycles)
+        lv = {"CE": 1, "WE": 1 if kind == "w" else 0}
+        lv.update({f"A{i}": (a >> i) & 1 for i in range(4)})
+        if kind == "w":
+            w = mem[a] ^ 0xFFFF
+            mem[a] = w
+            lv.update({f"D{i}": (w >> i) & 1 for i in range(N)})
+            seq.add(("w", a, w), clk=False, **lv)
+        else:
+            seq.add(("r", a, mem[a]), clk=False, **lv)
+        tk = seq.clk_time(k)
+        clk_ev += [(tk, 1), (tk + 1.0, 0), (tk + 2.0, 1), (tk + 2.1, 0)]
+    # every word read back
+    for a in range(N):
+        lv = {"CE": 1, "WE": 0}
+        lv.update({f"A{i}": (a >> i) & 1 for i in range(4)})
+        seq.add(("r", a, mem[a]), **lv)
+    seq.add(None, clk=False, CE=0)
+    # moved inputs (second-edge cases) as extra events
+    extra = {"RET": ret_ev}
+    for k, (levels, clk, op) in enumerate(seq.cycles):
+        for pin, lvl, t in levels.pop("_moves", []):
+            extra.setdefault(pin, []).append((t, lvl))
+            # and back to the write's own level at the next cycle's change time
+            extra[pin].append((seq.clk_time(k) + seq.T / 2 + 0.5, levels.get(pin, lvl)))
+    # CLK: normal cycles plus the extra edges
+    lines = [HEADER.format(title="race: RET and CLK edges racing accesses (reviews R4, R5), every word read back")]
+    lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0}, clk_extra=clk_ev, extra=extra)
+    lines += dut_lines()
+    save = save_reads(with_split=False) + [f"v(xm.wl{r})" for r in range(N)]
+    c = control_common(seq.end(), save)
+    c += read_checks(seq, with_split=False, with_access=False)
+    # race reads: new word or previous word, never a mix
+    for item in checks:
+        k, a = item[0], item[1]
+        tk = item[2] if len(item) > 2 else seq.clk_time(k)
+        te = tk + T - 0.3
+        exp = checkerboard(a, False)   # race reads come before any word is rewritten
+        c.append(f"* race read {k}: word {a}, {exp:#06x} if it ran, its inverse if refused")
+        c.append("let m = 0")
+        for i in range(N):
+            c.append(f"meas tran x{k}_{i} find v(q{i}) at={te:.3f}n")
+            c.append(f"let m = m + abs((x{k}_{i} gt vh) - {(exp >> i) & 1})")
+        c.append("let err = err + min(m, 16 - m)")
+    c.append("let nwl = 0")
+    c.append("let nwl = " + " + ".join(f"(v(xm.wl{r}) gt vh)" for r in range(N)))
+    c.append("let wl_most = vecmax(nwl)")
+    c += ['echo "errors = $&err"', 'echo "wordlines_high_at_once = $&wl_most"', ".endc", ".end"]
+    return "\n".join(lines + c) + "\n", checks
+
+
+def bench_margin():
+    """margin: MARGIN held high for 20 us, then cleared 2 ns before the CLK of a read (review R6).
+    MARGIN is sampled at CLK and both replica segments are precharged every cycle, so the read
+    after is a normal one: right data, normal split. A read with MARGIN set 2 ns after its CLK is
+    a normal read too."""
+    seq = Seq(period_ns=15.0, t0_ns=10.0)
+    for a in range(4):
+        w = checkerboard(a, False)
+        lv = {"CE": 1, "WE": 1, "MARGIN": 0}
+        lv.update({f"A{i}": (a >> i) & 1 for i in range(4)})
+        lv.update({f"D{i}": (w >> i) & 1 for i in range(N)})
+        seq.add(("w", a, w), **lv)
+    seq.add(("r", 0, checkerboard(0, False)), CE=1, WE=0, A0=0, A1=0, A2=0, A3=0)
+    # a margin-mode read samples MARGIN=1, then 20 us with no clock
+    seq.add(("m", 1, checkerboard(1, False)), CE=1, WE=0, A0=1, MARGIN=1)
+    seq.add(None, clk=False, length=20000.0, CE=0)
+    k_after = len(seq.cycles)
+    seq.add(("r", 2, checkerboard(2, False)), CE=1, WE=0, A0=0, A1=1)
+    k_late = len(seq.cycles)
+    seq.add(("r", 3, checkerboard(3, False)), CE=1, WE=0, A0=1, A1=1)
+    seq.add(None, clk=False, CE=0)
+    t_after = seq.clk_time(k_after)
+    t_late = seq.clk_time(k_late)
+    # MARGIN falls 2 ns before the read's CLK; then rises 2 ns after the next read's CLK
+    extra = {"MARGIN": [(t_after - 2.0, 0), (t_late + 2.0, 1), (t_late + 10.0, 0)]}
+    # the Seq change of MARGIN back to 0 is replaced by the edge 2 ns before the CLK
+    seq.cycles[k_after - 1][0].pop("MARGIN", None)
+    lines = [HEADER.format(title="margin: MARGIN held 20 us, then cleared just before a read (review R6)")]
+    lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0}, extra=extra)
+    lines += dut_lines()
+    save = save_reads() + ["v(xm.rbln)", "v(xm.rblf)"]
+    c = control_common(seq.end(), save, tmax="5n")
+    c += bl_diffs()
+    sub = Seq(period_ns=15.0, t0_ns=0)
+    c += read_checks(seq, with_split=True, with_access=False)
+    c += [
+        f"meas tran rblf_before find v(xm.rblf) at={t_after - 3.0:.3f}n",
+        "let rblf_mv = rblf_before*1000",
+        'echo "rblf_before_read_mv = $&rblf_mv"',
+        'echo "errors = $&err"',
+        "let smin_mv = smin*1000",
+        'echo "split_min_mv = $&smin_mv"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines + c) + "\n"
+
+
 def main():
+    pathlib.Path("benches/margin.sp").write_text(bench_margin())
     pathlib.Path("benches/rw.sp").write_text(bench_rw())
+    pathlib.Path("benches/walk.sp").write_text(bench_walk())
     pathlib.Path("benches/power.sp").write_text(bench_power())
     pathlib.Path("benches/startup.sp").write_text(bench_startup())
+    pathlib.Path("benches/race.sp").write_text(bench_race()[0])
     pathlib.Path("benches/retention.sp").write_text(bench_retention())
     pathlib.Path("benches/walk.sp").write_text(bench_walk())
 

@@ -10,8 +10,9 @@
 * 80 and 200 mV; the second sets the read wordline widths from those times and measures the split
 * at SAE; the third trims the widths by the excess (the split grows while WL falls) and runs the
 * whole sequence.
-* Corner: set CORNER, VDD and TEMP below (tt 1.8 27, ss 1.62 -40, ff 1.98 85,
-* fs 1.62 -40 = slow n fast p, sf 1.62 85 = fast n slow p); `make column` runs all five.
+* Corner: change the .lib section, vdd, .temp and twr below (tt 1.8 V 27 C, ss 1.62 V -40 C,
+* ff 1.98 V 85 C, fs 1.62 V -40 C = slow n fast p, sf 1.62 V 85 C = fast n slow p; twr 1.3n at
+* ss and fs, 0.7n elsewhere). Run from benches/dev: ngspice -b column.sp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/rrs_bitcell.sp
 .include ../../cells/rrs_precharge_wd.sp
@@ -111,11 +112,13 @@ rlat lat_s lat 1k
 * start: every cell holds 0 (the unselected ones leak from BL, against a read of 1),
 * the output latch holds 0
 .ic v(x0.q)=0 v(x0.qb)={vdd} v(xdo.x)=0
-.ic v(x1.q)=0 v(x1.qb)={vdd} v(x2.q)=0 v(x2.qb)={vdd} v(x3.q)=0 v(x3.qb)={vdd} v(x4.q)=0 v(x4.qb)={vdd} v(x5.q)=0 v(x5.qb)={vdd} v(x6.q)=0 v(x6.qb)={vdd} v(x7.q)=0 v(x7.qb)={vdd} v(x8.q)=0 v(x8.qb)={vdd} v(x9.q)=0 v(x9.qb)={vdd} v(x10.q)=0 v(x10.qb)={vdd} v(x11.q)=0 v(x11.qb)={vdd} v(x12.q)=0 v(x12.qb)={vdd} v(x13.q)=0 v(x13.qb)={vdd} v(x14.q)=0 v(x14.qb)={vdd} v(x15.q)=0 v(x15.qb)={vdd}
+.ic v(x1.q)=0 v(x1.qb)={vdd} v(x2.q)=0 v(x2.qb)={vdd} v(x3.q)=0 v(x3.qb)={vdd} v(x4.q)=0 v(x4.qb)={vdd} v(x5.q)=0 v(x5.qb)={vdd}
++ v(x6.q)=0 v(x6.qb)={vdd} v(x7.q)=0 v(x7.qb)={vdd} v(x8.q)=0 v(x8.qb)={vdd} v(x9.q)=0 v(x9.qb)={vdd} v(x10.q)=0 v(x10.qb)={vdd}
++ v(x11.q)=0 v(x11.qb)={vdd} v(x12.q)=0 v(x12.qb)={vdd} v(x13.q)=0 v(x13.qb)={vdd} v(x14.q)=0 v(x14.qb)={vdd} v(x15.q)=0 v(x15.qb)={vdd}
 
 .control
 set num_threads=1
-save v(vdd) v(bl) v(blb) v(wl) v(pchb) v(sae) v(lat) v(dout) v(q) v(x0.q) v(x0.qb) v(xsa.sl) v(xsa.slb) i(vib) i(vibb)
+save v(vdd) v(wen) v(bl) v(blb) v(wl) v(pchb) v(sae) v(lat) v(dout) v(q) v(x0.q) v(x0.qb) v(xsa.sl) v(xsa.slb) i(vib) i(vibb)
 
 * ---- pass 1: read wordlines held 3 ns; the build figures (slope, current, C_BL, time to
 * 80 and 200 mV) come from this pass, where the split grows with the wordline fully up ----
@@ -197,6 +200,11 @@ let dq = v(x0.q)-v(x0.qb)
 meas tran wu0 when v(wl)=$&vh rise=1
 meas tran fx0 when dq=0 td=$&wu0
 let tflip1 = fx0 - wu0
+* write driver: WEN 50% rise to the written line (BLB) at 10% of VDD
+let v10 = vd/10
+meas tran we0 when v(wen)=$&vh rise=1
+meas tran bf0 when v(blb)=$&v10 fall=1 td=$&we0
+let twd = bf0 - we0
 * restore after write 1: PCHB 50% fall to BLB within 50 mV of VDD
 let vr = vd - 0.05
 meas tran pf0 when v(pchb)=$&vh fall=2
@@ -205,7 +213,8 @@ let trest1 = rr0 - pf0
 
 * read 1 (c1, about 200 mV): build, slope, current, C_BL
 meas tran wu1 when v(wl)=$&vh rise=2
-meas tran res1 find spl at=$&wu1
+let tx = wu1 - 100p
+meas tran res1 find spl at=$&tx
 meas tran sae1 when v(sae)=$&vh rise=1
 meas tran sp1 find spl at=$&sae1
 meas tran do1 when v(dout)=$&vh rise=1 td=$&sae1
@@ -232,7 +241,8 @@ let trest0 = rr3 - pf3
 
 * read 0 (c4, about 200 mV): DOUT stays 0, resolve read on the latch node SL
 meas tran wu4 when v(wl)=$&vh rise=5
-meas tran res4 find spl at=$&wu4
+let tx = wu4 - 100p
+meas tran res4 find spl at=$&tx
 meas tran sae4 when v(sae)=$&vh rise=3
 meas tran sp4 find nspl at=$&sae4
 meas tran sl4 when v(xsa.sl)=$&vh fall=1 td=$&sae4
@@ -275,6 +285,8 @@ echo "LAT_to_Q_ps             $&x / $&y (rise / fall, 20 fF)"
 let x = tflip1*1e12
 let y = tflip0*1e12
 echo "write_flip_ps           $&x / $&y (write 1 / write 0)"
+let x = twd*1e12
+echo "write_line_fall_ps      $&x (WEN rise to BLB at 10% VDD)"
 let x = trest1*1e12
 let y = trest0*1e12
 echo "restore_ps              $&x / $&y (after write 1 / write 0)"
@@ -286,7 +298,7 @@ echo "DOUT_glitch_read0_mV    $&x"
 echo "Q_after_reads_V         $&q2 / $&q5 (80 mV reads of 1 / 0)"
 let x = res1*1e3
 let y = res4*1e3
-echo "residual_split_at_WL_mV $&x / $&y (BL-BLB after write 1 / write 0)"
+echo "residual_split_mV       $&x / $&y (BL-BLB 100 ps before WL, after write 1 / write 0)"
 echo "cell_Q_at_end_V         $&qend (0 expected)"
 .endc
 .end
