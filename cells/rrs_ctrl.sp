@@ -17,7 +17,7 @@
 * Gate primitives are defined inside this block; their sizes are set per instance, with reasons.
 
 .subckt rrs_ctrl CLK RET TEST TCE TWE TA0 TA1 TA2 TA3 TD0 TD1 CEQ WEQ RBL RWL VGND
-+ GCLK TESTB TNCE TNWE TNA0 TNA1 TNA2 TNA3 TND0 TND1 PCHB WLEN WEN SAE LAT ACT CLMP RDY VDD VSS
++ GCLK TESTB TNCE TNWE TNA0 TNA1 TNA2 TNA3 TND0 TND1 PCHB WLEN KILL WEN SAE LAT ACT CLMP RDY VDD VSS
 
 * ---- primitives (junctions: W x 0.29 um per lone diffusion end) ----
 .subckt c_inv a y vdd vss wn=0.42 wp=0.84 lenn=0.15 lenp=0.25
@@ -94,9 +94,10 @@ xg7 TD1 TEST TND1 VDD VSS c_nand2 wn=1.68 wp=1.68
 xcki CLK CLKB VDD VSS c_inv
 * RDY is latched while CLK is low (enable = CLKB) and held while CLK is high
 xcgl RDYI CLKB CLK ENL VDD VSS c_lat
-xcgn CLK ENL GCLKB VDD VSS c_nand2 wn=1.26 wp=1.26
-* GCLK drives 23 flop clock inputs and about 60 fF of wire
-xcgd GCLKB GCLK VDD VSS c_inv wn=3 wp=6
+xcgn CLK ENL GCLKB VDD VSS c_nand2 wn=2.5 wp=2.5
+* GCLK drives 23 flop clock inputs (about 3 fF each), the control's own gates and about 30 fF
+* of wire: about 130 fF, in about 0.1 ns at tt
+xcgd GCLKB GCLK VDD VSS c_inv wn=6 wp=12
 
 * ================= start pulse and BUSY =================
 * START: a pulse (three long-L stages, about 0.25 ns at tt) on each accepted GCLK rise; it sets
@@ -125,18 +126,30 @@ xd4 g3 GO VDD VSS c_dly
 xgo GO CEQ BUSY GOB VDD VSS c_nand3 wn=0.84 wp=0.84
 
 * ================= wordline enable and its end (R1, R2) =================
-* RBL detector for reads: NOR(RBL, WEQ) rises as RBL falls through its threshold in a read and
-* ends WLEN through one more gate (two gates from RBL to WLEN, then the wordline driver)
-* NOR2 skewed so that it trips high, near 1 V, while RBL still falls fast: wide series PMOS, and a
-* long weak NMOS on RBL
-xtrp1 tm1 WEQ VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=0.9 pd=12.58 ps=6
-xtrp2 TRIPR RBL tm1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=0.9 as=1.74 pd=6 ps=12.58
-xtrn1 TRIPR RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtrn2 TRIPR WEQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* trip seen by the STOP latch, reads and writes: the same skew as an inverter
+* Read detector (R1): a PMOS with its gate on RBL pulls TRIPR up once RBL falls below VDD - |Vtp|
+* (TRIPR crosses half supply near RBL = 0.5 V at tt). TRIPR is reset low while idle and in
+* writes (RSTR = NAND(BUSY, RDQ); a series PMOS on WEQ also cuts it in writes) and held by a weak keeper (gate KILLB) during a read, so the
+* PMOS fights only the keeper, and KILLB's fall turns the keeper off.
+xtrp TRIPR RBL trs VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=0.6 pd=8.58 ps=4
+* series PMOS on WEQ: the detector is off in writes, so a write ends only at STOP (R2); fully on
+* in reads, its 8 um adds little to the detector's own resistance near its threshold
+xtrw trs WEQ VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=1.2 as=2.32 pd=8 ps=16.58
+xtrr TRIPR RSTR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrk TRIPR KILLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrs BUSY RDQ RSTR VDD VSS c_nand2
+* trip for the STOP latch (reads and writes): the same PMOS detector as a skewed inverter
 xta RBL TRIPA VDD VSS c_inv wn=0.42 wp=2 lenn=1
-* WLEN = GO and CE and not STOP and not TRIPR; drives 17 wordline drivers (about 100 fF)
-xwl TRIPR GOB STOP WLEN VDD VSS c_nor3 wn=3 wp=8
+* KILLB = NOR(TRIPR, STOP): reads end at the trip, writes at STOP. Its parallel NMOS make the
+* falling edge as fast as an inverter's (4 um on TRIPR); the series PMOS only restore it
+xkl1 TRIPR STOP KILLB VDD VSS c_nor2 wn=4 wp=8
+* KILL drives the 17 drivers' 12 um pull-down gates (about 0.3 pF): a wide inverter. KILL is low
+* while idle, so in retention its PMOS is on and its NMOS off
+xkl2 KILLB KILL VDD VSS c_inv wn=10 wp=40
+* WLEN = GO and CE and BUSY and not KILL. It drives 17 wordline drivers' NAND3 inputs (about
+* 0.2 pF with the wire) through a two-stage buffer; the wordline's end does not wait for it
+xwl KILL GOB WLENI VDD VSS c_nor2 wn=1 wp=4
+xwb1 WLENI WLENB VDD VSS c_inv wn=3 wp=6
+xwb2 WLENB WLEN VDD VSS c_inv wn=8 wp=16
 * minimum write width (R2): WLEN delayed by eight long-L stages (about 0.7 ns at tt, 1.3 ns at
 * ss); MARGIN does not touch it
 xm1 WLEN m1 VDD VSS c_dly
@@ -174,11 +187,10 @@ xsa2 SAEA BUSYB SAEN VDD VSS c_nor2 wn=0.84 wp=3.36
 * SAEN is SAE inverted twice; SAE drives 16 sense amplifier tails and isolation gates
 xsa3 SAEN SAEI VDD VSS c_inv wn=1.26 wp=2.52
 xsa4 SAEI SAE VDD VSS c_inv wn=4 wp=8
-* LAT opens about 0.35 ns (tt) after SAE and closes about 0.3 ns later
+* LAT opens about 0.2 ns (tt) after SAE (the sense amplifier resolves an 80 mV split in 0.13 ns
+* at tt, 0.17 ns at ss) and closes about 0.3 ns later
 xl1 SAE s1 VDD VSS c_dly
-xl2 s1 s2 VDD VSS c_dly
-xl3 s2 s3 VDD VSS c_dly
-xl4 s3 SAED1 VDD VSS c_dly
+xl4 s1 SAED1 VDD VSS c_dly
 xl5 SAED1 s5 VDD VSS c_dly
 xl6 s5 s6 VDD VSS c_dly
 xl7 s6 SAED2B VDD VSS c_dly

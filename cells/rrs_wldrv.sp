@@ -2,13 +2,13 @@
 * Load: 32 pass-gate gates (nfet 0.42 x 2 um) plus about 10 fF of wire. Only the 16 pass gates on
 * the cells' '0' side form a channel, so the line is about 0.12 pF (0.25 pF if all 32 did).
 * The WL fall after WLEN falls is on the replica's untracked path (review R1). Any falling WL has
-* to pass a PMOS pull-up (L >= 0.25) and then an NMOS, so that pull-up node is kept light: a local
-* inverter WLEN -> WB drives only a wide pull-down XX on WL, and ends the wordline in two small
-* stages. The NAND3 -> driver-inverter path carries the rise and turns the driver PMOS off a little
-* later; XX overpowers the driver PMOS for that short overlap (about 6:1 in drive at ss).
-* Pin loads: WLEN about 45 fF, PA and PB about 10 fF each (see the wldrv dev bench).
+* to pass a PMOS pull-up (L >= 0.25) and then an NMOS, so the end takes another path: KILL, from
+* the control, drives only a wide pull-down XX on WL. The NAND3 -> driver-inverter path carries
+* the rise and turns the driver PMOS off a little later; XX overpowers the driver PMOS for that
+* short overlap (about 6:1 in drive at ss).
+* Pin loads: WLEN about 12 fF, KILL about 18 fF, PA and PB about 10 fF each.
 * Junction areas: lone diffusion end W x 0.29 um; inner nodes of the NAND3 stack W x 0.15 um.
-.subckt rrs_wldrv PA PB WLEN CLMP WL VDD VSS
+.subckt rrs_wldrv PA PB WLEN KILL CLMP WL VDD VSS
 * ---- NAND3 NB = not(PA & PB & WLEN); NB drives the driver PMOS gate ----
 * WLEN pull-up: only ends the driver-PMOS overlap after WLEN falls (XX has already pulled WL down);
 * 3 um keeps WLEN's load small and the overlap under about 0.25 ns at ss
@@ -27,15 +27,12 @@ xnb  N2 PB   VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.9 as=1.74 pd=6 ps=1
 xdp  WL NB VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.25 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * NMOS: only holds unselected WLs low while WLEN is high (XX does the fast fall): 1 um
 xdn  WL NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- fast end of the wordline: WB = not WLEN, XX pulls WL down ----
-* local inverter PMOS: the first of the two critical stages; 14 um charges the 12 um XX gate
-* (about 20 fF) as WLEN falls; wider buys little, as the rest of the delay is WLEN's own edge.
-* Its NMOS only has to drop WB before NB falls (2 um)
-xip  WB WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.25 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xin  WB WLEN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- fast end of the wordline: KILL pulls WL down ----
+* KILL comes from the control two gates after the replica detector (review R1), so the
+* wordline's end does not wait for WLEN's buffered edge and this driver's NAND3
 * pull-down: 12 um discharges the 0.12 pF line in about 60 ps at ss against the 14 um PMOS still on
-* (4.3 mA against 0.75 mA); also holds every WL low while WLEN is low
-xxx  WL WB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* (4.3 mA against 0.75 mA) until NB rises
+xxx  WL KILL VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * retention clamp: always-on NMOS from WL to VSS, gate CLMP; 1 um holds WL against the driver
 * PMOS's off current with a wide margin, and adds only about 1 fF to WL
 xcl  WL CLMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

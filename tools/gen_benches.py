@@ -150,7 +150,7 @@ def read_checks(seq: Seq, vh="vh", with_split=True, with_access=True, tag=""):
                 c.append(f"let tacc = max(tacc, a{k}_{i} - {tk + 0.05:.3f}e-9)")
         if with_split:
             c.append(f"meas tran ts{k} when v(xm.sae)=$&vh rise=1 from={tk:.3f}n to={te:.3f}n")
-            c.append(f"meas tran tt{k} when v(xm.xctrl.tripr)=$&vh rise=1 from={tk:.3f}n to={te:.3f}n")
+            c.append(f"meas tran tt{k} when v(xm.xctrl.killb)=$&vh fall=1 from={tk:.3f}n to={te:.3f}n")
             for col in range(N):
                 c.append(f"meas tran s{k}_{col} find d{col} at=ts{k}")
                 c.append(f"meas tran r{k}_{col} find d{col} at=tt{k}")
@@ -161,12 +161,12 @@ def read_checks(seq: Seq, vh="vh", with_split=True, with_access=True, tag=""):
     return c
 
 
-def control_common(tstop_ns, save, tmax="20p"):
+def control_common(tstop_ns, save, tmax="500p"):
     return [
         ".control",
         "set num_threads=1",
         "save " + " ".join(save),
-        f"tran 10p {tstop_ns:.1f}n 0 {tmax}",
+        f"tran 50p {tstop_ns:.1f}n 0 {tmax}",
         "let vh = vecmax(v(vdd))/2",
         "let err = 0",
         "let tacc = 0",
@@ -184,7 +184,7 @@ def bl_diffs():
 def save_reads(with_split=True):
     s = ["v(clk)", "v(rdy)", "v(vdd)"] + [f"v(q{i})" for i in range(N)]
     if with_split:
-        s += ["v(xm.sae)", "v(xm.xctrl.tripr)"] + [f"v(xm.bl{c})" for c in range(N)] + [f"v(xm.blb{c})" for c in range(N)]
+        s += ["v(xm.sae)", "v(xm.xctrl.killb)"] + [f"v(xm.bl{c})" for c in range(N)] + [f"v(xm.blb{c})" for c in range(N)]
     return s
 
 

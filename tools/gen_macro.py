@@ -12,7 +12,7 @@ N = 16
 # wiring estimates (fF), removed when the macro is drawn: global control lines run along the
 # 16 columns (about 80 um of metal 2 at about 0.15 fF/um plus via stubs)
 WIRE_FF = {
-    "GCLK": 30, "PCHB": 20, "WEN": 15, "SAE": 15, "LAT": 15, "WLEN": 15, "CLMP": 10,
+    "GCLK": 30, "PCHB": 20, "WEN": 15, "SAE": 15, "LAT": 15, "WLEN": 15, "KILL": 15, "CLMP": 10,
     "ACT": 10, "VGND": 20,
 }
 PRED_WIRE_FF = 15   # each predecode line over four wordline drivers
@@ -36,7 +36,7 @@ def main() -> None:
     # control
     o.append("* control")
     o.append("xctrl CLK RET TEST TCE TWE TA0 TA1 TA2 TA3 TD0 TD1 CEQ WEQ RBLN RWL VGND")
-    o.append("+ GCLK TESTB TNCE TNWE TNA0 TNA1 TNA2 TNA3 TND0 TND1 PCHB WLEN WEN SAE LAT ACT CLMP RDY VDD_CTL VSS rrs_ctrl")
+    o.append("+ GCLK TESTB TNCE TNWE TNA0 TNA1 TNA2 TNA3 TND0 TND1 PCHB WLEN KILL WEN SAE LAT ACT CLMP RDY VDD_CTL VSS rrs_ctrl")
     # flops
     o.append("* input flops: TEST selects the test port (TN active low); MARGIN has no test input")
     o.append("xfce CE TNCE TEST TESTB GCLK CEQ CEQB VDD_CTL VSS rrs_dff")
@@ -51,8 +51,8 @@ def main() -> None:
     o.append("* predecode and wordline drivers: row r = 4*(A3A2) + (A1A0)")
     o.append("xpd AQ0 AQ1 AQ2 AQ3 PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 VDD_WL VSS rrs_predec")
     for r in range(N):
-        o.append(f"xwl{r} PA{r % 4} PB{r // 4} WLEN CLMP WL{r} VDD_WL VSS rrs_wldrv")
-    o.append("xwlr VDD_WL VDD_WL WLEN CLMP RWL VDD_WL VSS rrs_wldrv")
+        o.append(f"xwl{r} PA{r % 4} PB{r // 4} WLEN KILL CLMP WL{r} VDD_WL VSS rrs_wldrv")
+    o.append("xwlr VDD_WL VDD_WL WLEN KILL CLMP RWL VDD_WL VSS rrs_wldrv")
     # array, replica, footer
     bl = " ".join(f"BL{c}" for c in range(N))
     blb = " ".join(f"BLB{c}" for c in range(N))

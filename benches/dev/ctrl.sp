@@ -7,6 +7,7 @@
 .include ../../cells/rrs_rcell.sp
 .include ../../cells/rrs_rpch.sp
 .include ../../cells/rrs_replica.sp
+.include ../../cells/rrs_wldrv.sp
 .param vdd=1.8
 .temp 27
 .option gmin=1e-15
@@ -27,23 +28,31 @@ rms msi ms 1k
 emsb msb 0 vdd ms 1
 vtest test 0 0
 x1 clk ret test 0 0 0 0 0 0 0 0 ce weq rbln rwl vgnd
-+ gclk testb tnce tnwe tna0 tna1 tna2 tna3 tnd0 tnd1 pchb wlen wen sae lat act clmp rdy vdd vss rrs_ctrl
-* RWL driver stand-in
-xi1 wlen wlb vdd vss inv1
-xi2 wlb rwl vdd vss inv2
-.subckt inv1 a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends
-.subckt inv2 a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-.ends
++ gclk testb tnce tnwe tna0 tna1 tna2 tna3 tnd0 tnd1 pchb wlen kill wen sae lat act clmp rdy vdd vss rrs_ctrl
+* the replica wordline driver, and 16 more drivers' WLEN load (their rows unselected)
+xrwl vdd vdd wlen kill clmp rwl vdd vss rrs_wldrv
+xo0 0 vdd wlen kill clmp wo0 vdd vss rrs_wldrv
+xo1 0 vdd wlen kill clmp wo1 vdd vss rrs_wldrv
+xo2 0 vdd wlen kill clmp wo2 vdd vss rrs_wldrv
+xo3 0 vdd wlen kill clmp wo3 vdd vss rrs_wldrv
+xo4 0 vdd wlen kill clmp wo4 vdd vss rrs_wldrv
+xo5 0 vdd wlen kill clmp wo5 vdd vss rrs_wldrv
+xo6 0 vdd wlen kill clmp wo6 vdd vss rrs_wldrv
+xo7 0 vdd wlen kill clmp wo7 vdd vss rrs_wldrv
+xo8 0 vdd wlen kill clmp wo8 vdd vss rrs_wldrv
+xo9 0 vdd wlen kill clmp wo9 vdd vss rrs_wldrv
+xo10 0 vdd wlen kill clmp wo10 vdd vss rrs_wldrv
+xo11 0 vdd wlen kill clmp wo11 vdd vss rrs_wldrv
+xo12 0 vdd wlen kill clmp wo12 vdd vss rrs_wldrv
+xo13 0 vdd wlen kill clmp wo13 vdd vss rrs_wldrv
+xo14 0 vdd wlen kill clmp wo14 vdd vss rrs_wldrv
+xo15 vdd vdd wlen kill clmp wo15 vdd vss rrs_wldrv
+cwo15 wo15 0 250f
 xrep rbln rblf rwl pchb ms msb vgnd vdd vss rrs_replica
 * fan-out loads
 cg gclk 0 60f
 cp pchb 0 150f
-cwl wlen 0 100f
+cwl wlen 0 15f
 cwe wen 0 80f
 csae sae 0 100f
 clat lat 0 60f
@@ -52,8 +61,8 @@ ccl clmp 0 30f
 crdy rdy 0 20f
 .control
 set num_threads=1
-save v(clk) v(gclk) v(rdy) v(pchb) v(wlen) v(rwl) v(rbln) v(rblf) v(sae) v(lat) v(wen) v(act) v(ret) v(x1.busy) v(x1.stop) v(x1.go) v(x1.vlow) v(x1.retg) v(x1.x)
+save v(x1.tripr) v(x1.wleni) v(x1.wlenb) v(x1.gob) v(x1.go) v(kill) v(clk) v(gclk) v(rdy) v(pchb) v(wlen) v(rwl) v(rbln) v(rblf) v(sae) v(lat) v(wen) v(act) v(ret) v(x1.busy) v(x1.stop) v(x1.go) v(x1.vlow) v(x1.retg) v(x1.x)
 tran 5p 80n
-wrdata /tmp/lead/ctrl.txt v(clk) v(gclk) v(rdy) v(pchb) v(wlen) v(rwl) v(rbln) v(rblf) v(sae) v(lat) v(wen) v(act) v(x1.busy) v(x1.stop) v(x1.vlow) v(x1.retg)
+wrdata /tmp/lead/ctrl.txt v(x1.tripr) v(x1.wleni) v(x1.wlenb) v(x1.gob) v(x1.go) v(kill) v(clk) v(gclk) v(rdy) v(pchb) v(wlen) v(rwl) v(rbln) v(rblf) v(sae) v(lat) v(wen) v(act) v(x1.busy) v(x1.stop) v(x1.vlow) v(x1.retg)
 .endc
 .end

@@ -2,9 +2,10 @@
 * 16 x 16 rrs_array and 16 rrs_rcell (all wordlines low, every bitline and the replica bitline
 * at VDD, as the precharge holds them in retention) on rrs_footer. The footer's VSS and the
 * array's VSS each return through their own 0 V source, so the footer current is read apart.
-* Retention (ACT=0): operating point at gmin 1e-15, 1e-16 and 1e-12 (ngspice puts gmin across
-* every junction, which at tt is as large as the array's leakage), then a transient from
-* VGND at VSS (the state just after ACT falls) to show the operating point is where VGND settles.
+* Retention (ACT=0): operating point, by continuation in ACT, at gmin 1e-15, 1e-16 and 1e-12
+* (ngspice puts gmin across every junction, which at tt is many times the array's leakage),
+* then a transient from VGND at VSS (the state just after ACT falls) to show that the
+* operating point is where VGND settles.
 * Read (ACT=VDD): row 0 and four replica wordlines high, bitlines held at VDD (the worst case
 * for the current), operating point: VGND bounce and the footer current.
 * Corner: set the .lib section, VDD and TEMP below (tt 1.8 27, ss 1.62 -40, ff 1.98 85,
@@ -65,20 +66,24 @@ xf vgnd act vdd vssf rrs_footer
 .nodeset v(xa.xr13c0.q)=0.2 v(xa.xr13c0.qb)=1.6 v(xa.xr13c1.q)=1.6 v(xa.xr13c1.qb)=0.2 v(xa.xr13c2.q)=0.2 v(xa.xr13c2.qb)=1.6 v(xa.xr13c3.q)=1.6 v(xa.xr13c3.qb)=0.2 v(xa.xr13c4.q)=0.2 v(xa.xr13c4.qb)=1.6 v(xa.xr13c5.q)=1.6 v(xa.xr13c5.qb)=0.2 v(xa.xr13c6.q)=0.2 v(xa.xr13c6.qb)=1.6 v(xa.xr13c7.q)=1.6 v(xa.xr13c7.qb)=0.2 v(xa.xr13c8.q)=0.2 v(xa.xr13c8.qb)=1.6 v(xa.xr13c9.q)=1.6 v(xa.xr13c9.qb)=0.2 v(xa.xr13c10.q)=0.2 v(xa.xr13c10.qb)=1.6 v(xa.xr13c11.q)=1.6 v(xa.xr13c11.qb)=0.2 v(xa.xr13c12.q)=0.2 v(xa.xr13c12.qb)=1.6 v(xa.xr13c13.q)=1.6 v(xa.xr13c13.qb)=0.2 v(xa.xr13c14.q)=0.2 v(xa.xr13c14.qb)=1.6 v(xa.xr13c15.q)=1.6 v(xa.xr13c15.qb)=0.2
 .nodeset v(xa.xr14c0.q)=1.6 v(xa.xr14c0.qb)=0.2 v(xa.xr14c1.q)=0.2 v(xa.xr14c1.qb)=1.6 v(xa.xr14c2.q)=1.6 v(xa.xr14c2.qb)=0.2 v(xa.xr14c3.q)=0.2 v(xa.xr14c3.qb)=1.6 v(xa.xr14c4.q)=1.6 v(xa.xr14c4.qb)=0.2 v(xa.xr14c5.q)=0.2 v(xa.xr14c5.qb)=1.6 v(xa.xr14c6.q)=1.6 v(xa.xr14c6.qb)=0.2 v(xa.xr14c7.q)=0.2 v(xa.xr14c7.qb)=1.6 v(xa.xr14c8.q)=1.6 v(xa.xr14c8.qb)=0.2 v(xa.xr14c9.q)=0.2 v(xa.xr14c9.qb)=1.6 v(xa.xr14c10.q)=1.6 v(xa.xr14c10.qb)=0.2 v(xa.xr14c11.q)=0.2 v(xa.xr14c11.qb)=1.6 v(xa.xr14c12.q)=1.6 v(xa.xr14c12.qb)=0.2 v(xa.xr14c13.q)=0.2 v(xa.xr14c13.qb)=1.6 v(xa.xr14c14.q)=1.6 v(xa.xr14c14.qb)=0.2 v(xa.xr14c15.q)=0.2 v(xa.xr14c15.qb)=1.6
 .nodeset v(xa.xr15c0.q)=0.2 v(xa.xr15c0.qb)=1.6 v(xa.xr15c1.q)=1.6 v(xa.xr15c1.qb)=0.2 v(xa.xr15c2.q)=0.2 v(xa.xr15c2.qb)=1.6 v(xa.xr15c3.q)=1.6 v(xa.xr15c3.qb)=0.2 v(xa.xr15c4.q)=0.2 v(xa.xr15c4.qb)=1.6 v(xa.xr15c5.q)=1.6 v(xa.xr15c5.qb)=0.2 v(xa.xr15c6.q)=0.2 v(xa.xr15c6.qb)=1.6 v(xa.xr15c7.q)=1.6 v(xa.xr15c7.qb)=0.2 v(xa.xr15c8.q)=0.2 v(xa.xr15c8.qb)=1.6 v(xa.xr15c9.q)=1.6 v(xa.xr15c9.qb)=0.2 v(xa.xr15c10.q)=0.2 v(xa.xr15c10.qb)=1.6 v(xa.xr15c11.q)=1.6 v(xa.xr15c11.qb)=0.2 v(xa.xr15c12.q)=0.2 v(xa.xr15c12.qb)=1.6 v(xa.xr15c13.q)=1.6 v(xa.xr15c13.qb)=0.2 v(xa.xr15c14.q)=0.2 v(xa.xr15c14.qb)=1.6 v(xa.xr15c15.q)=1.6 v(xa.xr15c15.qb)=0.2
+* retention operating points, by continuation: ACT swept from VDD to 0, each point from the last
+* (a cold operating point at ACT=0 lands every cell on its metastable point at ff, gmin 1e-12)
 .control
 set num_threads=1
 option klu
 set tstop = 5m
-* retention operating points
+op
+let vsup = v(vdd)
+set vs = "$&vsup"
 foreach g 1e-15 1e-16 1e-12
   option gmin=$g
-  op
-  let vg = v(vgnd)*1000
-  let ist = -(i(vdd) + i(vbl))*1e9
-  let ifo = i(vmf)*1e9
-  echo "gmin $g : vgnd_mv = $&vg  i_standby_na = $&ist  i_footer_na = $&ifo"
-  let vsup = v(vdd)
-  set vs = "$&vsup"
+  dc vact $vs 0 -0.05
+  let n = length(v(vgnd)) - 1
+  let vg = v(vgnd)[n]*1000
+  let ist = -(i(vdd)[n] + i(vbl)[n])*1e9
+  let ifo = i(vmf)[n]*1e9
+  let dq = v(xa.xr0c0.q)[n] - v(xa.xr0c0.qb)[n]
+  echo "gmin $g : VGND $&vg mV, standby $&ist nA, footer $&ifo nA, xr0c0 Q-QB $&dq V"
   destroy all
 end
 * retention transient from VGND at VSS
@@ -98,6 +103,6 @@ alter vwr dc = $vs
 op
 let vb = v(vgnd)*1000
 let ifo = i(vmf)*1e6
-echo "read: vgnd_bounce_mv = $&vb  i_footer_ua = $&ifo"
+echo "read: VGND $&vb mV, footer $&ifo uA"
 .endc
 .end

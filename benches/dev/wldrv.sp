@@ -9,7 +9,9 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
-.option gmin=1e-15
+* Leakage: the transient runs on to 20 us (gear integration, 20 ns steps once idle) so that
+* floating stack nodes settle; the current is averaged over 15-20 us.
+.option gmin=1e-15 method=gear
 .include ../../cells/rrs_bitcell.sp
 .include ../../cells/rrs_wldrv.sp
 vdd vdd 0 {vdd}
@@ -30,24 +32,24 @@ xn1 w1 in vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=2
 xp2 wlen w1 vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.25 ad=46.4 as=46.4 pd=320.6 ps=320.6
 xn2 wlen w1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6
 * device under test
-xd pa pb wlen clmp wl vddd vss rrs_wldrv
+xd pa pb wlen kill clmp wl vddd vss rrs_wldrv
 * the other 16 drivers (one stands for the replica row), unselected, their WLs on 0.12 pF
-xu1 0 pb wlen clmp wu vddu vss rrs_wldrv
-xu2 0 pb wlen clmp wu vddu vss rrs_wldrv
-xu3 0 pb wlen clmp wu vddu vss rrs_wldrv
-xu4 0 pb wlen clmp wu vddu vss rrs_wldrv
-xu5 0 pb wlen clmp wu vddu vss rrs_wldrv
-xu6 0 pb wlen clmp wu vddu vss rrs_wldrv
-xu7 0 pb wlen clmp wu vddu vss rrs_wldrv
-xu8 0 pb wlen clmp wu vddu vss rrs_wldrv
-xu9 0 pb wlen clmp wu vddu vss rrs_wldrv
-xu10 0 pb wlen clmp wu vddu vss rrs_wldrv
-xu11 0 pb wlen clmp wu vddu vss rrs_wldrv
-xu12 0 pb wlen clmp wu vddu vss rrs_wldrv
-xu13 0 pb wlen clmp wu vddu vss rrs_wldrv
-xu14 0 pb wlen clmp wu vddu vss rrs_wldrv
-xu15 0 pb wlen clmp wu vddu vss rrs_wldrv
-xu16 0 pb wlen clmp wu vddu vss rrs_wldrv
+xu1 0 pb wlen kill clmp wu vddu vss rrs_wldrv
+xu2 0 pb wlen kill clmp wu vddu vss rrs_wldrv
+xu3 0 pb wlen kill clmp wu vddu vss rrs_wldrv
+xu4 0 pb wlen kill clmp wu vddu vss rrs_wldrv
+xu5 0 pb wlen kill clmp wu vddu vss rrs_wldrv
+xu6 0 pb wlen kill clmp wu vddu vss rrs_wldrv
+xu7 0 pb wlen kill clmp wu vddu vss rrs_wldrv
+xu8 0 pb wlen kill clmp wu vddu vss rrs_wldrv
+xu9 0 pb wlen kill clmp wu vddu vss rrs_wldrv
+xu10 0 pb wlen kill clmp wu vddu vss rrs_wldrv
+xu11 0 pb wlen kill clmp wu vddu vss rrs_wldrv
+xu12 0 pb wlen kill clmp wu vddu vss rrs_wldrv
+xu13 0 pb wlen kill clmp wu vddu vss rrs_wldrv
+xu14 0 pb wlen kill clmp wu vddu vss rrs_wldrv
+xu15 0 pb wlen kill clmp wu vddu vss rrs_wldrv
+xu16 0 pb wlen kill clmp wu vddu vss rrs_wldrv
 cwu wu 0 2p
 * the selected row: 16 cells (32 pass gates) and 10 fF of wire
 .subckt row8 wl vdd vss
@@ -67,7 +69,7 @@ cw wl 0 10f
 .control
 set num_threads=1
 save v(vdd) v(wlen) v(wl) v(pa) i(vddd) i(vddu)
-tran 2p 14n
+tran 2p 20u 0 20n
 let vh = v(vdd)[0]/2
 let vlo = 0.1*v(vdd)[0]
 let vhi = 0.9*v(vdd)[0]
@@ -78,9 +80,9 @@ meas tran wl_fall trig v(wlen) val=$&vh fall=1 targ v(wl) val=$&vh fall=1
 meas tran wl_fall_10 trig v(wlen) val=$&vh fall=1 targ v(wl) val=$&vlo fall=1
 meas tran wl_high max v(wl) from=2n to=3n
 meas tran wl_unsel max v(wl) from=4.5n to=8n
-meas tran wl_ret max v(wl) from=9.5n to=14n
-meas tran i_sel avg i(vddd) from=12n to=14n
-meas tran i_unsel avg i(vddu) from=12n to=14n
+meas tran wl_ret max v(wl) from=9.5n to=20u
+meas tran i_sel avg i(vddd) from=15u to=20u
+meas tran i_unsel avg i(vddu) from=15u to=20u
 let ok = (wl_high gt 0.95*v(vdd)[0]) and (wl_unsel lt 0.1) and (wl_ret lt 0.01)
 if ok
   echo "function = pass"

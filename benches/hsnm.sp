@@ -1,0 +1,116 @@
+* hsnm: hold static noise margin of one cell with the footer engaged.
+* 1. Retention: rrs_array (16 x 16) and 16 rrs_rcell on VGND behind rrs_footer with ACT=0,
+*    every wordline low, every bitline and the replica bitline tied to VDD (the precharge is on
+*    in retention). VGND is the retention operating point, reached by continuation: an
+*    operating point with ACT at VDD (VGND stiff; the checkerboard latches from the nodesets),
+*    then a DC sweep of ACT down to 0, each point starting from the last. A cold operating
+*    point at ACT=0 can land every cell on its metastable point (seen at ff with gmin 1e-12),
+*    so it is not used. Two cells at opposite corners are checked to hold their data.
+* 2. Butterfly: the cell's two half-cells with the loop broken, built with exactly the
+*    devices of rrs_bitcell (tests/test_snm.py holds the lines equal), WL low, BL and BLB at VDD,
+*    NMOS sources on VHS, a source set to the found VGND. One sweep of the shared input VIN
+*    writes both transfer curves: Q1 = f(QB) of the left half and QB2 = g(Q) of the right.
+*    benches/snm.py hsnm (run as post) reads hsnm_vtc.txt and prints hsnm_mv (max square).
+* ngspice puts gmin across every junction; 1e-12 S adds about 2 nA to the array at tt, more
+* than its own leakage, and lifts VGND by 40 mV, so gmin is 1e-15 (1e-16 moves VGND < 0.5 mV).
+* Figures: vg_ret_mv (retention VGND), i_array_na (array and footer from VDD and the bitlines).
+* hsnm_mv is printed by the post script.
+.include ../cells/rrs_array.sp
+.option gmin=1e-15
+vdd vdd 0 {vdd}
+vss vss 0 0
+vbl bl 0 {vdd}
+vwl wl 0 0
+vact act 0 {vdd}
+xa bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl
++ wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl vgnd vdd vss rrs_array
+* stored data: checkerboard, a guess for the first operating point only
+.nodeset v(xa.xr0c0.q)=1.6 v(xa.xr0c0.qb)=0.2 v(xa.xr0c1.q)=0.2 v(xa.xr0c1.qb)=1.6 v(xa.xr0c2.q)=1.6 v(xa.xr0c2.qb)=0.2 v(xa.xr0c3.q)=0.2 v(xa.xr0c3.qb)=1.6 v(xa.xr0c4.q)=1.6 v(xa.xr0c4.qb)=0.2 v(xa.xr0c5.q)=0.2 v(xa.xr0c5.qb)=1.6 v(xa.xr0c6.q)=1.6 v(xa.xr0c6.qb)=0.2 v(xa.xr0c7.q)=0.2 v(xa.xr0c7.qb)=1.6 v(xa.xr0c8.q)=1.6 v(xa.xr0c8.qb)=0.2 v(xa.xr0c9.q)=0.2 v(xa.xr0c9.qb)=1.6 v(xa.xr0c10.q)=1.6 v(xa.xr0c10.qb)=0.2 v(xa.xr0c11.q)=0.2 v(xa.xr0c11.qb)=1.6 v(xa.xr0c12.q)=1.6 v(xa.xr0c12.qb)=0.2 v(xa.xr0c13.q)=0.2 v(xa.xr0c13.qb)=1.6 v(xa.xr0c14.q)=1.6 v(xa.xr0c14.qb)=0.2 v(xa.xr0c15.q)=0.2 v(xa.xr0c15.qb)=1.6
+.nodeset v(xa.xr1c0.q)=0.2 v(xa.xr1c0.qb)=1.6 v(xa.xr1c1.q)=1.6 v(xa.xr1c1.qb)=0.2 v(xa.xr1c2.q)=0.2 v(xa.xr1c2.qb)=1.6 v(xa.xr1c3.q)=1.6 v(xa.xr1c3.qb)=0.2 v(xa.xr1c4.q)=0.2 v(xa.xr1c4.qb)=1.6 v(xa.xr1c5.q)=1.6 v(xa.xr1c5.qb)=0.2 v(xa.xr1c6.q)=0.2 v(xa.xr1c6.qb)=1.6 v(xa.xr1c7.q)=1.6 v(xa.xr1c7.qb)=0.2 v(xa.xr1c8.q)=0.2 v(xa.xr1c8.qb)=1.6 v(xa.xr1c9.q)=1.6 v(xa.xr1c9.qb)=0.2 v(xa.xr1c10.q)=0.2 v(xa.xr1c10.qb)=1.6 v(xa.xr1c11.q)=1.6 v(xa.xr1c11.qb)=0.2 v(xa.xr1c12.q)=0.2 v(xa.xr1c12.qb)=1.6 v(xa.xr1c13.q)=1.6 v(xa.xr1c13.qb)=0.2 v(xa.xr1c14.q)=0.2 v(xa.xr1c14.qb)=1.6 v(xa.xr1c15.q)=1.6 v(xa.xr1c15.qb)=0.2
+.nodeset v(xa.xr2c0.q)=1.6 v(xa.xr2c0.qb)=0.2 v(xa.xr2c1.q)=0.2 v(xa.xr2c1.qb)=1.6 v(xa.xr2c2.q)=1.6 v(xa.xr2c2.qb)=0.2 v(xa.xr2c3.q)=0.2 v(xa.xr2c3.qb)=1.6 v(xa.xr2c4.q)=1.6 v(xa.xr2c4.qb)=0.2 v(xa.xr2c5.q)=0.2 v(xa.xr2c5.qb)=1.6 v(xa.xr2c6.q)=1.6 v(xa.xr2c6.qb)=0.2 v(xa.xr2c7.q)=0.2 v(xa.xr2c7.qb)=1.6 v(xa.xr2c8.q)=1.6 v(xa.xr2c8.qb)=0.2 v(xa.xr2c9.q)=0.2 v(xa.xr2c9.qb)=1.6 v(xa.xr2c10.q)=1.6 v(xa.xr2c10.qb)=0.2 v(xa.xr2c11.q)=0.2 v(xa.xr2c11.qb)=1.6 v(xa.xr2c12.q)=1.6 v(xa.xr2c12.qb)=0.2 v(xa.xr2c13.q)=0.2 v(xa.xr2c13.qb)=1.6 v(xa.xr2c14.q)=1.6 v(xa.xr2c14.qb)=0.2 v(xa.xr2c15.q)=0.2 v(xa.xr2c15.qb)=1.6
+.nodeset v(xa.xr3c0.q)=0.2 v(xa.xr3c0.qb)=1.6 v(xa.xr3c1.q)=1.6 v(xa.xr3c1.qb)=0.2 v(xa.xr3c2.q)=0.2 v(xa.xr3c2.qb)=1.6 v(xa.xr3c3.q)=1.6 v(xa.xr3c3.qb)=0.2 v(xa.xr3c4.q)=0.2 v(xa.xr3c4.qb)=1.6 v(xa.xr3c5.q)=1.6 v(xa.xr3c5.qb)=0.2 v(xa.xr3c6.q)=0.2 v(xa.xr3c6.qb)=1.6 v(xa.xr3c7.q)=1.6 v(xa.xr3c7.qb)=0.2 v(xa.xr3c8.q)=0.2 v(xa.xr3c8.qb)=1.6 v(xa.xr3c9.q)=1.6 v(xa.xr3c9.qb)=0.2 v(xa.xr3c10.q)=0.2 v(xa.xr3c10.qb)=1.6 v(xa.xr3c11.q)=1.6 v(xa.xr3c11.qb)=0.2 v(xa.xr3c12.q)=0.2 v(xa.xr3c12.qb)=1.6 v(xa.xr3c13.q)=1.6 v(xa.xr3c13.qb)=0.2 v(xa.xr3c14.q)=0.2 v(xa.xr3c14.qb)=1.6 v(xa.xr3c15.q)=1.6 v(xa.xr3c15.qb)=0.2
+.nodeset v(xa.xr4c0.q)=1.6 v(xa.xr4c0.qb)=0.2 v(xa.xr4c1.q)=0.2 v(xa.xr4c1.qb)=1.6 v(xa.xr4c2.q)=1.6 v(xa.xr4c2.qb)=0.2 v(xa.xr4c3.q)=0.2 v(xa.xr4c3.qb)=1.6 v(xa.xr4c4.q)=1.6 v(xa.xr4c4.qb)=0.2 v(xa.xr4c5.q)=0.2 v(xa.xr4c5.qb)=1.6 v(xa.xr4c6.q)=1.6 v(xa.xr4c6.qb)=0.2 v(xa.xr4c7.q)=0.2 v(xa.xr4c7.qb)=1.6 v(xa.xr4c8.q)=1.6 v(xa.xr4c8.qb)=0.2 v(xa.xr4c9.q)=0.2 v(xa.xr4c9.qb)=1.6 v(xa.xr4c10.q)=1.6 v(xa.xr4c10.qb)=0.2 v(xa.xr4c11.q)=0.2 v(xa.xr4c11.qb)=1.6 v(xa.xr4c12.q)=1.6 v(xa.xr4c12.qb)=0.2 v(xa.xr4c13.q)=0.2 v(xa.xr4c13.qb)=1.6 v(xa.xr4c14.q)=1.6 v(xa.xr4c14.qb)=0.2 v(xa.xr4c15.q)=0.2 v(xa.xr4c15.qb)=1.6
+.nodeset v(xa.xr5c0.q)=0.2 v(xa.xr5c0.qb)=1.6 v(xa.xr5c1.q)=1.6 v(xa.xr5c1.qb)=0.2 v(xa.xr5c2.q)=0.2 v(xa.xr5c2.qb)=1.6 v(xa.xr5c3.q)=1.6 v(xa.xr5c3.qb)=0.2 v(xa.xr5c4.q)=0.2 v(xa.xr5c4.qb)=1.6 v(xa.xr5c5.q)=1.6 v(xa.xr5c5.qb)=0.2 v(xa.xr5c6.q)=0.2 v(xa.xr5c6.qb)=1.6 v(xa.xr5c7.q)=1.6 v(xa.xr5c7.qb)=0.2 v(xa.xr5c8.q)=0.2 v(xa.xr5c8.qb)=1.6 v(xa.xr5c9.q)=1.6 v(xa.xr5c9.qb)=0.2 v(xa.xr5c10.q)=0.2 v(xa.xr5c10.qb)=1.6 v(xa.xr5c11.q)=1.6 v(xa.xr5c11.qb)=0.2 v(xa.xr5c12.q)=0.2 v(xa.xr5c12.qb)=1.6 v(xa.xr5c13.q)=1.6 v(xa.xr5c13.qb)=0.2 v(xa.xr5c14.q)=0.2 v(xa.xr5c14.qb)=1.6 v(xa.xr5c15.q)=1.6 v(xa.xr5c15.qb)=0.2
+.nodeset v(xa.xr6c0.q)=1.6 v(xa.xr6c0.qb)=0.2 v(xa.xr6c1.q)=0.2 v(xa.xr6c1.qb)=1.6 v(xa.xr6c2.q)=1.6 v(xa.xr6c2.qb)=0.2 v(xa.xr6c3.q)=0.2 v(xa.xr6c3.qb)=1.6 v(xa.xr6c4.q)=1.6 v(xa.xr6c4.qb)=0.2 v(xa.xr6c5.q)=0.2 v(xa.xr6c5.qb)=1.6 v(xa.xr6c6.q)=1.6 v(xa.xr6c6.qb)=0.2 v(xa.xr6c7.q)=0.2 v(xa.xr6c7.qb)=1.6 v(xa.xr6c8.q)=1.6 v(xa.xr6c8.qb)=0.2 v(xa.xr6c9.q)=0.2 v(xa.xr6c9.qb)=1.6 v(xa.xr6c10.q)=1.6 v(xa.xr6c10.qb)=0.2 v(xa.xr6c11.q)=0.2 v(xa.xr6c11.qb)=1.6 v(xa.xr6c12.q)=1.6 v(xa.xr6c12.qb)=0.2 v(xa.xr6c13.q)=0.2 v(xa.xr6c13.qb)=1.6 v(xa.xr6c14.q)=1.6 v(xa.xr6c14.qb)=0.2 v(xa.xr6c15.q)=0.2 v(xa.xr6c15.qb)=1.6
+.nodeset v(xa.xr7c0.q)=0.2 v(xa.xr7c0.qb)=1.6 v(xa.xr7c1.q)=1.6 v(xa.xr7c1.qb)=0.2 v(xa.xr7c2.q)=0.2 v(xa.xr7c2.qb)=1.6 v(xa.xr7c3.q)=1.6 v(xa.xr7c3.qb)=0.2 v(xa.xr7c4.q)=0.2 v(xa.xr7c4.qb)=1.6 v(xa.xr7c5.q)=1.6 v(xa.xr7c5.qb)=0.2 v(xa.xr7c6.q)=0.2 v(xa.xr7c6.qb)=1.6 v(xa.xr7c7.q)=1.6 v(xa.xr7c7.qb)=0.2 v(xa.xr7c8.q)=0.2 v(xa.xr7c8.qb)=1.6 v(xa.xr7c9.q)=1.6 v(xa.xr7c9.qb)=0.2 v(xa.xr7c10.q)=0.2 v(xa.xr7c10.qb)=1.6 v(xa.xr7c11.q)=1.6 v(xa.xr7c11.qb)=0.2 v(xa.xr7c12.q)=0.2 v(xa.xr7c12.qb)=1.6 v(xa.xr7c13.q)=1.6 v(xa.xr7c13.qb)=0.2 v(xa.xr7c14.q)=0.2 v(xa.xr7c14.qb)=1.6 v(xa.xr7c15.q)=1.6 v(xa.xr7c15.qb)=0.2
+.nodeset v(xa.xr8c0.q)=1.6 v(xa.xr8c0.qb)=0.2 v(xa.xr8c1.q)=0.2 v(xa.xr8c1.qb)=1.6 v(xa.xr8c2.q)=1.6 v(xa.xr8c2.qb)=0.2 v(xa.xr8c3.q)=0.2 v(xa.xr8c3.qb)=1.6 v(xa.xr8c4.q)=1.6 v(xa.xr8c4.qb)=0.2 v(xa.xr8c5.q)=0.2 v(xa.xr8c5.qb)=1.6 v(xa.xr8c6.q)=1.6 v(xa.xr8c6.qb)=0.2 v(xa.xr8c7.q)=0.2 v(xa.xr8c7.qb)=1.6 v(xa.xr8c8.q)=1.6 v(xa.xr8c8.qb)=0.2 v(xa.xr8c9.q)=0.2 v(xa.xr8c9.qb)=1.6 v(xa.xr8c10.q)=1.6 v(xa.xr8c10.qb)=0.2 v(xa.xr8c11.q)=0.2 v(xa.xr8c11.qb)=1.6 v(xa.xr8c12.q)=1.6 v(xa.xr8c12.qb)=0.2 v(xa.xr8c13.q)=0.2 v(xa.xr8c13.qb)=1.6 v(xa.xr8c14.q)=1.6 v(xa.xr8c14.qb)=0.2 v(xa.xr8c15.q)=0.2 v(xa.xr8c15.qb)=1.6
+.nodeset v(xa.xr9c0.q)=0.2 v(xa.xr9c0.qb)=1.6 v(xa.xr9c1.q)=1.6 v(xa.xr9c1.qb)=0.2 v(xa.xr9c2.q)=0.2 v(xa.xr9c2.qb)=1.6 v(xa.xr9c3.q)=1.6 v(xa.xr9c3.qb)=0.2 v(xa.xr9c4.q)=0.2 v(xa.xr9c4.qb)=1.6 v(xa.xr9c5.q)=1.6 v(xa.xr9c5.qb)=0.2 v(xa.xr9c6.q)=0.2 v(xa.xr9c6.qb)=1.6 v(xa.xr9c7.q)=1.6 v(xa.xr9c7.qb)=0.2 v(xa.xr9c8.q)=0.2 v(xa.xr9c8.qb)=1.6 v(xa.xr9c9.q)=1.6 v(xa.xr9c9.qb)=0.2 v(xa.xr9c10.q)=0.2 v(xa.xr9c10.qb)=1.6 v(xa.xr9c11.q)=1.6 v(xa.xr9c11.qb)=0.2 v(xa.xr9c12.q)=0.2 v(xa.xr9c12.qb)=1.6 v(xa.xr9c13.q)=1.6 v(xa.xr9c13.qb)=0.2 v(xa.xr9c14.q)=0.2 v(xa.xr9c14.qb)=1.6 v(xa.xr9c15.q)=1.6 v(xa.xr9c15.qb)=0.2
+.nodeset v(xa.xr10c0.q)=1.6 v(xa.xr10c0.qb)=0.2 v(xa.xr10c1.q)=0.2 v(xa.xr10c1.qb)=1.6 v(xa.xr10c2.q)=1.6 v(xa.xr10c2.qb)=0.2 v(xa.xr10c3.q)=0.2 v(xa.xr10c3.qb)=1.6 v(xa.xr10c4.q)=1.6 v(xa.xr10c4.qb)=0.2 v(xa.xr10c5.q)=0.2 v(xa.xr10c5.qb)=1.6 v(xa.xr10c6.q)=1.6 v(xa.xr10c6.qb)=0.2 v(xa.xr10c7.q)=0.2 v(xa.xr10c7.qb)=1.6 v(xa.xr10c8.q)=1.6 v(xa.xr10c8.qb)=0.2 v(xa.xr10c9.q)=0.2 v(xa.xr10c9.qb)=1.6 v(xa.xr10c10.q)=1.6 v(xa.xr10c10.qb)=0.2 v(xa.xr10c11.q)=0.2 v(xa.xr10c11.qb)=1.6 v(xa.xr10c12.q)=1.6 v(xa.xr10c12.qb)=0.2 v(xa.xr10c13.q)=0.2 v(xa.xr10c13.qb)=1.6 v(xa.xr10c14.q)=1.6 v(xa.xr10c14.qb)=0.2 v(xa.xr10c15.q)=0.2 v(xa.xr10c15.qb)=1.6
+.nodeset v(xa.xr11c0.q)=0.2 v(xa.xr11c0.qb)=1.6 v(xa.xr11c1.q)=1.6 v(xa.xr11c1.qb)=0.2 v(xa.xr11c2.q)=0.2 v(xa.xr11c2.qb)=1.6 v(xa.xr11c3.q)=1.6 v(xa.xr11c3.qb)=0.2 v(xa.xr11c4.q)=0.2 v(xa.xr11c4.qb)=1.6 v(xa.xr11c5.q)=1.6 v(xa.xr11c5.qb)=0.2 v(xa.xr11c6.q)=0.2 v(xa.xr11c6.qb)=1.6 v(xa.xr11c7.q)=1.6 v(xa.xr11c7.qb)=0.2 v(xa.xr11c8.q)=0.2 v(xa.xr11c8.qb)=1.6 v(xa.xr11c9.q)=1.6 v(xa.xr11c9.qb)=0.2 v(xa.xr11c10.q)=0.2 v(xa.xr11c10.qb)=1.6 v(xa.xr11c11.q)=1.6 v(xa.xr11c11.qb)=0.2 v(xa.xr11c12.q)=0.2 v(xa.xr11c12.qb)=1.6 v(xa.xr11c13.q)=1.6 v(xa.xr11c13.qb)=0.2 v(xa.xr11c14.q)=0.2 v(xa.xr11c14.qb)=1.6 v(xa.xr11c15.q)=1.6 v(xa.xr11c15.qb)=0.2
+.nodeset v(xa.xr12c0.q)=1.6 v(xa.xr12c0.qb)=0.2 v(xa.xr12c1.q)=0.2 v(xa.xr12c1.qb)=1.6 v(xa.xr12c2.q)=1.6 v(xa.xr12c2.qb)=0.2 v(xa.xr12c3.q)=0.2 v(xa.xr12c3.qb)=1.6 v(xa.xr12c4.q)=1.6 v(xa.xr12c4.qb)=0.2 v(xa.xr12c5.q)=0.2 v(xa.xr12c5.qb)=1.6 v(xa.xr12c6.q)=1.6 v(xa.xr12c6.qb)=0.2 v(xa.xr12c7.q)=0.2 v(xa.xr12c7.qb)=1.6 v(xa.xr12c8.q)=1.6 v(xa.xr12c8.qb)=0.2 v(xa.xr12c9.q)=0.2 v(xa.xr12c9.qb)=1.6 v(xa.xr12c10.q)=1.6 v(xa.xr12c10.qb)=0.2 v(xa.xr12c11.q)=0.2 v(xa.xr12c11.qb)=1.6 v(xa.xr12c12.q)=1.6 v(xa.xr12c12.qb)=0.2 v(xa.xr12c13.q)=0.2 v(xa.xr12c13.qb)=1.6 v(xa.xr12c14.q)=1.6 v(xa.xr12c14.qb)=0.2 v(xa.xr12c15.q)=0.2 v(xa.xr12c15.qb)=1.6
+.nodeset v(xa.xr13c0.q)=0.2 v(xa.xr13c0.qb)=1.6 v(xa.xr13c1.q)=1.6 v(xa.xr13c1.qb)=0.2 v(xa.xr13c2.q)=0.2 v(xa.xr13c2.qb)=1.6 v(xa.xr13c3.q)=1.6 v(xa.xr13c3.qb)=0.2 v(xa.xr13c4.q)=0.2 v(xa.xr13c4.qb)=1.6 v(xa.xr13c5.q)=1.6 v(xa.xr13c5.qb)=0.2 v(xa.xr13c6.q)=0.2 v(xa.xr13c6.qb)=1.6 v(xa.xr13c7.q)=1.6 v(xa.xr13c7.qb)=0.2 v(xa.xr13c8.q)=0.2 v(xa.xr13c8.qb)=1.6 v(xa.xr13c9.q)=1.6 v(xa.xr13c9.qb)=0.2 v(xa.xr13c10.q)=0.2 v(xa.xr13c10.qb)=1.6 v(xa.xr13c11.q)=1.6 v(xa.xr13c11.qb)=0.2 v(xa.xr13c12.q)=0.2 v(xa.xr13c12.qb)=1.6 v(xa.xr13c13.q)=1.6 v(xa.xr13c13.qb)=0.2 v(xa.xr13c14.q)=0.2 v(xa.xr13c14.qb)=1.6 v(xa.xr13c15.q)=1.6 v(xa.xr13c15.qb)=0.2
+.nodeset v(xa.xr14c0.q)=1.6 v(xa.xr14c0.qb)=0.2 v(xa.xr14c1.q)=0.2 v(xa.xr14c1.qb)=1.6 v(xa.xr14c2.q)=1.6 v(xa.xr14c2.qb)=0.2 v(xa.xr14c3.q)=0.2 v(xa.xr14c3.qb)=1.6 v(xa.xr14c4.q)=1.6 v(xa.xr14c4.qb)=0.2 v(xa.xr14c5.q)=0.2 v(xa.xr14c5.qb)=1.6 v(xa.xr14c6.q)=1.6 v(xa.xr14c6.qb)=0.2 v(xa.xr14c7.q)=0.2 v(xa.xr14c7.qb)=1.6 v(xa.xr14c8.q)=1.6 v(xa.xr14c8.qb)=0.2 v(xa.xr14c9.q)=0.2 v(xa.xr14c9.qb)=1.6 v(xa.xr14c10.q)=1.6 v(xa.xr14c10.qb)=0.2 v(xa.xr14c11.q)=0.2 v(xa.xr14c11.qb)=1.6 v(xa.xr14c12.q)=1.6 v(xa.xr14c12.qb)=0.2 v(xa.xr14c13.q)=0.2 v(xa.xr14c13.qb)=1.6 v(xa.xr14c14.q)=1.6 v(xa.xr14c14.qb)=0.2 v(xa.xr14c15.q)=0.2 v(xa.xr14c15.qb)=1.6
+.nodeset v(xa.xr15c0.q)=0.2 v(xa.xr15c0.qb)=1.6 v(xa.xr15c1.q)=1.6 v(xa.xr15c1.qb)=0.2 v(xa.xr15c2.q)=0.2 v(xa.xr15c2.qb)=1.6 v(xa.xr15c3.q)=1.6 v(xa.xr15c3.qb)=0.2 v(xa.xr15c4.q)=0.2 v(xa.xr15c4.qb)=1.6 v(xa.xr15c5.q)=1.6 v(xa.xr15c5.qb)=0.2 v(xa.xr15c6.q)=0.2 v(xa.xr15c6.qb)=1.6 v(xa.xr15c7.q)=1.6 v(xa.xr15c7.qb)=0.2 v(xa.xr15c8.q)=0.2 v(xa.xr15c8.qb)=1.6 v(xa.xr15c9.q)=1.6 v(xa.xr15c9.qb)=0.2 v(xa.xr15c10.q)=0.2 v(xa.xr15c10.qb)=1.6 v(xa.xr15c11.q)=1.6 v(xa.xr15c11.qb)=0.2 v(xa.xr15c12.q)=0.2 v(xa.xr15c12.qb)=1.6 v(xa.xr15c13.q)=1.6 v(xa.xr15c13.qb)=0.2 v(xa.xr15c14.q)=0.2 v(xa.xr15c14.qb)=1.6 v(xa.xr15c15.q)=1.6 v(xa.xr15c15.qb)=0.2
+* replica column: 16 cells, replica bitline at VDD, wordlines low
+xr0 bl wl wl vgnd vdd vss rrs_rcell
+xr1 bl wl wl vgnd vdd vss rrs_rcell
+xr2 bl wl wl vgnd vdd vss rrs_rcell
+xr3 bl wl wl vgnd vdd vss rrs_rcell
+xr4 bl wl wl vgnd vdd vss rrs_rcell
+xr5 bl wl wl vgnd vdd vss rrs_rcell
+xr6 bl wl wl vgnd vdd vss rrs_rcell
+xr7 bl wl wl vgnd vdd vss rrs_rcell
+xr8 bl wl wl vgnd vdd vss rrs_rcell
+xr9 bl wl wl vgnd vdd vss rrs_rcell
+xr10 bl wl wl vgnd vdd vss rrs_rcell
+xr11 bl wl wl vgnd vdd vss rrs_rcell
+xr12 bl wl wl vgnd vdd vss rrs_rcell
+xr13 bl wl wl vgnd vdd vss rrs_rcell
+xr14 bl wl wl vgnd vdd vss rrs_rcell
+xr15 bl wl wl vgnd vdd vss rrs_rcell
+xf vgnd act vdd vss rrs_footer
+* pin: open (1e15 Ohm passes 0.3 fA) while VGND is found; 1 Ohm to the held copy VHS for the
+* butterfly sweep, so the array's slow VGND node does not drag every sweep point
+rpin vgnd vhs 1e15
+* half-cells: the devices of rrs_bitcell, line for line
+.subckt snm_half_l BL WL Q QB VGND VDD VSS
+xpg1 BL WL Q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0 pd=1.42 ps=0
+xpd1 Q QB VGND VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xpu1 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends snm_half_l
+.subckt snm_half_r BLB WL Q QB VGND VDD VSS
+xpg2 BLB WL QB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0 pd=1.42 ps=0
+xpd2 QB Q VGND VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xpu2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends snm_half_r
+* butterfly: its own supply, so the array's current is read apart; VHS holds the sources
+vdh vdh 0 {vdd}
+vhs vhs 0 0.25
+vin vin 0 0
+xhl vdh wl q1 vin vhs vdh vss snm_half_l
+xhr vdh wl vin qb2 vhs vdh vss snm_half_r
+.control
+set num_threads=1
+option klu
+* 1. retention VGND by continuation from the active state
+op
+let vsup = v(vdd)
+set vs = "$&vsup"
+dc vact $vs 0 -0.05
+let n = length(v(vgnd)) - 1
+let vg = v(vgnd)[n]
+let ia = -(i(vdd)[n] + i(vbl)[n])*1e9
+let dqa = v(xa.xr0c0.q)[n] - v(xa.xr0c0.qb)[n]
+let dqb = v(xa.xr15c14.qb)[n] - v(xa.xr15c14.q)[n]
+let dmin = $vs/2
+if dqa < dmin
+  echo "error: the array lost its data in retention (xr0c0 dq = $&dqa)"
+  quit 1
+end
+if dqb < dmin
+  echo "error: the array lost its data in retention (xr15c14 dq = $&dqb)"
+  quit 1
+end
+let vgm = vg*1000
+echo "vg_ret_mv = $&vgm"
+echo "i_array_na = $&ia"
+* 2. hold butterfly at that VGND
+alter vhs dc = $&vg
+alter rpin r = 1
+save v(q1) v(qb2)
+dc vin 0 $vs 0.005
+set wr_singlescale
+set wr_vecnames
+wrdata hsnm_vtc.txt v(q1) v(qb2)
+.endc
+.end

@@ -1,0 +1,54 @@
+# Design notes
+
+Each design failure met while building the macro, with its cause and its fix. Figures name the
+run that made them (bench or dev deck, corner, schematic).
+
+## Control (rrs_ctrl)
+
+1. **A gate parameter named `ln` broke every instance.** ngspice reads `ln` in an expression as
+   the natural-log function, so `l={ln}` failed to parse. Fix: the primitives' length
+   parameters are named `lenn` and `lenp`.
+2. **The precharge was off while idle.** PCHB was buffered from BUSYB instead of BUSY, so the
+   lines floated low between accesses and RDY (which waits for RBL) never rose (dev deck
+   benches/dev/ctrl.sp, tt). Fix: PCHB follows BUSY through two inverters.
+3. **The start pulse did not set BUSY.** Three minimum inverters gave a pulse of about 60 ps, too
+   short for the weak NAND latch driving about 20 fF (dev deck, tt: BUSY peaked at 0.34 V). Fix:
+   the pulse comes from three delay stages (about 0.3 ns) and the set NAND is 1.26/2.52 um.
+4. **The delay stage was ten times slower than its comment.** L 0.8 um devices into a 1 um2 gate
+   load gave about 1 ns a stage, so GO came 3.9 ns after BUSY (dev deck, tt). Fix: the stage is
+   0.84/0.25 p, 0.42/0.25 n into a 0.84/0.5 gate: 95 ps at tt, 145 ps at ss, 75 ps at ff
+   (8-stage chain, standalone deck).
+5. **A second wordline pulse after every write.** STOP was cleared when BUSY fell, while GO (BUSY
+   delayed) was still high, so WLEN rose again during the restore (found by reading the logic
+   against the dev deck's waveforms). Fix: STOP is cleared by GO, and GOB includes BUSY.
+6. **The VGND-low detector would have run in retention.** Its enable was NOR(RETG, VLOW) taken as
+   active low, so it drew its bias current whenever RETG was set. Fix: DEN = NOR(RETG, VLOW) is
+   the active-high enable; the current sources' gates take DENB.
+7. **The replica detector tripped late and slowly.** A NOR2 with 2/0.25 series PMOS and a 0.42/0.15
+   NMOS switched near 0.45 V, where RBL has slowed, so WLEN fell 0.65 ns after RBL crossed VDD/2
+   (dev deck, tt). Fix: 6/0.25 series PMOS and a 0.42/1 NMOS on RBL; the threshold cannot pass
+   about VDD - |Vtp|, so the remaining delay is set by the buffers after it.
+8. **WLEN rose over 3 ns.** The wordline drivers load WLEN with about 25 um of gate each (0.6 pF
+   over 17 drivers), and the NOR3 drove it directly (macro, probe run, tt: WLEN 0.08 V to 1.06 V
+   in 3 ns; access 8 ns). Fix: a two-stage buffer (6/12 then 24/48 um) after the NOR3; GCLK's
+   driver doubled; LAT now opens two delay stages after SAE instead of four.
+
+## Column (rrs_precharge_wd, rrs_sa, rrs_dout)
+
+9. **The 4 x 4 um MIM bitline load broke the slow-bitline rule at ff.** 61 fF gave 0.52 mV/ps and
+   a 200 mV split in 0.49 ns at ff (benches/dev/column.sp). Fix: 4.5 x 4.5 um, C_BL about 71 fF:
+   0.25 to 0.44 mV/ps over the five corners.
+10. **LAT to Q was 0.53 ns at ss.** The output latch's input shares charge with the sense
+    amplifier's weak output inverter when LAT opens. Fix: SA output inverter 2/1 um, output latch
+    pass gate 0.84/1.26 um and output inverter 3/1.5 um: 0.40 ns at ss, 0.26 ns at tt (column.sp).
+11. **The write is limited hot, not cold.** The shortest wordline that flips the cell, by bisection
+    in column.sp: tt 0.49, ss 0.47, ff 0.54, slow_n_fast_p 0.45, fast_n_slow_p 0.63 ns; the pass
+    gate loses current hot. The control's minimum write width (eight delay stages) is checked
+    against it at every corner by rw's write_flip_before_wl_fall_ns.
+
+## Simulation
+
+12. **A 10 ps step limit made the macro unsimulable in CI.** With `tran 10p` and no maximum step,
+    ngspice kept the step at 10 ps: 4038 timepoints and 508 s for 40 ns of the macro (probe run,
+    tt, KLU). With the maximum step at 500 ps the truncation-error control sets the step: 297
+    timepoints and 48 s for the same 40 ns.
