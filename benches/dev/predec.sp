@@ -22,6 +22,9 @@ vss vss 0 0
 * WLEN pulses high 0.5-1.25 ns after each address change, as in an access
 vwlens wlens 0 pwl(0 0 1.5n 0 1.65n {vdd} 2.25n {vdd} 2.4n 0 3n 0 3.15n {vdd} 3.75n {vdd} 3.9n 0 4.5n 0 4.65n {vdd} 5.25n {vdd} 5.4n 0 6n 0 6.15n {vdd} 6.75n {vdd} 6.9n 0 7.5n 0 7.65n {vdd} 8.25n {vdd} 8.4n 0 9n 0 9.15n {vdd} 9.75n {vdd} 9.9n 0 10.5n 0 10.65n {vdd} 11.25n {vdd} 11.4n 0 12n 0 12.15n {vdd} 12.75n {vdd} 12.9n 0 13.5n 0 13.65n {vdd} 14.25n {vdd} 14.4n 0 15n 0 15.15n {vdd} 15.75n {vdd} 15.9n 0 16.5n 0 16.65n {vdd} 17.25n {vdd} 17.4n 0 18n 0 18.15n {vdd} 18.75n {vdd} 18.9n 0 19.5n 0 19.65n {vdd} 20.25n {vdd} 20.4n 0 21n 0 21.15n {vdd} 21.75n {vdd} 21.9n 0 22.5n 0 22.65n {vdd} 23.25n {vdd} 23.4n 0 24n 0 24.15n {vdd} 24.75n {vdd} 24.9n 0 25.5n 0 25.65n {vdd} 26.25n {vdd} 26.4n 0)
 rwlen wlens wlen 100
+* KILL, the control's fast wordline end, as the complement of WLEN (a 1 kOhm-fed inverter)
+xkp kill wlen vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkn kill wlen vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vclmp clmp 0 0
 va0 as0 0 pwl(0 0 2.425n 0 2.575n {vdd} 3.925n {vdd} 4.075n 0 5.425n 0 5.575n {vdd} 8.425n {vdd} 8.575n 0 11.425n 0 11.575n {vdd} 12.925n {vdd} 13.075n 0 14.425n 0 14.575n {vdd} 15.925n {vdd} 16.075n 0 20.425n 0 20.575n {vdd} 24.925n {vdd} 25.075n 0)
 va1 as1 0 pwl(0 0 3.925n 0 4.075n {vdd} 8.425n {vdd} 8.575n 0 11.425n 0 11.575n {vdd} 12.925n {vdd} 13.075n 0 15.925n 0 16.075n {vdd} 17.425n {vdd} 17.575n 0 18.925n 0 19.075n {vdd} 20.425n {vdd} 20.575n 0 21.925n 0 22.075n {vdd} 23.425n {vdd} 23.575n 0 24.925n 0 25.075n {vdd})

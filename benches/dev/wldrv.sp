@@ -1,4 +1,5 @@
 * wldrv: dev bench of rrs_wldrv (function, delays, retention leakage).
+* KILL is driven as the complement of WLEN (node w1), standing in for the control's KILL.
 * One selected driver loaded by a real row (16 rrs_bitcell, bitlines at VDD, each cell holding
 * data so that its '0'-side pass gate forms a channel) plus 10 fF of wire, and 16 unselected
 * drivers on the same WLEN. WLEN comes from an inverter sized for about 80 ps edges at tt.
@@ -32,24 +33,24 @@ xn1 w1 in vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=2
 xp2 wlen w1 vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.25 ad=46.4 as=46.4 pd=320.6 ps=320.6
 xn2 wlen w1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6
 * device under test
-xd pa pb wlen kill clmp wl vddd vss rrs_wldrv
+xd pa pb wlen w1 clmp wl vddd vss rrs_wldrv
 * the other 16 drivers (one stands for the replica row), unselected, their WLs on 0.12 pF
-xu1 0 pb wlen kill clmp wu vddu vss rrs_wldrv
-xu2 0 pb wlen kill clmp wu vddu vss rrs_wldrv
-xu3 0 pb wlen kill clmp wu vddu vss rrs_wldrv
-xu4 0 pb wlen kill clmp wu vddu vss rrs_wldrv
-xu5 0 pb wlen kill clmp wu vddu vss rrs_wldrv
-xu6 0 pb wlen kill clmp wu vddu vss rrs_wldrv
-xu7 0 pb wlen kill clmp wu vddu vss rrs_wldrv
-xu8 0 pb wlen kill clmp wu vddu vss rrs_wldrv
-xu9 0 pb wlen kill clmp wu vddu vss rrs_wldrv
-xu10 0 pb wlen kill clmp wu vddu vss rrs_wldrv
-xu11 0 pb wlen kill clmp wu vddu vss rrs_wldrv
-xu12 0 pb wlen kill clmp wu vddu vss rrs_wldrv
-xu13 0 pb wlen kill clmp wu vddu vss rrs_wldrv
-xu14 0 pb wlen kill clmp wu vddu vss rrs_wldrv
-xu15 0 pb wlen kill clmp wu vddu vss rrs_wldrv
-xu16 0 pb wlen kill clmp wu vddu vss rrs_wldrv
+xu1 0 pb wlen w1 clmp wu vddu vss rrs_wldrv
+xu2 0 pb wlen w1 clmp wu vddu vss rrs_wldrv
+xu3 0 pb wlen w1 clmp wu vddu vss rrs_wldrv
+xu4 0 pb wlen w1 clmp wu vddu vss rrs_wldrv
+xu5 0 pb wlen w1 clmp wu vddu vss rrs_wldrv
+xu6 0 pb wlen w1 clmp wu vddu vss rrs_wldrv
+xu7 0 pb wlen w1 clmp wu vddu vss rrs_wldrv
+xu8 0 pb wlen w1 clmp wu vddu vss rrs_wldrv
+xu9 0 pb wlen w1 clmp wu vddu vss rrs_wldrv
+xu10 0 pb wlen w1 clmp wu vddu vss rrs_wldrv
+xu11 0 pb wlen w1 clmp wu vddu vss rrs_wldrv
+xu12 0 pb wlen w1 clmp wu vddu vss rrs_wldrv
+xu13 0 pb wlen w1 clmp wu vddu vss rrs_wldrv
+xu14 0 pb wlen w1 clmp wu vddu vss rrs_wldrv
+xu15 0 pb wlen w1 clmp wu vddu vss rrs_wldrv
+xu16 0 pb wlen w1 clmp wu vddu vss rrs_wldrv
 cwu wu 0 2p
 * the selected row: 16 cells (32 pass gates) and 10 fF of wire
 .subckt row8 wl vdd vss
