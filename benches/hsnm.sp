@@ -1,11 +1,12 @@
 * hsnm: hold static noise margin of one cell with the footer engaged.
 * 1. Retention: rrs_array (16 x 16) and 16 rrs_rcell on VGND behind rrs_footer with ACT=0,
 *    every wordline low, every bitline and the replica bitline tied to VDD (the precharge is on
-*    in retention). VGND is the retention operating point, reached by continuation: an
-*    operating point with ACT at VDD (VGND stiff; the checkerboard latches from the nodesets),
-*    then a DC sweep of ACT down to 0, each point starting from the last. A cold operating
-*    point at ACT=0 can land every cell on its metastable point (seen at ff with gmin 1e-12),
-*    so it is not used. Two cells at opposite corners are checked to hold their data.
+*    in retention). VGND is the retention operating point, reached by continuation: a DC sweep
+*    of ACT from 0.6 V (footer still on, VGND stiff; the checkerboard latches from the
+*    nodesets) down to 0 in 5 mV steps, each point starting from the last. Steps of 50 mV let
+*    VGND jump by 0.25 V at ff as the footer turns off, and the solver restarted onto the
+*    metastable point; a cold operating point at ACT=0 lands there too (ff, gmin 1e-12).
+*    Two cells at opposite corners are checked to hold their data.
 * 2. Butterfly: the cell's two half-cells with the loop broken, built with exactly the
 *    devices of rrs_bitcell (tests/test_snm.py holds the lines equal), WL low, BL and BLB at VDD,
 *    NMOS sources on VHS, a source set to the found VGND. One sweep of the shared input VIN
@@ -86,7 +87,8 @@ option klu
 op
 let vsup = v(vdd)
 set vs = "$&vsup"
-dc vact $vs 0 -0.05
+destroy all
+dc vact 0.6 0 -0.005
 let n = length(v(vgnd)) - 1
 let vg = v(vgnd)[n]
 let ia = -(i(vdd)[n] + i(vbl)[n])*1e9

@@ -132,7 +132,10 @@ def read_checks(seq: Seq, vh="vh", with_split=True, with_access=True, tag=""):
     """Control lines: for every read cycle, Q sampled at the end of the cycle against the
     expected word; access time from the CLK edge to the last crossing of each bit; the bitline
     split at SAE (every column) and its tracked part at the detector's trip."""
+    # A meas that finds nothing leaves its vector as it was, so every measured vector is first
+    # given a value that fails its row: a missing crossing or edge can never pass as a figure.
     c = []
+    prev = None   # the word Q holds before this read (the previous read's word)
     for k, (levels, clk, op) in enumerate(seq.cycles):
         if not op or op[0] != "r":
             continue
@@ -145,10 +148,20 @@ def read_checks(seq: Seq, vh="vh", with_split=True, with_access=True, tag=""):
             c.append(f"meas tran q{k}_{i} find v(q{i}) at={te:.3f}n")
             c.append(f"let err = err + abs((q{k}_{i} gt vh) - {bit})")
         if with_access:
+            # the last crossing of each bit, from the CLK edge. A bit that must change (the
+            # previous read's word differs there) fails if it never crosses (preset 1 s); a bit
+            # that may keep its level (no previous read, or the same bit) adds nothing then
             for i in range(N):
+                must = prev is not None and ((exp ^ prev) >> i) & 1
+                c.append(f"let a{k}_{i} = {1 if must else f'{tk + 0.05:.3f}e-9'}")
                 c.append(f"meas tran a{k}_{i} when v(q{i})=$&vh cross=LAST from={tk + 0.05:.3f}n to={te:.3f}n")
                 c.append(f"let tacc = max(tacc, a{k}_{i} - {tk + 0.05:.3f}e-9)")
+        prev = exp
         if with_split:
+            # no SAE edge: the split is read at t=0 (lines equal, 0 mV); no KILLB edge: the
+            # tracked part is 0 and the whole split counts as untracked
+            c.append(f"let ts{k} = 0")
+            c.append(f"let tt{k} = 0")
             c.append(f"meas tran ts{k} when v(xm.sae)=$&vh rise=1 from={tk:.3f}n to={te:.3f}n")
             c.append(f"meas tran tt{k} when v(xm.xctrl.killb)=$&vh fall=1 from={tk:.3f}n to={te:.3f}n")
             for col in range(N):
@@ -157,7 +170,7 @@ def read_checks(seq: Seq, vh="vh", with_split=True, with_access=True, tag=""):
                 c.append(f"let smin = min(smin, abs(s{k}_{col}))")
                 c.append(f"let smax = max(smax, abs(s{k}_{col}))")
                 c.append(f"let umax = max(umax, abs(s{k}_{col}) - abs(r{k}_{col}))")
-                c.append(f"let upct = max(upct, 100*(abs(s{k}_{col}) - abs(r{k}_{col}))/abs(s{k}_{col}))")
+                c.append(f"let upct = max(upct, 100*(abs(s{k}_{col}) - abs(r{k}_{col}) + 1e-6)/(abs(s{k}_{col}) + 1e-6))")
     return c
 
 
@@ -239,6 +252,8 @@ def bench_rw():
             c.append(f"meas tran q{k}_{i} find v(q{i}) at={te:.3f}n")
             c.append(f"let merr = merr + abs((q{k}_{i} gt vh) - {bit})")
         for col in range(N):
+            # no SAE edge in margin mode: a split of 10 V, so the ratio fails its row
+            c.append(f"let s{k}_{col} = 10")
             c.append(f"meas tran s{k}_{col} find d{col} at=ts{k}")
             c.append(f"let mrat = max(mrat, 100*abs(s{k}_{col})/abs(s{kn}_{col}))")
     c.insert(c.index("let err = 0") + 1, "let merr = 0")
@@ -251,8 +266,11 @@ def bench_rw():
         a = op[1]
         tk = seq.clk_time(k)
         te = tk + seq.lengths[k] - 0.3
+        c.append(f"let tw{k} = 0")
         c.append(f"meas tran tw{k} when v(xm.wl{a})=$&vh fall=1 from={tk:.3f}n to={te:.3f}n")
         for col in (0, N - 1):
+            # a cell that never flips: its crossing is put at 1 s, so the margin fails its row
+            c.append(f"let tx{k}_{col} = 1")
             c.append(f"meas tran tx{k}_{col} when v(xm.xarr.xr{a}c{col}.q)=v(xm.xarr.xr{a}c{col}.qb) cross=1 from={tk:.3f}n to={te:.3f}n")
             c.append(f"let wmarg = min(wmarg, tw{k} - tx{k}_{col})")
     c += [
