@@ -6,7 +6,7 @@
 *    nodesets) down to 0 in 5 mV steps, each point starting from the last. Steps of 50 mV let
 *    VGND jump by 0.25 V at ff as the footer turns off, and the solver restarted onto the
 *    metastable point; a cold operating point at ACT=0 lands there too (ff, gmin 1e-12).
-*    Two cells at opposite corners are checked to hold their data.
+*    Two cells at opposite corners are checked to hold a firm 0 or 1 (either is data).
 * 2. Butterfly: the cell's two half-cells with the loop broken, built with exactly the
 *    devices of rrs_bitcell (tests/test_snm.py holds the lines equal), WL low, BL and BLB at VDD,
 *    NMOS sources on VHS, a source set to the found VGND. One sweep of the shared input VIN
@@ -92,8 +92,8 @@ dc vact 0.6 0 -0.005
 let n = length(v(vgnd)) - 1
 let vg = v(vgnd)[n]
 let ia = -(i(vdd)[n] + i(vbl)[n])*1e9
-let dqa = v(xa.xr0c0.q)[n] - v(xa.xr0c0.qb)[n]
-let dqb = v(xa.xr15c14.qb)[n] - v(xa.xr15c14.q)[n]
+let dqa = abs(v(xa.xr0c0.q)[n] - v(xa.xr0c0.qb)[n])
+let dqb = abs(v(xa.xr15c14.qb)[n] - v(xa.xr15c14.q)[n])
 let dmin = $vs/2
 if dqa < dmin
   echo "error: the array lost its data in retention (xr0c0 dq = $&dqa)"
@@ -101,6 +101,12 @@ if dqa < dmin
 end
 if dqb < dmin
   echo "error: the array lost its data in retention (xr15c14 dq = $&dqb)"
+  quit 1
+end
+* a metastable cell anywhere draws microamps and drags VGND far above the clamp level
+let vgmax = $vs/4
+if vg > vgmax
+  echo "error: VGND $&vg V in retention: some cell sits metastable"
   quit 1
 end
 let vgm = vg*1000

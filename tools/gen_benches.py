@@ -373,8 +373,8 @@ def bench_retention(t_ret_us=200.0):
         c.append(f"meas tran vgm{n} find v(xm.vgnd) at={tr0:.3f}n")
         c.append(f"let vg_mv = vg{n}*1000")
         c.append(f"let vgd_mv = (vg{n} - vgm{n})*1000")
-        c.append('echo "vgnd_ret_mv = $&vg_mv"')
-        c.append('echo "vgnd_drift_last20pct_mv = $&vgd_mv"')
+        c.append('echo "vg_ret_mv = $&vg_mv"')
+        c.append('echo "vg_drift_last20pct_mv = $&vgd_mv"')
         for b in br:
             c.append(f"let x = ib{n}_{b}*1e9")
             c.append(f'echo "i_{b}_na = $&x"')
@@ -466,7 +466,7 @@ def bench_startup():
     c += [
         "meas tran vgr find v(xm.vgnd) at=2.99u",
         "let vgr_mv = vgr*1000",
-        'echo "vgnd_before_wake_mv = $&vgr_mv"',
+        'echo "vg_before_wake_mv = $&vgr_mv"',
         'echo "errors = $&err"',
         ".endc",
         ".end",
