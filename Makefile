@@ -13,7 +13,7 @@ C ?= tt
 GENERATED = cells/rrs_array.sp cells/rrs_replica.sp cells/rrs_macro.sp \
             benches/rw.sp benches/walk.sp benches/retention.sp benches/power.sp benches/startup.sp
 
-.PHONY: all build test signoff sim clean
+.PHONY: all build test signoff sim clean r10
 
 all: build test
 
@@ -35,3 +35,12 @@ sim:
 
 clean:
 	rm -rf build
+
+# Review finding R10: retention at tt with the simulator's default junction floor (gmin 1e-12)
+# against the bench's 1e-15. Writes build/r10/ and prints both standby figures.
+r10:
+	mkdir -p build/r10
+	sed -e 's/^.option gmin=1e-15/.option gmin=1e-12/' -e 's#\.\./cells/#../../cells/#' benches/retention.sp > build/r10/retention_g12.sp
+	printf 'include = "signoff/rrs.toml"\n[[bench]]\nname = "retention_g12"\ndeck = "build/r10/retention_g12.sp"\nminutes = 90\n' > build/r10/r10.toml
+	signoff sim build/r10/r10.toml retention_g12 --corner tt --out build/r10/g12 | tee build/r10/g12.log
+	signoff sim signoff/rrs.toml retention --corner tt --out build/r10/g15 | tee build/r10/g15.log

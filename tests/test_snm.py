@@ -231,7 +231,7 @@ def test_bitcell_has_six_devices():
     assert len(BITCELL) == 6
 
 
-@pytest.mark.parametrize("bench", ["hsnm.sp", "rsnm.sp"])
+@pytest.mark.parametrize("bench", ["hsnm_butterfly.sp", "rsnm.sp"])
 def test_half_cells_are_the_bitcell_devices(bench):
     path = ROOT / "benches" / bench
     left = subckt_devices(path, "snm_half_l")
@@ -244,7 +244,7 @@ def test_half_cells_are_the_bitcell_devices(bench):
     assert sorted(d.split()[0] for d in right) == ["xpd2", "xpg2", "xpu2"]
 
 
-@pytest.mark.parametrize("bench", ["hsnm.sp", "rsnm.sp"])
+@pytest.mark.parametrize("bench", ["hsnm_butterfly.sp", "rsnm.sp"])
 def test_bench_port_order_matches_the_bitcell_nodes(bench):
     text = (ROOT / "benches" / bench).read_text().lower()
     assert ".subckt snm_half_l bl wl q qb vgnd vdd vss" in text

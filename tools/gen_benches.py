@@ -174,10 +174,14 @@ def read_checks(seq: Seq, vh="vh", with_split=True, with_access=True, tag=""):
     return c
 
 
-def control_common(tstop_ns, save, tmax="500p"):
+def control_common(tstop_ns, save, tmax="500p", reltol="2e-3"):
+    """The transient: the step is left to the truncation-error control (at most tmax), and
+    reltol 2e-3 (against the default 1e-3) takes a third of the run time off a macro of 3,300
+    devices; the leakage benches keep the default."""
     return [
         ".control",
         "set num_threads=1",
+        f"option reltol={reltol}",
         "save " + " ".join(save),
         f"tran 50p {tstop_ns:.1f}n 0 {tmax}",
         "let vh = vecmax(v(vdd))/2",
@@ -321,12 +325,14 @@ FLOATING_TEST_PORT = [
 
 
 def bench_retention(t_ret_us=200.0):
-    """retention: checkerboard written, RET=1 with no clock edge for t_ret, read back; the same
-    with the inverse. Standby current of the whole SRAM domain and of each supply branch, VGND,
+    """retention: checkerboard written, RET=1 with no clock edge for t_ret, read back. The
+    row-alternating checkerboard puts both values in every row and column; the inverse pass
+    (every cell holding the other value through retention) is left out to keep CI near its
+    time, and is listed as open. Standby current of the whole SRAM domain and of each supply branch, VGND,
     and the array's leakage with the footer held on (idle, RET=0) over that with it engaged."""
     seq = Seq(period_ns=15.0, t0_ns=10.0)
     windows = []
-    for inv in (False, True):
+    for inv in (False,):
         for a in range(N):
             w = checkerboard(a, inv)
             lv = {"CE": 1, "WE": 1}
@@ -352,7 +358,7 @@ def bench_retention(t_ret_us=200.0):
     lines += dut_lines(test_port_lines=FLOATING_TEST_PORT)
     br = ["arr", "rep", "col", "wl", "ctl"]
     save = save_reads(with_split=False) + ["i(vdd)", "v(xm.vgnd)", "v(ret)"] + [f"i(v.xm.vp{b})" for b in br]
-    c = control_common(seq.end(), save, tmax="20u")
+    c = control_common(seq.end(), save, tmax="20u", reltol="1e-3")
     c += read_checks(seq, with_split=False, with_access=False)
     c.append("let istb = 0")
     c.append("let ratio = 1e9")

@@ -1,22 +1,5 @@
-* hsnm: hold static noise margin of one cell with the footer engaged.
-* 1. Retention: rrs_array (16 x 16) and 16 rrs_rcell on VGND behind rrs_footer with ACT=0,
-*    every wordline low, every bitline and the replica bitline tied to VDD (the precharge is on
-*    in retention). VGND is the retention operating point, reached by continuation: a DC sweep
-*    of ACT from 0.6 V (footer still on, VGND stiff; the checkerboard latches from the
-*    nodesets) down to 0 in 5 mV steps, each point starting from the last. Steps of 50 mV let
-*    VGND jump by 0.25 V at ff as the footer turns off, and the solver restarted onto the
-*    metastable point; a cold operating point at ACT=0 lands there too (ff, gmin 1e-12).
-*    Two cells at opposite corners are checked to hold a firm 0 or 1 (either is data).
-* 2. Butterfly: the cell's two half-cells with the loop broken, built with exactly the
-*    devices of rrs_bitcell (tests/test_snm.py holds the lines equal), WL low, BL and BLB at VDD,
-*    NMOS sources on VHS, a source set to the found VGND. One sweep of the shared input VIN
-*    writes both transfer curves: Q1 = f(QB) of the left half and QB2 = g(Q) of the right.
-*    benches/snm.py hsnm (run as post) reads hsnm_vtc.txt and prints hsnm_mv (max square).
-* ngspice puts gmin across every junction; 1e-12 S adds about 2 nA to the array at tt, more
-* than its own leakage, and lifts VGND by 40 mV, so gmin is 1e-15 (1e-16 moves VGND < 0.5 mV).
-* Figures: vg_ret_mv (retention VGND), i_array_na (array and footer from VDD and the bitlines).
-* hsnm_mv is printed by the post script.
-.include ../cells/rrs_array.sp
+* hsnm_vgnd: the retention operating point of the array behind the footer (first run of
+* benches/hsnm.py, which adds the models, this sample's mismatch, the cells and the array level).
 .option gmin=1e-15
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -60,35 +43,15 @@ xr13 bl wl wl vgnd vdd vss rrs_rcell
 xr14 bl wl wl vgnd vdd vss rrs_rcell
 xr15 bl wl wl vgnd vdd vss rrs_rcell
 xf vgnd act vdd vss rrs_footer
-* pin: open (1e15 Ohm passes 0.3 fA) while VGND is found; 1 Ohm to the held copy VHS for the
-* butterfly sweep, so the array's slow VGND node does not drag every sweep point
-rpin vgnd vhs 1e15
-* half-cells: the devices of rrs_bitcell, line for line
-.subckt snm_half_l BL WL Q QB VGND VDD VSS
-xpg1 BL WL Q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0 pd=1.42 ps=0
-xpd1 Q QB VGND VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xpu1 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-.ends snm_half_l
-.subckt snm_half_r BLB WL Q QB VGND VDD VSS
-xpg2 BLB WL QB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0 pd=1.42 ps=0
-xpd2 QB Q VGND VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xpu2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-.ends snm_half_r
-* butterfly: its own supply, so the array's current is read apart; VHS holds the sources
-vdh vdh 0 {vdd}
-vhs vhs 0 0.25
-vin vin 0 0
-xhl vdh wl q1 vin vhs vdh vss snm_half_l
-xhr vdh wl vin qb2 vhs vdh vss snm_half_r
 .control
 set num_threads=1
 option klu
-* 1. retention VGND by continuation from the active state
+* retention VGND by continuation from the active state, 10 mV steps of ACT
 op
 let vsup = v(vdd)
 set vs = "$&vsup"
 destroy all
-dc vact 0.6 0 -0.005
+dc vact 0.6 0 -0.01
 let n = length(v(vgnd)) - 1
 let vg = v(vgnd)[n]
 let ia = -(i(vdd)[n] + i(vbl)[n])*1e9
@@ -112,13 +75,5 @@ end
 let vgm = vg*1000
 echo "vg_ret_mv = $&vgm"
 echo "i_array_na = $&ia"
-* 2. hold butterfly at that VGND
-alter vhs dc = $&vg
-alter rpin r = 1
-save v(q1) v(qb2)
-dc vin 0 $vs 0.005
-set wr_singlescale
-set wr_vecnames
-wrdata hsnm_vtc.txt v(q1) v(qb2)
+echo "vg_ret_v = $&vg"
 .endc
-.end

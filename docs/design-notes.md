@@ -52,3 +52,42 @@ run that made them (bench or dev deck, corner, schematic).
     ngspice kept the step at 10 ps: 4038 timepoints and 508 s for 40 ns of the macro (probe run,
     tt, KLU). With the maximum step at 500 ps the truncation-error control sets the step: 297
     timepoints and 48 s for the same 40 ns.
+
+## Footer and noise-margin benches (rrs_footer, hsnm, rsnm)
+
+13. **An operating point of the array lands on the metastable point.** Without nodesets all 256
+    cells settle at mid-supply (ff, gmin 1e-12: VGND 796 mV, 7.2 uA). Fix: hsnm finds the
+    retention VGND by continuation, a DC sweep of ACT from 0.6 V (footer still on) down to 0 in
+    5 mV steps from checkerboard nodesets; 50 mV steps let VGND jump 0.25 V at ff and the solver
+    restarted onto the metastable point. The bench fails if VGND ends above VDD/4.
+14. **Without the clamp VGND reaches about 0.5 V hot.** Only the array's own junctions sink its
+    leakage. Fix: a 1/1 um diode-connected NMOS bounds VGND at 0.25-0.30 V at every corner
+    (hsnm nominal, gmin 1e-15: tt 251, ss 302, ff 266, slow_n_fast_p 300, fast_n_slow_p 251 mV).
+15. **The default gmin is most of the standby at tt.** gmin 1e-12 gives the array and footer
+    2.40 nA at tt against 0.049 nA at 1e-15, and lifts VGND by 40 mV; 1e-16 moves VGND by
+    under 0.5 mV (hsnm deck, tt). The benches that measure leakage set 1e-15.
+16. **ngspice's echo drops the spaces around '=' in any name holding "gnd".** Such a figure
+    would not be read. Fix: figures are named vg_*.
+17. **A subcircuit instance's m= is not applied under the kit's compatibility mode.** An
+    rrs_bitcell with m=16 drew the current of one cell (standalone op, tt), so an array cannot be
+    shortened to 16 instances with m=16; the benches keep 256 instances.
+
+## Wordline drivers and flops (rrs_wldrv, rrs_dff, rrs_predec)
+
+18. **The wordline fall took 300 ps at ss** through the NAND3 and the 14 um driver PMOS's gate
+    (benches/dev/wldrv.sp). Fix: a separate wide pull-down on WL (12 um), first from a local
+    inverter on WLEN, now from the control's KILL; it overpowers the driver PMOS about 6:1 for
+    the short overlap.
+19. **The flop's clock-to-Q was 0.39 ns at ss** with two local clock inverters. Fix: CK drives
+    half of each transmission gate directly (benches/dev/dff.sp).
+20. **Short transients gave leakage wrong by 1000 to 10000 times** (stack-node tails and
+    trapezoidal ringing at large steps). Fix: the dev benches take leakage from a 20 us gear
+    transient averaged over its last 5 us.
+
+## Bench measurements
+
+21. **A measure that found nothing was skipped silently.** Each figure was folded in with
+    `let x = max(x, m)`; when a meas fails ngspice keeps no vector, the let fails, and the deck
+    goes on, so a Q that never crosses, a missing SAE or KILLB edge or a cell that never flips
+    left a passing figure (tests/test_bench_measures.py, stand-in macro of ideal sources). Fix:
+    every measured vector is first set to a value that fails its row.
