@@ -28,7 +28,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run signoff/rrs.toml
+	signoff run -j 7 signoff/rrs.toml
 
 sim:
 	signoff sim signoff/rrs.toml $(B) --corner $(C)
