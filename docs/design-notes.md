@@ -91,3 +91,7 @@ run that made them (bench or dev deck, corner, schematic).
     goes on, so a Q that never crosses, a missing SAE or KILLB edge or a cell that never flips
     left a passing figure (tests/test_bench_measures.py, stand-in macro of ideal sources). Fix:
     every measured vector is first set to a value that fails its row.
+22. **Eight parallel macro runs ran out of memory.** Each ngspice run of the macro holds about
+    2.8 GB (the kit's models and the expanded netlist), and eight of them on the 23 GB machine
+    had the kernel kill one (rw at tt, exit code -9). Fix: the sign-off runs on seven cores
+    (`signoff run -j 7`).
