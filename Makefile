@@ -13,7 +13,7 @@ C ?= tt
 GENERATED = cells/rrs_array.sp cells/rrs_replica.sp cells/rrs_macro.sp \
             benches/rw.sp benches/walk.sp benches/retention.sp benches/power.sp benches/startup.sp
 
-.PHONY: all build test signoff sim clean r10
+.PHONY: all build test signoff sim clean r10 race
 
 all: build test
 
@@ -44,3 +44,7 @@ r10:
 	printf 'include = "signoff/rrs.toml"\n[[bench]]\nname = "retention_g12"\ndeck = "build/r10/retention_g12.sp"\nminutes = 90\n' > build/r10/r10.toml
 	signoff sim build/r10/r10.toml retention_g12 --corner tt --out build/r10/g12 | tee build/r10/g12.log
 	signoff sim signoff/rrs.toml retention --corner tt --out build/r10/g15 | tee build/r10/g15.log
+
+# Reviews R4 and R5: RET and CLK edges racing accesses, at tt (tools/race.toml).
+race:
+	signoff sim tools/race.toml race --corner tt --out build/race | tee build/race.log

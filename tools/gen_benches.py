@@ -365,7 +365,9 @@ def bench_retention(t_ret_us=200.0):
     for n, (ki, kr) in enumerate(windows):
         ti0 = seq.clk_time(ki) + 100.0
         ti1 = seq.clk_time(ki) + 200.0
-        tr1 = seq.clk_time(kr + 1)
+        # RET falls half a cycle before the next cycle starts: the window ends 1 ns before that,
+        # so it holds retention only (no wake transient)
+        tr1 = seq.clk_time(kr + 1) - seq.T / 2 - 1.0
         tr0 = tr1 - 0.2 * seq.lengths[kr]
         c.append(f"* retention window {n}: idle (footer on) {ti0:.0f}-{ti1:.0f} ns, retention {tr0:.0f}-{tr1:.0f} ns")
         c.append(f"meas tran ist{n} avg i(vdd) from={tr0:.3f}n to={tr1:.3f}n")

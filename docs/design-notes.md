@@ -95,3 +95,23 @@ run that made them (bench or dev deck, corner, schematic).
     2.8 GB (the kit's models and the expanded netlist), and eight of them on the 23 GB machine
     had the kernel kill one (rw at tt, exit code -9). Fix: the sign-off runs on seven cores
     (`signoff run -j 7`).
+
+## Open: reads that leave Q unchanged
+
+23. **Some reads leave Q at the previous word (rw, every corner; startup at tt, ss and
+    slow_n_fast_p).** rw at tt: 48 wrong bits, all in three reads (word 6 of the checkerboard
+    pass, word 12 in both passes), each returning the previous read's word; the access time is
+    then not measured (printed as 1e9 ns). A waveform run of the first 360 ns of rw at tt (same
+    deck and options) shows the read of word 6 correct up to the sense amplifier: the right
+    wordline, KILL, SAE; LAT opens 0.64 ns after SAE but for only 0.22 ns, against 0.33 ns in
+    the read before, and Q does not move. Cause, as far as that run shows: the LAT pulse (three
+    delay stages between SAED1 and SAED2B) is too short for the output latch to flip into 20 fF
+    before its feedback closes, and it varies with the simulator's step (reltol 2e-3, steps of
+    up to 0.3 ns in that window). Fix, not yet applied or simulated: seven delay stages between
+    SAED1 and SAED2B (about 0.65 ns at tt); DONE follows SAED2B, so the cycle grows by about
+    0.35 ns. Until it is run, function_tt, function, access and startup stay on the pending list
+    with these figures.
+24. **The retention bench measured after the wake.** Its window ended at the start of the cycle
+    after retention, but RET falls half a cycle earlier, so VGND was read after the footer had
+    closed again (vg_ret_mv about 0 at every corner) and the standby average held the wake's
+    charge (control branch 11 nA at tt). Fix: the window ends 1 ns before RET falls.
