@@ -13,7 +13,7 @@ C ?= tt
 GENERATED = cells/rrs_array.sp cells/rrs_replica.sp cells/rrs_macro.sp \
             benches/rw.sp benches/walk.sp benches/retention.sp benches/power.sp benches/startup.sp
 
-.PHONY: all build test signoff sim clean r10 race
+.PHONY: all build test signoff sim clean r10 race walk
 
 all: build test
 
@@ -48,3 +48,7 @@ r10:
 # Reviews R4 and R5: RET and CLK edges racing accesses, at tt (tools/race.toml).
 race:
 	signoff sim tools/race.toml race --corner tt --out build/race | tee build/race.log
+
+# Walking one and its inverse through the whole macro, at tt (tools/walk.toml).
+walk:
+	signoff sim tools/walk.toml walk --corner tt --out build/walk | tee build/walk.log
