@@ -14,8 +14,10 @@ and two data inputs that are shorted together always carry equal bits in half th
 A walking one (word A holds 1 << A) and its inverse give every word its own pattern and every
 data bit its own position.
 
-Status: fixed. The bench ``walk`` writes and reads the walking one and its inverse through the
-whole macro; the project's row ``walk_tt`` holds it to zero wrong bits at the typical corner.
+Status: still open (listed). The bench ``walk`` writes and reads the walking one and its
+inverse through the whole macro and holds it to zero wrong bits at the typical corner
+(row ``walk_tt``), but it takes about 25 CPU minutes, so it runs as ``make walk`` outside CI,
+and its first run was cut short; it stands on the pending list until its result is recorded.
 
 2. A self-test on a solid background cannot see swapped test data inputs
 ------------------------------------------------------------------------
@@ -35,10 +37,11 @@ Margin mode is only exercised by the self-test, which passes whether or not MARG
 the split, so a MARGIN pin that is not wired (or a segment switch that never opens) would go
 unnoticed.
 
-Status: fixed. rw ends with two reads in margin mode and prints ``margin_split_pct``, the split
+Status: fixed in the benches, and the figure is unmet. rw ends with two reads in margin mode and prints ``margin_split_pct``, the split
 at sense-enable in margin mode over the normal split of the same word and column; the project's
 row ``margin_split_tt`` holds it under 70 % at the typical corner, and ``margin_read_tt`` holds
-those reads to zero wrong bits.
+those reads to zero wrong bits. At tt the ratio is 78.7 % (rw, schematic): the row fails
+and stands on the pending list; margin reads have no wrong bits.
 
 4. The access time row must be judged on the extracted core
 ------------------------------------------------------------

@@ -33,7 +33,49 @@ VGND rises on the array's leakage until the clamp bounds it; on wake RDY waits u
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic with estimated wire loads, from the sign-off run of this
+stage (`signoff run -j 7 signoff/rrs.toml`, 2026-12-25; rw, startup, hsnm, rsnm, power and
+margin completed; walk and race were cut short). Retention figures are from the CI run that
+followed the fix of the retention bench's window (see docs/design-notes.md, note 24). The
+verdict is **SIGNOFF OPEN**: nothing is signed off, and every miss stands in `signoff/pending`
+with its figure.
+
+| row (limit) | bench | tt | ss | ff | slow_n_fast_p | fast_n_slow_p |
+|---|---|---|---|---|---|---|
+| function_tt, function: wrong bits (0) | rw | 48 | 32 | 32 | 72 | 112 |
+| startup: wrong bits (0) | startup | 16 | 89 | 0 | 72 | 0 |
+| split at SAE, mV (80-400) | rw | 466-497 | 496-569 | 449-519 | 425-538 | 384-476 |
+| untracked share of the split, % (project, 30) | rw | 21.4 | 23.9 | 22.6 | 24.6 | 27.7 |
+| margin split / normal split, % (project, 70 at tt) | rw | 78.7 | 79.8 | 80.0 | 87.6 | 88.5 |
+| write: flip before WL falls, ns (project, 0.1) | rw | 1.02 | 1.78 | 0.64 | 1.23 | 1.40 |
+| clock to Q, ns (8 at ss) | rw | not measured: reads that leave Q unchanged | | | | |
+| hold SNM, mean - 3 sigma of 30, mV (200) | hsnm | 518 | 451 | 525 | 506 | 383 |
+| read SNM, mean - 3 sigma of 30, mV (90) | rsnm | 475 | 439 | 463 | 448 | 369 |
+| retention VGND, mV (project, 400) | hsnm (nominal run) | 245-258 | 296-307 | 266-281 | 295-303 | 254-270 |
+| mean current at 1 MHz, uA (5 at tt) | power | 7.83 | | | | |
+| standby, nA (20 at tt, 1500 at ff) | retention | CI_STANDBY_TT | | CI_STANDBY_FF | | |
+
+The first cut writes, and reads most words, at every corner, retains data at tt, ff and
+fast_n_slow_p, and has hold and read margins far above their rows; it does not yet meet the
+main function row. The open causes: a LAT pulse too short for the output latch (three reads of
+rw at tt return the previous word), a replica that trips too late (split over 400 mV), a far
+replica segment too small for margin mode, and the active energy (about 14 pJ a cycle).
+
+### Budgets against the figures at tt
+
+| budget (architecture) | measured at tt | source |
+|---|---|---|
+| standby by branch: array 5 nA, replica 0.4, columns 2, wordline drivers 1.5, control 2 | CI_BRANCHES | retention, tt, schematic |
+| read chain: CLK to flops 0.6 ns, predecode and WL 1.2, WL to trip 1.0, trip to WL off and SAE 0.4, SA 0.4, latch and Q 0.7 (ss) | at tt: CLK to GCLK 0.29 ns, GCLK to WL 1.59, WL rise to KILL 1.30, KILL to SAE 0.81, SAE to LAT 0.64, LAT to Q 0.3 | a 360 ns waveform run of rw's deck at tt (read of word 6) |
+| active energy 9 pJ a cycle | write cycle 14.4 pJ, read cycle 13.2 pJ | power, tt |
+
+### Bench minutes (R11)
+
+Measured in this stage's sign-off run on seven cores: rw about 25 minutes a corner (the five
+corners side by side), startup about 13, retention about 15, hsnm 36 s a sample (150 samples),
+rsnm a few seconds a sample, power and margin under 10 at tt, walk and race over 17 each (cut
+short; now make targets). The whole CI run: CI_MINUTES minutes (`.ci/run` prints it).
+
 
 ## Required tools
 
