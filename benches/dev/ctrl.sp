@@ -63,6 +63,6 @@ crdy rdy 0 20f
 set num_threads=1
 save v(x1.tripr) v(x1.wleni) v(x1.wlenb) v(x1.gob) v(x1.go) v(kill) v(clk) v(gclk) v(rdy) v(pchb) v(wlen) v(rwl) v(rbln) v(rblf) v(sae) v(lat) v(wen) v(act) v(ret) v(x1.busy) v(x1.stop) v(x1.go) v(x1.vlow) v(x1.retg) v(x1.x)
 tran 5p 80n
-wrdata /tmp/lead/ctrl.txt v(x1.tripr) v(x1.wleni) v(x1.wlenb) v(x1.gob) v(x1.go) v(kill) v(clk) v(gclk) v(rdy) v(pchb) v(wlen) v(rwl) v(rbln) v(rblf) v(sae) v(lat) v(wen) v(act) v(x1.busy) v(x1.stop) v(x1.vlow) v(x1.retg)
+wrdata ctrl_waves.txt v(x1.tripr) v(x1.wleni) v(x1.wlenb) v(x1.gob) v(x1.go) v(kill) v(clk) v(gclk) v(rdy) v(pchb) v(wlen) v(rwl) v(rbln) v(rblf) v(sae) v(lat) v(wen) v(act) v(x1.busy) v(x1.stop) v(x1.vlow) v(x1.retg)
 .endc
 .end
