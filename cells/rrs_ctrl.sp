@@ -5,10 +5,11 @@
 *    bits for the flops' test muxes.
 *  - clock gate (R5): a latch passes RDY while CLK is low; GCLK = CLK and latched RDY, so an edge
 *    while RDY is low (an access running, lines not restored, retention, VGND high) is dropped whole.
-*  - sequencer: a START pulse (delayed GCLK, so CEQ has settled) sets BUSY; PCHB follows BUSY;
-*    WLEN rises a little later and ends at the replica trip (reads: straight from the RBL detector,
-*    two gates, R1) or at the later of the trip and a minimum write width (writes, R2), held by the
-*    STOP latch; SAE fires after the replica wordline has fallen; LAT pulses; DONE resets BUSY.
+*  - sequencer: a START pulse on each accepted GCLK rise sets BUSY; PCHB follows BUSY; GO (BUSY
+*    delayed past the flops and predecoders) raises WLEN when CE is set; a read ends when the
+*    replica detector fires KILL, which pulls every wordline down two gates later (R1); a write
+*    ends at STOP, the later of the replica trip and a minimum write width (R2); SAE fires after
+*    the replica wordline has fallen; LAT pulses; DONE resets BUSY.
 *  - RET arbiter (R4): RETG follows RET only while idle with GCLK low; ACT falls only when RETG is
 *    set with no access running; CLMP holds every wordline low in retention.
 *  - VGND-low detector (R4): enabled only from wake until VGND is seen under about 50 mV; RDY waits
