@@ -53,7 +53,9 @@ with its figure.
 | read SNM, mean - 3 sigma of 30, mV (90) | rsnm | 475 | 439 | 463 | 448 | 369 |
 | retention VGND, mV (project, 400) | hsnm (nominal run) | 245-258 | 296-307 | 266-281 | 295-303 | 254-270 |
 | mean current at 1 MHz, uA (5 at tt) | power | 7.83 | | | | |
-| standby, nA (20 at tt, 1500 at ff) | retention | CI_STANDBY_TT | | CI_STANDBY_FF | | |
+| standby, nA (20 at tt, 1500 at ff) | retention | 0.27 | 0.06 | 17.5 | 0.05 | 10.7 |
+| retention: wrong bits (0) | retention | 0 | 56 | 0 | 72 | 0 |
+| VGND at the end of 200 us of retention, mV | retention | 24 | 3 | 240 | 1 | 233 |
 
 The first cut writes, and reads most words, at every corner, retains data at tt, ff and
 fast_n_slow_p, and has hold and read margins far above their rows; it does not yet meet the
@@ -65,7 +67,7 @@ replica segment too small for margin mode, and the active energy (about 14 pJ a 
 
 | budget (architecture) | measured at tt | source |
 |---|---|---|
-| standby by branch: array 5 nA, replica 0.4, columns 2, wordline drivers 1.5, control 2 | CI_BRANCHES | retention, tt, schematic |
+| standby by branch: array 5 nA, replica 0.4, columns 2, wordline drivers 1.5, control 2 | array 0.072 nA, replica 0.005, columns 0.070, wordline drivers 0.018, control 0.102 (total 0.27 nA); at ff: 1.12, 0.08, 6.62, 1.39, 8.29 (17.5 nA). Cold and typical, VGND is still rising after 200 us: the array leaks too little to charge it sooner | retention, tt, schematic |
 | read chain: CLK to flops 0.6 ns, predecode and WL 1.2, WL to trip 1.0, trip to WL off and SAE 0.4, SA 0.4, latch and Q 0.7 (ss) | at tt: CLK to GCLK 0.29 ns, GCLK to WL 1.59, WL rise to KILL 1.30, KILL to SAE 0.81, SAE to LAT 0.64, LAT to Q 0.3 | a 360 ns waveform run of rw's deck at tt (read of word 6) |
 | active energy 9 pJ a cycle | write cycle 14.4 pJ, read cycle 13.2 pJ | power, tt |
 
@@ -74,7 +76,7 @@ replica segment too small for margin mode, and the active energy (about 14 pJ a 
 Measured in this stage's sign-off run on seven cores: rw about 25 minutes a corner (the five
 corners side by side), startup about 13, retention about 15, hsnm 36 s a sample (150 samples),
 rsnm a few seconds a sample, power and margin under 10 at tt, walk and race over 17 each (cut
-short; now make targets). The whole CI run: CI_MINUTES minutes (`.ci/run` prints it).
+short; now make targets). The whole CI run on a fresh clone: about 60 minutes (`.ci/run` prints the figure).
 
 
 ## Required tools
