@@ -3,17 +3,19 @@
 #   make test      the project's own tests (the README's test command)
 #   make signoff   the macro's sign-off run, whole (signoff run signoff/rrs.toml)
 #   make sim B=rw C=tt   one bench at one corner while working
+#   make converge  the benches' settings against a reference at reltol 1e-4 and half the step
 # Runs of the review's findings that are too long for CI are make targets of their own, listed
-# in docs/review.md with their recorded results.
+# in doc/design_review.rst with their recorded results.
 
 PYTHON ?= python3
 B ?= rw
 C ?= tt
 
 GENERATED = cells/rrs_array.sp cells/rrs_replica.sp cells/rrs_macro.sp \
-            benches/rw.sp benches/walk.sp benches/retention.sp benches/power.sp benches/startup.sp
+            benches/rw.sp benches/retention.sp benches/startup.sp benches/margin.sp \
+            benches/converge.sp benches/converge_ref.sp benches/walk.sp benches/race.sp
 
-.PHONY: all build test signoff sim clean r10 race walk
+.PHONY: all build test signoff sim clean r10 race walk converge
 
 all: build test
 
@@ -52,3 +54,16 @@ race:
 # Walking one and its inverse through the whole macro, at tt (tools/walk.toml).
 walk:
 	signoff sim tools/walk.toml walk --corner tt --out build/walk | tee build/walk.log
+
+# The benches' simulator settings against a reference (reltol 1e-4, half the step bounds) on a
+# short macro deck at tt and ss, four runs side by side: equal errors, split within 5 mV, access
+# within 1 % (tools/converge.py).
+converge:
+	mkdir -p build/converge
+	for c in tt ss; do for b in converge converge_ref; do \
+	  signoff sim tools/converge.toml $$b --corner $$c --out build/converge/$$b-$$c > build/converge/$$b-$$c.log 2>&1 & \
+	done; done; wait
+	$(PYTHON) tools/converge.py \
+	  build/converge/converge-tt/spec/converge/tt/run.log build/converge/converge_ref-tt/spec/converge_ref/tt/run.log \
+	  build/converge/converge-ss/spec/converge/ss/run.log build/converge/converge_ref-ss/spec/converge_ref/ss/run.log \
+	  | tee build/converge/result.txt

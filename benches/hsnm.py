@@ -4,7 +4,8 @@
 Two ngspice runs for one corner and one mismatch sample, each with the sign-off header (models,
 this sample's seed) and netlist (the cells):
  1. benches/hsnm_vgnd.sp: the 256-cell array and the replica column in retention behind
-    rrs_footer; VGND by continuation (ACT swept from 0.6 V to 0). Prints vg_ret_mv, i_array_na.
+    rrs_footer; VGND settled by a transient after ACT falls. Prints vg_ret_mv, its drift over
+    the last fifth of the hold, i_array_na.
  2. benches/hsnm_butterfly.sp: the cell's two half-cells (the bitcell's own devices) with their
     sources held at that VGND; one DC sweep writes both transfer curves to hsnm_vtc.txt.
 Then benches/snm.py's largest-square routine gives hsnm_mv. The butterfly runs apart from the
@@ -57,11 +58,13 @@ def main() -> int:
     text = run(folder, "hsnm_vgnd", array + first)
     vg = figure(text, "vg_ret_v")
     vg_mv = figure(text, "vg_ret_mv")
+    drift = figure(text, "vg_drift_last_fifth_mv")
     ia = figure(text, "i_array_na")
     second = (ROOT / "benches" / "hsnm_butterfly.sp").read_text().replace("VDD_VOLTS", repr(vdd))
     run(folder, "hsnm_butterfly", f".param vg_ret={vg!r}\n" + second)
     vin, f, g = snm.read_vtc(folder / "hsnm_vtc.txt")
     print(f"vg_ret_mv = {vg_mv:.2f}")
+    print(f"vg_drift_last_fifth_mv = {drift:.3f}")
     print(f"i_array_na = {ia:.5g}")
     print(f"hsnm_mv = {1000 * snm.snm(vin, f, g):.2f}")
     return 0

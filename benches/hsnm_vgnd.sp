@@ -1,11 +1,12 @@
-* hsnm_vgnd: the retention operating point of the array behind the footer (first run of
+* hsnm_vgnd: the retention level of the array's virtual ground behind the footer (first run of
 * benches/hsnm.py, which adds the models, this sample's mismatch, the cells and the array level).
 .option gmin=1e-15
 vdd vdd 0 {vdd}
 vss vss 0 0
 vbl bl 0 {vdd}
 vwl wl 0 0
-vact act 0 {vdd}
+* ACT falls 1 us into the run, from the active operating point, as the control lets it fall
+vact act 0 pwl(0 {vdd} 1u {vdd} 1.1u 0)
 xa bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl
 + wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl vgnd vdd vss rrs_array
 * stored data: checkerboard, a guess for the first operating point only
@@ -46,12 +47,15 @@ xf vgnd act vdd vss rrs_footer
 .control
 set num_threads=1
 option klu
-* retention VGND by continuation from the active state, 10 mV steps of ACT
-op
-let vsup = v(vdd)
+* retention VGND by a transient from the active state: a DC continuation in ACT failed to
+* converge on some mismatch samples at ff, while gear settles the idle array in large steps
+* (the slowest corner, slow_n_fast_p, is within 1 mV of its level after about 150 ms)
+option method=gear
+save v(vdd) v(vgnd) i(vdd) i(vbl) v(xa.xr0c0.q) v(xa.xr0c0.qb) v(xa.xr15c14.q) v(xa.xr15c14.qb)
+tran 10u 240m 0 5m
+let vsup = v(vdd)[0]
 set vs = "$&vsup"
-destroy all
-dc vact 0.6 0 -0.01
+meas tran vg4 find v(vgnd) at=192m
 let n = length(v(vgnd)) - 1
 let vg = v(vgnd)[n]
 let ia = -(i(vdd)[n] + i(vbl)[n])*1e9
@@ -73,7 +77,9 @@ if vg > vgmax
   quit 1
 end
 let vgm = vg*1000
+let vgd = (vg - vg4)*1000
 echo "vg_ret_mv = $&vgm"
+echo "vg_drift_last_fifth_mv = $&vgd"
 echo "i_array_na = $&ia"
 echo "vg_ret_v = $&vg"
 .endc

@@ -172,14 +172,6 @@ def header(title):
     return h[:3] + [".param vdd=1.8"] + h[3:]
 
 
-def rw_prints():
-    """bench_rw's own closing let/echo lines, those of the read figures only."""
-    tail = gb.bench_rw().splitlines()
-    tail = tail[tail.index('echo "errors = $&err"'):tail.index(".endc")]
-    drop = ("merr", "mrat", "wmarg")
-    return [l for l in tail if not any(d in l for d in drop)]
-
-
 def run(deck_lines, tmp_path, name="deck"):
     p = tmp_path / f"{name}.sp"
     p.write_text("\n".join(deck_lines) + "\n")
@@ -211,37 +203,34 @@ def refused(rc, figs, name, window):
 
 # ---- read_checks on a short sequence: two writes, two reads ------------------------------
 
-WORDS = ((0, 0x5555), (1, 0xAAAA))   # every Q bit toggles at each read
+WORDS = ((0, 0x5555), (1, 0xAAAA))   # every Q bit toggles at each read after the first
 
 
 def short_seq():
+    """Two writes, then three reads (words 0, 1, 0): the first read follows no read, so only
+    the second and third toggle every bit and carry an access time."""
     seq = gb.Seq(period_ns=15.0, t0_ns=10.0)
     for a, w in WORDS:
-        lv = {"CE": 1, "WE": 1}
-        lv.update({f"A{i}": (a >> i) & 1 for i in range(4)})
-        lv.update({f"D{i}": (w >> i) & 1 for i in range(N)})
-        seq.add(("w", a, w), **lv)
-    for a, w in WORDS:
-        lv = {"CE": 1, "WE": 0}
-        lv.update({f"A{i}": (a >> i) & 1 for i in range(4)})
-        seq.add(("r", a, w), **lv)
+        gb.access(seq, "w", a, w)
+    for a, w in WORDS + WORDS[:1]:
+        gb.access(seq, "r", a, w)
     seq.add(None, clk=False, CE=0)
     return seq
 
 
-R1, R2 = 2, 3   # the read cycles of short_seq
+R0, R1, R2 = 2, 3, 4   # the read cycles of short_seq; R1 and R2 toggle every bit
 
 
 def run_reads(stub, tmp_path):
     seq = stub.seq
-    lines = header("stand-in: two writes, two reads")
+    lines = header("stand-in: two writes, three reads")
     lines += gb.stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0})
     lines += gb.dut_lines()
     lines += stub.netlist()
     lines += gb.control_common(seq.end(), gb.save_reads())
     lines += gb.bl_diffs()
     lines += gb.read_checks(seq)
-    lines += rw_prints() + [".endc", ".end"]
+    lines += gb.read_prints() + [".endc", ".end"]
     return run(lines, tmp_path)
 
 
@@ -256,11 +245,12 @@ def test_healthy_reads_known_figures(tmp_path):
 
 
 @pytest.mark.parametrize("bad,expect", [
-    ({R1: 0x5555 ^ 0x0100}, 1),                    # one bit wrong, read 1
-    ({R2: 0xAAAA ^ 0x8000}, 1),                    # one bit wrong, read 2 (bit 15)
-    ({R1: 0x5555 ^ 0x0001, R2: 0xAAAA ^ 0x4000}, 2),
-    ({R1: 0x5555 ^ 0x0003}, 2),                    # a 0 read as 1 and a 1 read as 0
-    ({R1: 0xAAAA, R2: 0x5555}, 32),                # every bit inverted
+    ({R1: 0xAAAA ^ 0x0100}, 1),                    # one bit wrong, read 1
+    ({R2: 0x5555 ^ 0x8000}, 1),                    # one bit wrong, read 2 (bit 15)
+    ({R1: 0xAAAA ^ 0x0001, R2: 0x5555 ^ 0x4000}, 2),
+    ({R1: 0xAAAA ^ 0x0003}, 2),                    # a 0 read as 1 and a 1 read as 0
+    ({R1: 0x5555, R2: 0xAAAA}, 32),                # every bit inverted
+    ({R0: 0x5555 ^ 0x0010}, 1),                    # the first read, which has no access
 ])
 def test_errors_count_wrong_bits(tmp_path, bad, expect):
     stub = Stub(short_seq())
@@ -361,12 +351,12 @@ def test_split_uses_killb_fall_not_rise(tmp_path):
 
 
 def test_split_uses_sae_rise_not_fall(tmp_path):
-    """SAE high before the cycle and falling at 4 ns (the edge swapped) in both reads: there
-    is no rise to sample at; the split at the fall (250 mV) must not come out as the figure,
+    """SAE high before the cycle and falling at 4 ns (the edge swapped) in every read: there
+    is no rise to sample at in any read; the split at the fall (250 mV) must not come out as the figure,
     nor any split the row could pass."""
     stub = Stub(short_seq())
-    stub.sae_high[R1] = True
-    stub.sae_high[R2] = True
+    for k in (R0, R1, R2):
+        stub.sae_high[k] = True
     rc, figs, out = run_reads(stub, tmp_path)
     assert " failed!" in out
     assert not any(50 <= v <= 1000 for v in figs.get("split_mv", []))
@@ -407,8 +397,8 @@ def test_split_both_sae_missing_prints_no_passing_split(tmp_path):
     """No SAE rise in any read: smin/smax keep their start values (10 V, 0), which fail the
     split row's limits, never read as a split."""
     stub = Stub(short_seq())
-    stub.sae[R1] = None
-    stub.sae[R2] = None
+    for k in (R0, R1, R2):
+        stub.sae[k] = None
     rc, figs, out = run_reads(stub, tmp_path)
     assert " failed!" in out
     assert not any(50 <= v <= 1000 for v in figs.get("split_mv", []))

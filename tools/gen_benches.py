@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Write the macro benches (benches/rw.sp, walk.sp, power.sp, retention.sp, startup.sp).
+"""Write the macro benches: benches/rw.sp, retention.sp, startup.sp, margin.sp, converge.sp,
+and the decks of make targets (walk.sp, race.sp).
 
-Each bench is a plain ngspice deck: the macro (.include of the levels), every pin driven from a
-PWL source through 1 kOhm with 100 ps edges, Q loaded with 20 fF, and a .control block that
-runs one transient and prints the figures with meas and let. The decks are generated because a
-sequence of 64 to 128 accesses is long to write by hand; edit this file, not the decks.
-Run from the project root: python3 tools/gen_benches.py
+Each is a plain ngspice deck: the macro (.include of the levels), every pin driven from a PWL
+source through 1 kOhm with 100 ps edges, Q loaded with 20 fF, and a .control block that runs one
+transient and checks the accesses in control-language loops over vectors of their times and
+words. The input sequences are long to write by hand, so the decks are generated; edit this
+file, not the decks. Run from the project root: python3 tools/gen_benches.py
 """
 import pathlib
 
@@ -14,11 +15,23 @@ EDGE = 0.1          # ns, pin edges
 R_SRC = "1k"        # source impedance of every pin
 C_Q = "20f"         # Q load (the next stage)
 
+# Simulator settings that resolve the sense amplifier's latch (design notes 23 and 25): gear at
+# reltol 1e-3, chgtol at its default, the step at most TMAX; benches with long idle stretches
+# bound the step only inside accesses, by a bench-only guard source (GUARD_NS between corners).
+METHOD = "gear"
+RELTOL = "1e-3"
+TMAX = "500p"
+GUARD_NS = 1.0
+ACTIVE_NS = 11.0    # the part of a cycle after its CLK edge that the guard covers
+# the node whose fall marks the replica detector's trip (the split's tracked part ends there)
+TRIP = "xm.xctrl.killb"
+
 PIN_ORDER = (["CLK", "CE", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(N)]
              + [f"Q{i}" for i in range(N)]
              + ["RDY", "RET", "MARGIN", "TEST", "TCE", "TWE"] + [f"TA{i}" for i in range(4)]
              + ["TD0", "TD1", "VDD", "VSS"])
 INPUTS = ["CE", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(N)] + ["RET", "MARGIN"]
+BITS = " ".join(str(i) for i in range(N))
 
 
 def checkerboard(addr: int, inverse: bool) -> int:
@@ -102,6 +115,29 @@ def stimulus(seq: Seq, defaults: dict, clk_extra=None, extra=None):
     return lines
 
 
+def guard(seq: Seq, clk_extra=None, spacing=GUARD_NS):
+    """A bench-only source connected to nothing else, with a corner every `spacing` ns over the
+    active part of every access: ngspice steps on a source's corners, so the step is bounded
+    there and free to grow over idle time and holds."""
+    starts = [seq.clk_time(k) for k, (lv, clk, op) in enumerate(seq.cycles) if clk]
+    starts += [t for t, lv in (clk_extra or []) if lv == 1]
+    spans = []
+    for t in sorted(starts):
+        a, b = t - 0.5, t + ACTIVE_NS
+        if spans and a <= spans[-1][1]:
+            spans[-1][1] = max(spans[-1][1], b)
+        else:
+            spans.append([a, b])
+    pts = ["0 0"]
+    level = 0
+    for a, b in spans:
+        n = int(round((b - a) / spacing))
+        for i in range(n + 1):
+            level ^= 1
+            pts.append(f"{a + i * spacing:.3f}n {level}")
+    return [f"vguard guard 0 pwl({' '.join(pts)})"]
+
+
 def dut_lines(test_port_lines=None):
     pins = " ".join(p.lower() for p in PIN_ORDER)
     out = [f"xm {pins} rrs_macro"]
@@ -128,62 +164,87 @@ vss vss 0 0
 """
 
 
-def read_checks(seq: Seq, vh="vh", with_split=True, with_access=True, tag=""):
-    """Control lines: for every read cycle, Q sampled at the end of the cycle against the
-    expected word; access time from the CLK edge to the last crossing of each bit; the bitline
-    split at SAE (every column) and its tracked part at the detector's trip."""
-    # A meas that finds nothing leaves its vector as it was, so every measured vector is first
-    # given a value that fails its row: a missing crossing or edge can never pass as a figure.
-    c = []
-    prev = None   # the word Q holds before this read (the previous read's word)
+def vec(name, values):
+    """A control-language vector of numbers (compose ... values)."""
+    return f"compose {name} values " + " ".join(f"{v:.6g}" for v in values)
+
+
+def reads_of(seq: Seq, kinds=("r",)):
+    """(clk s, sample s, word, toggles) for each read: Q is sampled 0.3 ns before the cycle's
+    end; a read toggles when the read before it returned the word's inverse, so that every Q
+    bit must move and its crossing can be measured."""
+    out = []
+    prev = None
     for k, (levels, clk, op) in enumerate(seq.cycles):
-        if not op or op[0] != "r":
+        if not op or op[0] not in kinds:
             continue
-        _, addr, exp = op
         tk = seq.clk_time(k)
         te = tk + seq.lengths[k] - 0.3
-        c.append(f"* read {k}: word {addr}, expected {exp:#06x}")
-        for i in range(N):
-            bit = (exp >> i) & 1
-            c.append(f"meas tran q{k}_{i} find v(q{i}) at={te:.3f}n")
-            c.append(f"let err = err + abs((q{k}_{i} gt vh) - {bit})")
-        if with_access:
-            # the last crossing of each bit, from the CLK edge. A bit that must change (the
-            # previous read's word differs there) fails if it never crosses (preset 1 s); a bit
-            # that may keep its level (no previous read, or the same bit) adds nothing then
-            for i in range(N):
-                must = prev is not None and ((exp ^ prev) >> i) & 1
-                c.append(f"let a{k}_{i} = {1 if must else f'{tk + 0.05:.3f}e-9'}")
-                c.append(f"meas tran a{k}_{i} when v(q{i})=$&vh cross=LAST from={tk + 0.05:.3f}n to={te:.3f}n")
-                c.append(f"let tacc = max(tacc, a{k}_{i} - {tk + 0.05:.3f}e-9)")
-        prev = exp
-        if with_split:
-            # no SAE edge: the split is read at t=0 (lines equal, 0 mV); no KILLB edge: the
-            # tracked part is 0 and the whole split counts as untracked
-            c.append(f"let ts{k} = 0")
-            c.append(f"let tt{k} = 0")
-            c.append(f"meas tran ts{k} when v(xm.sae)=$&vh rise=1 from={tk:.3f}n to={te:.3f}n")
-            c.append(f"meas tran tt{k} when v(xm.xctrl.killb)=$&vh fall=1 from={tk:.3f}n to={te:.3f}n")
-            for col in range(N):
-                c.append(f"meas tran s{k}_{col} find d{col} at=ts{k}")
-                c.append(f"meas tran r{k}_{col} find d{col} at=tt{k}")
-                c.append(f"let smin = min(smin, abs(s{k}_{col}))")
-                c.append(f"let smax = max(smax, abs(s{k}_{col}))")
-                c.append(f"let umax = max(umax, abs(s{k}_{col}) - abs(r{k}_{col}))")
-                c.append(f"let upct = max(upct, 100*(abs(s{k}_{col}) - abs(r{k}_{col}) + 1e-6)/(abs(s{k}_{col}) + 1e-6))")
+        out.append((tk * 1e-9, te * 1e-9, op[2], int(prev is not None and prev == op[2] ^ 0xFFFF)))
+        prev = op[2]
+    return out
+
+
+def read_checks(seq: Seq, with_split=True, with_access=True, trip=TRIP):
+    """Control lines: each read's Q sampled at the cycle's end against its word (errors); on
+    reads that toggle every bit, the access from CLK's 50 % point to the last crossing of the
+    slowest bit; the bitline split at SAE's rise in every column, and its share built after the
+    detector's trip. A measure that finds nothing keeps the failing value set before it."""
+    reads = reads_of(seq)
+    c = [vec("rd_t", [r[0] for r in reads]), vec("rd_e", [r[1] for r in reads]),
+         vec("rd_w", [r[2] for r in reads]), vec("rd_a", [r[3] for r in reads])]
+    c += [
+        "let k = 0",
+        "while k < length(rd_t)",
+        "  let t0 = rd_t[k]",
+        "  let tc = t0 + 0.05e-9",
+        "  let te = rd_e[k]",
+        "  let w = rd_w[k]",
+        f"  foreach b {BITS}",
+        "    let bit = floor(w/2^$b) - 2*floor(w/2^($b+1))",
+        "    meas tran qv find v(q$b) at=$&te",
+        "    let err = err + abs((qv gt vh) - bit)",
+    ]
+    if with_access:
+        c += [
+            "    if rd_a[k] > 0",
+            "      let ta = 1",
+            "      meas tran ta when v(q$b)=$&vh cross=LAST from=$&tc to=$&te",
+            "      let tacc = max(tacc, ta - tc)",
+            "    end",
+        ]
+    c.append("  end")
+    if with_split:
+        c += [
+            "  let ts = 0",
+            "  let tr = 0",
+            "  meas tran ts when v(xm.sae)=$&vh rise=1 from=$&t0 to=$&te",
+            f"  meas tran tr when v({trip})=$&vh fall=1 from=$&t0 to=$&te",
+            f"  foreach c {BITS}",
+            "    meas tran s find d$c at=$&ts",
+            "    meas tran r find d$c at=$&tr",
+            "    let smin = min(smin, abs(s))",
+            "    let smax = max(smax, abs(s))",
+            "    let umax = max(umax, abs(s) - abs(r))",
+            "    let upct = max(upct, 100*(abs(s) - abs(r) + 1e-6)/(abs(s) + 1e-6))",
+            "  end",
+        ]
+    c += ["  let k = k + 1", "end"]
     return c
 
 
-def control_common(tstop_ns, save, tmax="500p", reltol="2e-3"):
-    """The transient: the step is left to the truncation-error control (at most tmax), and
-    reltol 2e-3 (against the default 1e-3) takes a third of the run time off a macro of 3,300
-    devices; the leakage benches keep the default."""
+def control_common(tstop_ns, save, tmax=TMAX, reltol=RELTOL, method=METHOD):
+    """The transient and the figures' starting values. The step is left to the truncation-error
+    control, at most tmax, and bounded inside accesses by the guard source."""
     return [
         ".control",
         "set num_threads=1",
-        f"option reltol={reltol}",
+        f"option method={method} reltol={reltol}",
         "save " + " ".join(save),
         f"tran 50p {tstop_ns:.1f}n 0 {tmax}",
+        "rusage traniter tranpoints",
+        "let np = length(time)",
+        'echo "tran_points = $&np"',
         "let vh = vecmax(v(vdd))/2",
         "let err = 0",
         "let tacc = 0",
@@ -195,43 +256,143 @@ def control_common(tstop_ns, save, tmax="500p", reltol="2e-3"):
 
 
 def bl_diffs():
-    return [f"let d{c} = v(xm.bl{c}) - v(xm.blb{c})" for c in range(N)]
+    """d<c>: the split of column c, BL - BLB."""
+    return [f"foreach c {BITS}", "  let d$c = v(xm.bl$c) - v(xm.blb$c)", "end"]
 
 
-def save_reads(with_split=True):
+def save_reads(with_split=True, trip=TRIP):
     s = ["v(clk)", "v(rdy)", "v(vdd)"] + [f"v(q{i})" for i in range(N)]
     if with_split:
-        s += ["v(xm.sae)", "v(xm.xctrl.killb)"] + [f"v(xm.bl{c})" for c in range(N)] + [f"v(xm.blb{c})" for c in range(N)]
+        s += ["v(xm.sae)", f"v({trip})"] + [f"v(xm.bl{c})" for c in range(N)] + [f"v(xm.blb{c})" for c in range(N)]
     return s
+
+
+def read_prints():
+    return [
+        'echo "errors = $&err"',
+        "let tacc_ns = tacc*1e9",
+        'echo "t_access_ns = $&tacc_ns"',
+        "let smin_mv = smin*1000",
+        "let smax_mv = smax*1000",
+        'echo "split_mv = $&smin_mv"',
+        'echo "split_mv = $&smax_mv"',
+        "let umax_mv = umax*1000",
+        'echo "split_untracked_mv = $&umax_mv"',
+        'echo "split_untracked_pct = $&upct"',
+    ]
+
+
+def access(seq: Seq, kind, addr, word=None, margin=0):
+    lv = {"CE": 1, "WE": 1 if kind == "w" else 0, "MARGIN": margin}
+    lv.update({f"A{i}": (addr >> i) & 1 for i in range(4)})
+    if kind == "w":
+        lv.update({f"D{i}": (word >> i) & 1 for i in range(N)})
+    seq.add((kind, addr, word), **lv)
 
 
 def write_read_pass(seq: Seq, pattern, inverse: bool, margin=0):
     for a in range(N):
-        w = pattern(a, inverse)
-        lv = {"CE": 1, "WE": 1, "MARGIN": margin}
-        lv.update({f"A{i}": (a >> i) & 1 for i in range(4)})
-        lv.update({f"D{i}": (w >> i) & 1 for i in range(N)})
-        seq.add(("w", a, w), **lv)
+        access(seq, "w", a, pattern(a, inverse), margin)
     for a in range(N):
-        w = pattern(a, inverse)
-        lv = {"CE": 1, "WE": 0, "MARGIN": margin}
-        lv.update({f"A{i}": (a >> i) & 1 for i in range(4)})
-        seq.add(("r", a, w), **lv)
+        access(seq, "r", a, pattern(a, inverse), margin)
 
 
-def bench_rw():
+def margin_checks(seq: Seq, n_normal: int):
+    """Margin-mode reads: wrong bits, and the split at SAE in every column over the normal
+    split of the same word and column (the last normal read of that word before them). An SAE
+    that never rises in a margin read leaves its split at 10 V, so the ratio fails its row."""
+    pairs = []
+    for k, (lv, clk, op) in enumerate(seq.cycles):
+        if not op or op[0] != "m":
+            continue
+        kn = [j for j, (l2, c2, o2) in enumerate(seq.cycles[:n_normal])
+              if o2 and o2[0] == "r" and o2[1] == op[1] and o2[2] == op[2]][-1]
+        pairs.append((k, kn, op[2]))
+
+    def t(k):
+        return seq.clk_time(k) * 1e-9
+
+    def e(k):
+        return (seq.clk_time(k) + seq.lengths[k] - 0.3) * 1e-9
+
+    return [
+        vec("mg_t", [t(k) for k, kn, w in pairs]), vec("mg_e", [e(k) for k, kn, w in pairs]),
+        vec("mg_w", [w for k, kn, w in pairs]),
+        vec("mg_nt", [t(kn) for k, kn, w in pairs]), vec("mg_ne", [e(kn) for k, kn, w in pairs]),
+        "let merr = 0",
+        "let mrat = 0",
+        "let k = 0",
+        "while k < length(mg_t)",
+        "  let t0 = mg_t[k]",
+        "  let te = mg_e[k]",
+        "  let tn0 = mg_nt[k]",
+        "  let tne = mg_ne[k]",
+        "  let w = mg_w[k]",
+        f"  foreach b {BITS}",
+        "    let bit = floor(w/2^$b) - 2*floor(w/2^($b+1))",
+        "    meas tran qv find v(q$b) at=$&te",
+        "    let merr = merr + abs((qv gt vh) - bit)",
+        "  end",
+        "  let ts = -1",
+        "  let tn = -1",
+        "  meas tran ts when v(xm.sae)=$&vh rise=1 from=$&t0 to=$&te",
+        "  meas tran tn when v(xm.sae)=$&vh rise=1 from=$&tn0 to=$&tne",
+        f"  foreach c {BITS}",
+        "    let s = 10",
+        "    let n = 1e-6",
+        "    meas tran s find d$c at=$&ts",
+        "    meas tran n find d$c at=$&tn",
+        "    let mrat = max(mrat, 100*abs(s)/abs(n))",
+        "  end",
+        "  let k = k + 1",
+        "end",
+        'echo "margin_errors = $&merr"',
+        'echo "margin_split_pct = $&mrat"',
+    ]
+
+
+def write_width_checks(seq: Seq, ks, cols=(0, N - 1)):
+    """Writes that flip every cell (cycles ks, in address order): the flipped node's crossing
+    in columns `cols` against the wordline's fall (review R2). A cell that never flips keeps
+    its crossing at 1 s, so the width fails its row."""
+    addrs = " ".join(str(seq.cycles[k][2][1]) for k in ks)
+    return [
+        vec("wr_t", [seq.clk_time(k) * 1e-9 for k in ks]),
+        vec("wr_e", [(seq.clk_time(k) + seq.lengths[k] - 0.3) * 1e-9 for k in ks]),
+        "let wmarg = 10",
+        "let j = 0",
+        f"foreach a {addrs}",
+        "  let t0 = wr_t[j]",
+        "  let te = wr_e[j]",
+        "  let tw = 0",
+        "  meas tran tw when v(xm.wl{$a})=$&vh fall=1 from=$&t0 to=$&te",
+        "  foreach c " + " ".join(str(c) for c in cols),
+        "    let tx = 1",
+        "    meas tran tx when v(xm.xarr.xr{$a}c{$c}.q)=v(xm.xarr.xr{$a}c{$c}.qb) cross=1 from=$&t0 to=$&te",
+        "    let wmarg = min(wmarg, tw - tx)",
+        "  end",
+        "  let j = j + 1",
+        "end",
+        "let wmarg_ns = wmarg*1e9",
+        'echo "write_flip_before_wl_fall_ns = $&wmarg_ns"',
+    ]
+
+
+def rw_seq():
     """rw: checkerboard and its inverse to all 16 words, each read back; then two reads in
-    margin mode for the margin split (margin mode off for every split row)."""
+    margin mode of words that hold the inverse checkerboard."""
     seq = Seq(period_ns=15.0, t0_ns=10.0)
     write_read_pass(seq, checkerboard, False)
     write_read_pass(seq, checkerboard, True)
-    n_normal = len(seq.cycles)
-    # margin mode: two reads (words 0 and 1 hold the inverse checkerboard)
     for a in (0, 1):
-        lv = {"CE": 1, "WE": 0, "MARGIN": 1}
-        lv.update({f"A{i}": (a >> i) & 1 for i in range(4)})
-        seq.add(("m", a, checkerboard(a, True)), **lv)
+        access(seq, "m", a, checkerboard(a, True), margin=1)
     seq.add(None, clk=False, CE=0, MARGIN=0)
+    return seq
+
+
+def bench_rw():
+    seq = rw_seq()
+    n_normal = 4 * N
     lines = [HEADER.format(title="rw: whole macro, checkerboard and its inverse written to every word and read back")]
     lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0})
     lines += dut_lines()
@@ -240,61 +401,10 @@ def bench_rw():
     c = control_common(seq.end(), save)
     c += bl_diffs()
     c += read_checks(seq)
-    # margin reads: split at SAE with MARGIN=1 against the normal split of the same words
-    mk = [k for k, (lv, clk, op) in enumerate(seq.cycles) if op and op[0] == "m"]
-    c.append("let mrat = 0")
-    for k in mk:
-        tk = seq.clk_time(k)
-        te = tk + seq.T - 0.3
-        addr, exp = seq.cycles[k][2][1], seq.cycles[k][2][2]
-        # the normal read of the same word in the inverse pass
-        kn = [j for j, (lv, clk, op) in enumerate(seq.cycles[:n_normal])
-              if op and op[0] == "r" and op[1] == addr and op[2] == exp][-1]
-        c.append(f"meas tran ts{k} when v(xm.sae)=$&vh rise=1 from={tk:.3f}n to={te:.3f}n")
-        for i in range(N):
-            bit = (exp >> i) & 1
-            c.append(f"meas tran q{k}_{i} find v(q{i}) at={te:.3f}n")
-            c.append(f"let merr = merr + abs((q{k}_{i} gt vh) - {bit})")
-        for col in range(N):
-            # no SAE edge in margin mode: a split of 10 V, so the ratio fails its row
-            c.append(f"let s{k}_{col} = 10")
-            c.append(f"meas tran s{k}_{col} find d{col} at=ts{k}")
-            c.append(f"let mrat = max(mrat, 100*abs(s{k}_{col})/abs(s{kn}_{col}))")
-    c.insert(c.index("let err = 0") + 1, "let merr = 0")
-    # writes of the inverse pass flip every cell: the flipped node's crossing against the
-    # wordline's fall, in columns 0 and 15 (review R2)
-    c.append("let wmarg = 10")
-    n_first = 2 * N
-    for k in range(n_first, n_first + N):
-        op = seq.cycles[k][2]
-        a = op[1]
-        tk = seq.clk_time(k)
-        te = tk + seq.lengths[k] - 0.3
-        c.append(f"let tw{k} = 0")
-        c.append(f"meas tran tw{k} when v(xm.wl{a})=$&vh fall=1 from={tk:.3f}n to={te:.3f}n")
-        for col in (0, N - 1):
-            # a cell that never flips: its crossing is put at 1 s, so the margin fails its row
-            c.append(f"let tx{k}_{col} = 1")
-            c.append(f"meas tran tx{k}_{col} when v(xm.xarr.xr{a}c{col}.q)=v(xm.xarr.xr{a}c{col}.qb) cross=1 from={tk:.3f}n to={te:.3f}n")
-            c.append(f"let wmarg = min(wmarg, tw{k} - tx{k}_{col})")
-    c += [
-        'echo "errors = $&err"',
-        'let tacc_ns = tacc*1e9',
-        'echo "t_access_ns = $&tacc_ns"',
-        'let smin_mv = smin*1000',
-        'let smax_mv = smax*1000',
-        'echo "split_mv = $&smin_mv"',
-        'echo "split_mv = $&smax_mv"',
-        'let umax_mv = umax*1000',
-        'echo "split_untracked_mv = $&umax_mv"',
-        'echo "split_untracked_pct = $&upct"',
-        'echo "margin_errors = $&merr"',
-        'echo "margin_split_pct = $&mrat"',
-        'let wmarg_ns = wmarg*1e9',
-        'echo "write_flip_before_wl_fall_ns = $&wmarg_ns"',
-        ".endc",
-        ".end",
-    ]
+    c += read_prints()
+    c += margin_checks(seq, n_normal)
+    c += write_width_checks(seq, range(2 * N, 3 * N))
+    c += [".endc", ".end"]
     return "\n".join(lines + c) + "\n"
 
 
@@ -323,73 +433,79 @@ FLOATING_TEST_PORT = [
     "vmid vmid 0 {vdd/2}",
 ] + [f"r{p} {p} vmid 1meg" for p in ["tce", "twe", "ta0", "ta1", "ta2", "ta3", "td0", "td1"]]
 
+# Retention holds long enough for VGND to settle at the slowest corner (cold: the array leaks
+# little, so the footer's level is reached late; the footer-and-array deck put slow_n_fast_p
+# within 2 mV of its level after about 100 ms: 298 mV at 100 ms, 299.8 at 150). The idle hold
+# before it, footer on, is as long, for leak_ratio.
+HOLD_MS = 150.0
+BRANCHES = ["arr", "rep", "col", "wl", "ctl"]
 
-def bench_retention(t_ret_us=200.0):
-    """retention: checkerboard written, RET=1 with no clock edge for t_ret, read back. The
-    row-alternating checkerboard puts both values in every row and column; the inverse pass
-    (every cell holding the other value through retention) is left out to keep CI near its
-    time, and is listed as open. Standby current of the whole SRAM domain and of each supply branch, VGND,
-    and the array's leakage with the footer held on (idle, RET=0) over that with it engaged."""
+
+def retention_seq(hold_ms=HOLD_MS):
     seq = Seq(period_ns=15.0, t0_ns=10.0)
-    windows = []
-    for inv in (False,):
-        for a in range(N):
-            w = checkerboard(a, inv)
-            lv = {"CE": 1, "WE": 1}
-            lv.update({f"A{i}": (a >> i) & 1 for i in range(4)})
-            lv.update({f"D{i}": (w >> i) & 1 for i in range(N)})
-            seq.add(("w", a, w), **lv)
-        k_idle = len(seq.cycles)
-        seq.add(None, clk=False, length=200.0, CE=0)
-        k_ret = len(seq.cycles)
-        seq.add(None, clk=False, length=t_ret_us * 1000.0, RET=1)
-        seq.add(None, clk=False, length=60.0, RET=0)
-        windows.append((k_idle, k_ret))
-        for a in range(N):
-            w = checkerboard(a, inv)
-            lv = {"CE": 1, "WE": 0}
-            lv.update({f"A{i}": (a >> i) & 1 for i in range(4)})
-            seq.add(("r", a, w), **lv)
+    for a in range(N):
+        access(seq, "w", a, checkerboard(a, False))
+    k_idle = len(seq.cycles)
+    seq.add(None, clk=False, length=hold_ms * 1e6, CE=0)
+    k_ret = len(seq.cycles)
+    seq.add(None, clk=False, length=hold_ms * 1e6, RET=1)
+    seq.add(None, clk=False, length=60.0, RET=0)
+    for a in range(N):
+        access(seq, "r", a, checkerboard(a, False))
     seq.add(None, clk=False, CE=0)
-    lines = [HEADER.format(title="retention: pattern written, footer engaged with no clock edge, standby current, read back")]
+    return seq, k_idle, k_ret
+
+
+def bench_retention(hold_ms=HOLD_MS):
+    """retention: checkerboard written, an idle hold with the footer on, then RET=1 with no clock
+    edge until VGND has settled, then read back. The figures are averaged over the last fifth of
+    each hold; each window ends before RET's next edge, so it holds no wake transient. The
+    inverse pass (every cell holding the other value through retention) is left out for time,
+    and is listed as open."""
+    seq, k_idle, k_ret = retention_seq(hold_ms)
+    # RET changes half a cycle before the start of the cycle that sets it
+    t_ret0 = seq.clk_time(k_ret) - seq.T / 2
+    t_ret1 = seq.clk_time(k_ret + 1) - seq.T / 2 - 1.0
+    t_idle0 = seq.clk_time(k_idle) + 100.0
+    t_idle1 = seq.clk_time(k_idle + 1) - seq.T / 2 - 1.0
+    fifth_r = 0.2 * (t_ret1 - t_ret0)
+    fifth_i = 0.2 * (t_idle1 - t_idle0)
+    lines = [HEADER.format(title="retention: pattern written, footer engaged with no clock edge until VGND settles, standby current, read back")]
     lines.append("* leakage is measured: the simulator's junction conductance floor is set far below it (review R10)")
     lines.append(".option gmin=1e-15")
     lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0})
     lines += dut_lines(test_port_lines=FLOATING_TEST_PORT)
-    br = ["arr", "rep", "col", "wl", "ctl"]
-    save = save_reads(with_split=False) + ["i(vdd)", "v(xm.vgnd)", "v(ret)"] + [f"i(v.xm.vp{b})" for b in br]
-    c = control_common(seq.end(), save, tmax="20u", reltol="1e-3")
+    lines += guard(seq)
+    save = save_reads(with_split=False) + ["i(vdd)", "v(xm.vgnd)", "v(ret)"] + [f"i(v.xm.vp{b})" for b in BRANCHES]
+    c = control_common(seq.end(), save, tmax="2m")
     c += read_checks(seq, with_split=False, with_access=False)
-    c.append("let istb = 0")
-    c.append("let ratio = 1e9")
-    for n, (ki, kr) in enumerate(windows):
-        ti0 = seq.clk_time(ki) + 100.0
-        ti1 = seq.clk_time(ki) + 200.0
-        # RET falls half a cycle before the next cycle starts: the window ends 1 ns before that,
-        # so it holds retention only (no wake transient)
-        tr1 = seq.clk_time(kr + 1) - seq.T / 2 - 1.0
-        tr0 = tr1 - 0.2 * seq.lengths[kr]
-        c.append(f"* retention window {n}: idle (footer on) {ti0:.0f}-{ti1:.0f} ns, retention {tr0:.0f}-{tr1:.0f} ns")
-        c.append(f"meas tran ist{n} avg i(vdd) from={tr0:.3f}n to={tr1:.3f}n")
-        c.append(f"let istb = max(istb, -ist{n})")
-        for b in br:
-            c.append(f"meas tran ib{n}_{b} avg i(v.xm.vp{b}) from={tr0:.3f}n to={tr1:.3f}n")
-        c.append(f"meas tran ia{n} avg i(v.xm.vparr) from={ti0:.3f}n to={ti1:.3f}n")
-        c.append(f"meas tran ir{n} avg i(v.xm.vprep) from={ti0:.3f}n to={ti1:.3f}n")
-        c.append(f"let ratio = min(ratio, (ia{n} + ir{n})/(ib{n}_arr + ib{n}_rep))")
-        c.append(f"meas tran vg{n} find v(xm.vgnd) at={tr1:.3f}n")
-        c.append(f"meas tran vgm{n} find v(xm.vgnd) at={tr0:.3f}n")
-        c.append(f"let vg_mv = vg{n}*1000")
-        c.append(f"let vgd_mv = (vg{n} - vgm{n})*1000")
-        c.append('echo "vg_ret_mv = $&vg_mv"')
-        c.append('echo "vg_drift_last20pct_mv = $&vgd_mv"')
-        for b in br:
-            c.append(f"let x = ib{n}_{b}*1e9")
-            c.append(f'echo "i_{b}_na = $&x"')
     c += [
+        f"* retention {t_ret0:.0f}-{t_ret1:.0f} ns, averaged over its last fifth; idle hold (footer on) likewise",
+        f"meas tran ist avg i(vdd) from={t_ret1 - fifth_r:.3f}n to={t_ret1:.3f}n",
+        f"meas tran vg find v(xm.vgnd) at={t_ret1:.3f}n",
+        f"meas tran vgm find v(xm.vgnd) at={t_ret1 - fifth_r:.3f}n",
+        "let vgs = vg - 2e-3",
+        "let tset = 1",
+        f"meas tran tset when v(xm.vgnd)=$&vgs rise=1 from={t_ret0:.3f}n to={t_ret1:.3f}n",
+        f"meas tran iar avg i(v.xm.vparr) from={t_ret1 - fifth_r:.3f}n to={t_ret1:.3f}n",
+        f"meas tran irr avg i(v.xm.vprep) from={t_ret1 - fifth_r:.3f}n to={t_ret1:.3f}n",
+        f"meas tran iai avg i(v.xm.vparr) from={t_idle1 - fifth_i:.3f}n to={t_idle1:.3f}n",
+        f"meas tran iri avg i(v.xm.vprep) from={t_idle1 - fifth_i:.3f}n to={t_idle1:.3f}n",
+        f"foreach b {' '.join(BRANCHES)}",
+        f"  meas tran ib avg i(v.xm.vp$b) from={t_ret1 - fifth_r:.3f}n to={t_ret1:.3f}n",
+        "  let x = ib*1e9",
+        '  echo "i_$b\\_na = $&x"',
+        "end",
+        "let istb_na = -ist*1e9",
+        "let vg_mv = vg*1000",
+        "let vgd_mv = (vg - vgm)*1000",
+        f"let tset_ms = (tset - {t_ret0:.3f}e-9)*1e3",
+        "let ratio = (iai + iri)/(iar + irr)",
         'echo "errors = $&err"',
-        "let istb_na = istb*1e9",
         'echo "i_standby_na = $&istb_na"',
+        'echo "vg_ret_mv = $&vg_mv"',
+        'echo "vg_drift_last_fifth_mv = $&vgd_mv"',
+        'echo "vg_settle_ms = $&tset_ms"',
         'echo "leak_ratio = $&ratio"',
         ".endc",
         ".end",
@@ -397,69 +513,21 @@ def bench_retention(t_ret_us=200.0):
     return "\n".join(lines + c) + "\n"
 
 
-def bench_power():
-    """power: alternating writes and reads at 1 MHz (one access a microsecond); mean supply
-    current over whole cycles, after one warm-up write and read."""
-    seq = Seq(period_ns=1000.0, t0_ns=10.0)
-    words = [(3, 0x5555), (3, None), (12, 0xAAAA), (12, None), (3, 0xAAAA), (3, None),
-             (12, 0x5555), (12, None), (5, 0x0F0F), (5, None)]
-    mem = {}
-    for a, w in words:
-        lv = {"CE": 1, "WE": 1 if w is not None else 0}
-        lv.update({f"A{i}": (a >> i) & 1 for i in range(4)})
-        if w is not None:
-            mem[a] = w
-            lv.update({f"D{i}": (w >> i) & 1 for i in range(N)})
-            seq.add(("w", a, w), **lv)
-        else:
-            seq.add(("r", a, mem[a]), **lv)
-    lines = [HEADER.format(title="power: alternating writes and reads at 1 MHz, mean supply current")]
-    lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0})
-    lines += dut_lines()
-    save = save_reads(with_split=False) + ["i(vdd)"]
-    c = control_common(seq.end(), save, tmax="5n")
-    c += read_checks(seq, with_split=False, with_access=False)
-    t0 = seq.clk_time(2) - 1.0
-    t1 = seq.clk_time(len(seq.cycles)) - 1.0
-    tw = seq.clk_time(4) - 1.0
-    tr = seq.clk_time(5) - 1.0
-    te = seq.clk_time(6) - 1.0
-    c += [
-        f"* mean over whole cycles 2..{len(seq.cycles) - 1} (the first write and read warm up)",
-        f"meas tran imean avg i(vdd) from={t0:.3f}n to={t1:.3f}n",
-        f"meas tran qw integ i(vdd) from={tw:.3f}n to={tr:.3f}n",
-        f"meas tran qr integ i(vdd) from={tr:.3f}n to={te:.3f}n",
-        "let i_ua = -imean*1e6",
-        "let ew = -qw*vecmax(v(vdd))*1e12",
-        "let er = -qr*vecmax(v(vdd))*1e12",
-        'echo "errors = $&err"',
-        'echo "i_mean_ua = $&i_ua"',
-        'echo "e_write_cycle_pj = $&ew"',
-        'echo "e_read_cycle_pj = $&er"',
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines + c) + "\n"
+STARTUP_WORDS = (0, 5, 10, 15)   # one word on each predecode line PA0-3 and PB0-3
 
 
 def bench_startup():
     """startup: VDD ramps from 0 in 2 us with no reset, RET follows it high and falls at 3 us;
-    then every word is written and read once. The cells and the sequencer's latches come up as
-    the ramp leaves them; the footer biases itself from leakage while RET is high."""
+    then four words, one on each predecode line, are written and read. The cells and the
+    sequencer's latches come up as the ramp leaves them; the footer biases itself from leakage
+    while RET is high. Every address's own function is rw's."""
     seq = Seq(period_ns=15.0, t0_ns=3100.0)
-    for a in range(N):
-        w = walking(a, a % 2 == 1)
-        lv = {"CE": 1, "WE": 1}
-        lv.update({f"A{i}": (a >> i) & 1 for i in range(4)})
-        lv.update({f"D{i}": (w >> i) & 1 for i in range(N)})
-        seq.add(("w", a, w), **lv)
-    for a in range(N):
-        w = walking(a, a % 2 == 1)
-        lv = {"CE": 1, "WE": 0}
-        lv.update({f"A{i}": (a >> i) & 1 for i in range(4)})
-        seq.add(("r", a, w), **lv)
+    for a in STARTUP_WORDS:
+        access(seq, "w", a, walking(a, a % 2 == 1))
+    for a in STARTUP_WORDS:
+        access(seq, "r", a, walking(a, a % 2 == 1))
     seq.add(None, clk=False, CE=0)
-    head = HEADER.format(title="startup: supply ramp with no reset, footer engaged then released, every word written and read")
+    head = HEADER.format(title="startup: supply ramp with no reset, footer engaged then released, four words written and read")
     head = head.replace("vdd vdd 0 {vdd}", "* supply ramp 0 to vdd in 2 us\nvdd vdd 0 pwl(0 0 2u {vdd})")
     lines = [head]
     st = stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0})
@@ -468,8 +536,9 @@ def bench_startup():
     st.append("vret sret 0 pwl(0 0 2u {vdd} 3u {vdd} 3.0001u 0)")
     lines += st
     lines += dut_lines()
+    lines += guard(seq)
     save = save_reads(with_split=False) + ["v(xm.vgnd)", "v(ret)"]
-    c = control_common(seq.end(), save, tmax="20n")
+    c = control_common(seq.end(), save, tmax="50n")
     c += read_checks(seq, with_split=False, with_access=False)
     c += [
         "meas tran vgr find v(xm.vgnd) at=2.99u",
@@ -479,6 +548,80 @@ def bench_startup():
         ".endc",
         ".end",
     ]
+    return "\n".join(lines + c) + "\n"
+
+
+def bench_margin():
+    """margin: MARGIN held high for 20 us, then cleared 2 ns before the CLK of a read (review R6).
+    MARGIN is sampled at CLK and both replica segments are precharged every cycle, so the read
+    after is a normal one: right data, normal split. A read with MARGIN set 2 ns after its CLK is
+    a normal read too."""
+    seq = Seq(period_ns=15.0, t0_ns=10.0)
+    for a in range(4):
+        access(seq, "w", a, checkerboard(a, False))
+    access(seq, "r", 0, checkerboard(0, False))
+    # a margin-mode read samples MARGIN=1, then 20 us with no clock
+    seq.add(("m", 1, checkerboard(1, False)), CE=1, WE=0, A0=1, MARGIN=1)
+    seq.add(None, clk=False, length=20000.0, CE=0)
+    k_after = len(seq.cycles)
+    seq.add(("r", 2, checkerboard(2, False)), CE=1, WE=0, A0=0, A1=1)
+    k_late = len(seq.cycles)
+    seq.add(("r", 3, checkerboard(3, False)), CE=1, WE=0, A0=1, A1=1)
+    seq.add(None, clk=False, CE=0)
+    t_after = seq.clk_time(k_after)
+    t_late = seq.clk_time(k_late)
+    # MARGIN falls 2 ns before the read's CLK; then rises 2 ns after the next read's CLK
+    extra = {"MARGIN": [(t_after - 2.0, 0), (t_late + 2.0, 1), (t_late + 10.0, 0)]}
+    # the Seq change of MARGIN back to 0 is replaced by the edge 2 ns before the CLK
+    seq.cycles[k_after - 1][0].pop("MARGIN", None)
+    lines = [HEADER.format(title="margin: MARGIN held 20 us, then cleared just before a read (review R6)")]
+    lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0}, extra=extra)
+    lines += dut_lines()
+    lines += guard(seq)
+    save = save_reads() + ["v(xm.rbln)", "v(xm.rblf)"]
+    c = control_common(seq.end(), save, tmax="50n")
+    c += bl_diffs()
+    c += read_checks(seq, with_split=True, with_access=False)
+    c += [
+        f"meas tran rblf_before find v(xm.rblf) at={t_after - 3.0:.3f}n",
+        "let rblf_mv = rblf_before*1000",
+        'echo "rblf_before_read_mv = $&rblf_mv"',
+        'echo "errors = $&err"',
+        "let smin_mv = smin*1000",
+        'echo "split_min_mv = $&smin_mv"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines + c) + "\n"
+
+
+def converge_seq():
+    """converge: two writes and four reads that toggle every bit (0x5555 and 0xAAAA), so that
+    errors, the split and the access are all measured in a few accesses."""
+    seq = Seq(period_ns=15.0, t0_ns=10.0)
+    access(seq, "w", 0, 0x5555)
+    access(seq, "w", 15, 0xAAAA)
+    for a in (15, 0, 15, 0):
+        access(seq, "r", a, 0x5555 if a == 0 else 0xAAAA)
+    seq.add(None, clk=False, CE=0)
+    return seq
+
+
+def bench_converge(reference=False):
+    """converge: rw's settings, or (reference) reltol 1e-4 and half the maximum step."""
+    seq = converge_seq()
+    what = "reference: reltol 1e-4, half the step" if reference else "the macro benches' settings"
+    lines = [HEADER.format(title=f"converge: a short macro deck at {what}")]
+    lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0})
+    lines += dut_lines()
+    if reference:
+        c = control_common(seq.end(), save_reads(), tmax="250p", reltol="1e-4")
+    else:
+        c = control_common(seq.end(), save_reads())
+    c += bl_diffs()
+    c += read_checks(seq)
+    c += read_prints()
+    c += [".endc", ".end"]
     return "\n".join(lines + c) + "\n"
 
 
@@ -608,63 +751,19 @@ def bench_race():
     return "\n".join(lines + c) + "\n", checks
 
 
-def bench_margin():
-    """margin: MARGIN held high for 20 us, then cleared 2 ns before the CLK of a read (review R6).
-    MARGIN is sampled at CLK and both replica segments are precharged every cycle, so the read
-    after is a normal one: right data, normal split. A read with MARGIN set 2 ns after its CLK is
-    a normal read too."""
-    seq = Seq(period_ns=15.0, t0_ns=10.0)
-    for a in range(4):
-        w = checkerboard(a, False)
-        lv = {"CE": 1, "WE": 1, "MARGIN": 0}
-        lv.update({f"A{i}": (a >> i) & 1 for i in range(4)})
-        lv.update({f"D{i}": (w >> i) & 1 for i in range(N)})
-        seq.add(("w", a, w), **lv)
-    seq.add(("r", 0, checkerboard(0, False)), CE=1, WE=0, A0=0, A1=0, A2=0, A3=0)
-    # a margin-mode read samples MARGIN=1, then 20 us with no clock
-    seq.add(("m", 1, checkerboard(1, False)), CE=1, WE=0, A0=1, MARGIN=1)
-    seq.add(None, clk=False, length=20000.0, CE=0)
-    k_after = len(seq.cycles)
-    seq.add(("r", 2, checkerboard(2, False)), CE=1, WE=0, A0=0, A1=1)
-    k_late = len(seq.cycles)
-    seq.add(("r", 3, checkerboard(3, False)), CE=1, WE=0, A0=1, A1=1)
-    seq.add(None, clk=False, CE=0)
-    t_after = seq.clk_time(k_after)
-    t_late = seq.clk_time(k_late)
-    # MARGIN falls 2 ns before the read's CLK; then rises 2 ns after the next read's CLK
-    extra = {"MARGIN": [(t_after - 2.0, 0), (t_late + 2.0, 1), (t_late + 10.0, 0)]}
-    # the Seq change of MARGIN back to 0 is replaced by the edge 2 ns before the CLK
-    seq.cycles[k_after - 1][0].pop("MARGIN", None)
-    lines = [HEADER.format(title="margin: MARGIN held 20 us, then cleared just before a read (review R6)")]
-    lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0}, extra=extra)
-    lines += dut_lines()
-    save = save_reads() + ["v(xm.rbln)", "v(xm.rblf)"]
-    c = control_common(seq.end(), save, tmax="5n")
-    c += bl_diffs()
-    sub = Seq(period_ns=15.0, t0_ns=0)
-    c += read_checks(seq, with_split=True, with_access=False)
-    c += [
-        f"meas tran rblf_before find v(xm.rblf) at={t_after - 3.0:.3f}n",
-        "let rblf_mv = rblf_before*1000",
-        'echo "rblf_before_read_mv = $&rblf_mv"',
-        'echo "errors = $&err"',
-        "let smin_mv = smin*1000",
-        'echo "split_min_mv = $&smin_mv"',
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines + c) + "\n"
-
-
 def main():
-    pathlib.Path("benches/margin.sp").write_text(bench_margin())
-    pathlib.Path("benches/rw.sp").write_text(bench_rw())
-    pathlib.Path("benches/walk.sp").write_text(bench_walk())
-    pathlib.Path("benches/power.sp").write_text(bench_power())
-    pathlib.Path("benches/startup.sp").write_text(bench_startup())
-    pathlib.Path("benches/race.sp").write_text(bench_race()[0])
-    pathlib.Path("benches/retention.sp").write_text(bench_retention())
-    pathlib.Path("benches/walk.sp").write_text(bench_walk())
+    out = {
+        "rw": bench_rw(),
+        "retention": bench_retention(),
+        "startup": bench_startup(),
+        "margin": bench_margin(),
+        "converge": bench_converge(),
+        "converge_ref": bench_converge(reference=True),
+        "walk": bench_walk(),
+        "race": bench_race()[0],
+    }
+    for name, text in out.items():
+        pathlib.Path(f"benches/{name}.sp").write_text(text)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@
 * for the current), operating point: VGND bounce and the footer current.
 * Corner: set the .lib section, VDD and TEMP below (tt 1.8 27, ss 1.62 -40, ff 1.98 85,
 * fs 1.62 -40 = slow n fast p, sf 1.62 85 = fast n slow p), and tstop in .control (the cold
-* corners settle in tens of ms). About 70 s to read the netlist, then seconds.
+* corners settle in about 100 ms). About 70 s to read the netlist, then seconds.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/rrs_bitcell.sp
 .include ../../cells/rrs_rcell.sp
@@ -71,7 +71,7 @@ xf vgnd act vdd vssf rrs_footer
 .control
 set num_threads=1
 option klu
-set tstop = 5m
+set tstop = 240m
 op
 let vsup = v(vdd)
 set vs = "$&vsup"
@@ -89,7 +89,13 @@ end
 * retention transient from VGND at VSS
 option gmin=1e-15
 save vgnd vdd#branch vbl#branch vmf#branch
-tran 1u $tstop 0 20u
+* gear takes large steps once the array is idle; the levels along the way size the retention
+* bench's hold (slow_n_fast_p: 222 mV at 20 ms, 298 at 100, 299.8 at 150, 300 at 240)
+option method=gear
+tran 10u $tstop 0 5m
+foreach tm 20m 50m 100m 150m
+  meas tran vg_$tm find v(vgnd) at=$tm
+end
 let ist = -(i(vdd) + i(vbl))*1e9
 meas tran vgnd_end find v(vgnd) at=$tstop
 meas tran i_standby_end find ist at=$tstop

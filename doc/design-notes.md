@@ -98,20 +98,57 @@ run that made them (bench or dev deck, corner, schematic).
 
 ## Open: reads that leave Q unchanged
 
-23. **Some reads leave Q at the previous word (rw, every corner; startup at tt, ss and
-    slow_n_fast_p).** rw at tt: 48 wrong bits, all in three reads (word 6 of the checkerboard
-    pass, word 12 in both passes), each returning the previous read's word; the access time is
-    then not measured (printed as 1e9 ns). A waveform run of the first 360 ns of rw at tt (same
-    deck and options) shows the read of word 6 correct up to the sense amplifier: the right
-    wordline, KILL, SAE; LAT opens 0.64 ns after SAE but for only 0.22 ns, against 0.33 ns in
-    the read before, and Q does not move. Cause, as far as that run shows: the LAT pulse (three
-    delay stages between SAED1 and SAED2B) is too short for the output latch to flip into 20 fF
-    before its feedback closes, and it varies with the simulator's step (reltol 2e-3, steps of
-    up to 0.3 ns in that window). Fix, not yet applied or simulated: seven delay stages between
-    SAED1 and SAED2B (about 0.65 ns at tt); DONE follows SAED2B, so the cycle grows by about
-    0.35 ns. Until it is run, function_tt, function, access and startup stay on the pending list
-    with these figures.
+23. **Some reads left Q at the previous word (rw, every corner; startup at tt, ss and
+    slow_n_fast_p), and the cause first given here was wrong.** rw at tt, reltol 2e-3 with
+    steps of up to 500 ps: 48 wrong bits in three reads, each returning the previous read's
+    word. A waveform run showed a short LAT pulse in the read of word 6, and this note blamed
+    it. The review of the first cut (F1) ran the same accesses at several settings: with the
+    trapezoidal rule and a step several times the sense amplifier's regeneration time, SL and
+    SLB both fell between two time points 220 ps apart and the latch resolved against a
+    450 mV split; at reltol 1e-3 with gear, or with trtol 1, or at a 20 ps maximum step, the
+    same reads were right. The wrong reads were the integrator's, not the circuit's. Fix: every
+    macro deck runs at reltol 1e-3 with gear and a bounded step, and `make converge` holds the
+    benches' settings against reltol 1e-4 at half the step (note 25). The LAT pulse is a real
+    runt at the cold corners all the same (review F3): see the read chain's notes.
 24. **The retention bench measured after the wake.** Its window ended at the start of the cycle
     after retention, but RET falls half a cycle earlier, so VGND was read after the footer had
     closed again (vg_ret_mv about 0 at every corner) and the standby average held the wake's
     charge (control branch 11 nA at tt). Fix: the window ends 1 ns before RET falls.
+
+## Converged and affordable benches
+
+25. **The macro's figures need settings that resolve the latch, and the first choice of step
+    bound cost more than it bought.** On the converge deck (two writes, four reads that toggle
+    every bit) at tt, schematic, against a reference at reltol 1e-4 (5,161 time points, split
+    514.8-516.2 mV, access 4.796 ns): gear at reltol 1e-3 with a 500 ps maximum step took 1,339
+    time points (split 510.4-513.0 mV, access 4.819 ns), with 250 ps 1,492 (510.4-512.4 mV,
+    4.818 ns); a bench-only source with a corner every 250 ps over each access and a 2 ns
+    maximum step took 2,198 (513.0-515.0 mV, 4.812 ns), and with a corner every 1 ns, 1,488
+    (510.8-512.2 mV, 4.805 ns). ngspice cuts the step to a tenth of the corners' spacing after
+    every breakpoint and restarts at first order, so corners every 250 ps cost about four time
+    points each. Fix: decks that are accesses end to end (rw, converge, walk, race) run gear at
+    reltol 1e-3 with a 500 ps maximum step and no guard; decks with long idle stretches
+    (retention, startup, margin) bound the step only inside accesses with a guard source
+    cornered every 1 ns and let it grow elsewhere. `make converge` holds the setting against
+    reltol 1e-4 at half the step, at tt and ss.
+26. **rw's access figure was voided by measures on bits that did not move.** A read that
+    returns the word Q already holds leaves those bits still, so their crossing measures found
+    nothing and the sign-off voided every figure resting on them (review F7). Presetting a
+    failing value did not help: the failed measure itself voids. Fix: the access is taken only
+    on reads whose previous read returned the inverse word, so every bit must cross; rw's
+    sequence makes every read but the first of each pass such a read. The checks now run in
+    control-language loops over vectors of the reads' times and words (rw.sp from 6,215
+    generated lines to about 200).
+27. **Retention was judged before the footer had acted** (review F6): after 200 us VGND was 24 mV
+    at tt and 1-3 mV at the cold corners, against a settled 250-300 mV. The footer-and-array
+    deck (benches/dev/footer.sp, gear, from VGND at VSS) at slow_n_fast_p, the slowest to settle:
+    222 mV at 20 ms, 279 at 50, 298 at 100, 299.8 at 150 and 299.9 at 240 ms, in 65 time points.
+    Fix: retention holds 150 ms with no clock edge (gear grows the step to milliseconds), prints
+    the drift over the last fifth (the settling criterion is under 2 mV) and the time VGND comes
+    within 2 mV of its end value, averages IDD over that last fifth, and takes leak_ratio against
+    an idle hold of the same length with the footer switch on.
+28. **hsnm's continuation failed on some samples at ff** (6 of 150 runs in the first stage's
+    sign-off, DC sweep of ACT in 10 mV steps). Fix: the retention level comes from a gear
+    transient of 240 ms after ACT falls, from the active operating point; it prints the drift
+    over the last fifth. hsnm at ff, 30 samples, schematic: every run completed, VGND 266-281 mV,
+    drift under 1 uV, hold SNM mean - 3 sigma 526.7 mV.
