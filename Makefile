@@ -15,7 +15,7 @@ GENERATED = cells/rrs_array.sp cells/rrs_replica.sp cells/rrs_macro.sp \
             benches/rw.sp benches/retention.sp benches/startup.sp benches/margin.sp \
             benches/converge.sp benches/converge_ref.sp benches/walk.sp benches/race.sp
 
-.PHONY: all build test signoff sim clean r10 race walk converge
+.PHONY: all build test signoff sim clean r8 r10 race walk converge
 
 all: build test
 
@@ -38,18 +38,30 @@ sim:
 clean:
 	rm -rf build
 
-# Review finding R10: retention at tt with the simulator's default junction floor (gmin 1e-12)
-# against the bench's 1e-15. Writes build/r10/ and prints both standby figures.
+# Review finding R10: the footer-and-array deck (benches/dev/footer.sp) at tt and ss prints the
+# retention operating point at gmin 1e-15, 1e-16 and 1e-12, then the settling transient.
 r10:
 	mkdir -p build/r10
-	sed -e 's/^.option gmin=1e-15/.option gmin=1e-12/' -e 's#\.\./cells/#../../cells/#' benches/retention.sp > build/r10/retention_g12.sp
-	printf 'include = "signoff/rrs.toml"\n[[bench]]\nname = "retention_g12"\ndeck = "build/r10/retention_g12.sp"\nminutes = 90\n' > build/r10/r10.toml
-	signoff sim build/r10/r10.toml retention_g12 --corner tt --out build/r10/g12 | tee build/r10/g12.log
-	signoff sim signoff/rrs.toml retention --corner tt --out build/r10/g15 | tee build/r10/g15.log
+	for c in tt:1.8:27 ss:1.62:-40; do set -- $$(echo $$c | tr : ' '); \
+	  sed -e "s#^.lib .*#.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$1#" \
+	      -e "s/^.param vdd=.*/.param vdd=$$2/" -e "s/^.temp .*/.temp $$3/" \
+	      -e 's#\.\./\.\./cells#$(CURDIR)/cells#' benches/dev/footer.sp > build/r10/footer_$$1.sp; \
+	  (cd build/r10 && ngspice -b footer_$$1.sp > footer_$$1.log 2>&1) & \
+	done; wait
+	grep -h "^gmin\|^vg_\|vgnd_end\|^read:" build/r10/footer_tt.log build/r10/footer_ss.log
 
-# Reviews R4 and R5: RET and CLK edges racing accesses, at tt (tools/race.toml).
+# Review finding R8: hold SNM, 30 samples, at the ff process and 85 C with the supply at 1.62 V.
+r8:
+	signoff sim signoff/rrs.toml hsnm --corner ff --at vdd=1.62 --out build/r8 | tee build/r8.log
+
+# Reviews R4 and R5: RET and CLK edges racing accesses (tools/race.toml), at tt, ss and
+# fast_n_slow_p side by side.
 race:
-	signoff sim tools/race.toml race --corner tt --out build/race | tee build/race.log
+	mkdir -p build/race
+	for c in tt ss fast_n_slow_p; do \
+	  signoff sim tools/race.toml race --corner $$c --out build/race/$$c > build/race/$$c.log 2>&1 & \
+	done; wait
+	cat build/race/tt.log build/race/ss.log build/race/fast_n_slow_p.log
 
 # Walking one and its inverse through the whole macro, at tt (tools/walk.toml).
 walk:

@@ -365,10 +365,24 @@ def test_split_uses_sae_rise_not_fall(tmp_path):
 # ---- missing edges: a failed meas must not pass ----------------------------------------
 
 def test_access_refuses_q_that_never_crosses(tmp_path):
+    """Q6 should rise in read 2 and never does: one wrong bit, and the access fails its row
+    (1 s) without a failed measure, so the wrong bits stay counted."""
     stub = Stub(short_seq())
-    stub.q_delay[(R2, 6)] = None                       # Q6 should rise in read 2 and never does
+    stub.q_delay[(R2, 6)] = None
     rc, figs, out = run_reads(stub, tmp_path)
-    assert " failed!" in out
+    assert " failed!" not in out
+    assert fig(figs, "errors") == 1
+    assert refused(rc, figs, "t_access_ns", 14.65)
+
+
+def test_access_after_a_wrong_read_is_refused(tmp_path):
+    """Read 1 returns bit 9 wrong and read 2 returns it right without a crossing (Q held the
+    level read 2 expects): read 2 has no access for that bit, so the figure fails its row
+    though every crossing that happened was fast."""
+    stub = Stub(short_seq())
+    stub.q_word[R1] = 0xAAAA ^ 0x0200
+    rc, figs, out = run_reads(stub, tmp_path)
+    assert " failed!" not in out
     assert fig(figs, "errors") == 1
     assert refused(rc, figs, "t_access_ns", 14.65)
 

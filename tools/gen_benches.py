@@ -189,10 +189,12 @@ def read_checks(seq: Seq, with_split=True, with_access=True, trip=TRIP):
     """Control lines: each read's Q sampled at the cycle's end against its word (errors); on
     reads that toggle every bit, the access from CLK's 50 % point to the last crossing of the
     slowest bit; the bitline split at SAE's rise in every column, and its share built after the
-    detector's trip. A measure that finds nothing keeps the failing value set before it."""
+    detector's trip. Only crossings that must exist are measured; a split measure that finds
+    nothing keeps the failing value set before it."""
     reads = reads_of(seq)
     c = [vec("rd_t", [r[0] for r in reads]), vec("rd_e", [r[1] for r in reads]),
          vec("rd_w", [r[2] for r in reads]), vec("rd_a", [r[3] for r in reads])]
+    c += [f"foreach b {BITS}", "  let okp$b = 0", "end"]
     c += [
         "let k = 0",
         "while k < length(rd_t)",
@@ -203,15 +205,23 @@ def read_checks(seq: Seq, with_split=True, with_access=True, trip=TRIP):
         f"  foreach b {BITS}",
         "    let bit = floor(w/2^$b) - 2*floor(w/2^($b+1))",
         "    meas tran qv find v(q$b) at=$&te",
-        "    let err = err + abs((qv gt vh) - bit)",
+        "    let ok = (qv gt vh) eq bit",
+        "    let err = err + 1 - ok",
     ]
     if with_access:
+        # a bit read right after a right read of the inverse word must have crossed, so its
+        # measure can't fail; a wrong bit, or one whose previous read was wrong, has no access
+        # and sets it to 1 s, which fails the row
         c += [
             "    if rd_a[k] > 0",
-            "      let ta = 1",
-            "      meas tran ta when v(q$b)=$&vh cross=LAST from=$&tc to=$&te",
-            "      let tacc = max(tacc, ta - tc)",
+            "      if (ok > 0) & (okp$b > 0)",
+            "        meas tran ta when v(q$b)=$&vh cross=LAST from=$&tc to=$&te",
+            "        let tacc = max(tacc, ta - tc)",
+            "      else",
+            "        let tacc = 1",
+            "      end",
             "    end",
+            "    let okp$b = ok",
         ]
     c.append("  end")
     if with_split:
