@@ -17,8 +17,8 @@
 * Every PMOS has L >= 0.25 um (pfet_01v8 at L 0.15 leaks 57 nA/um at ff 85 C; review R9).
 * Gate primitives are defined inside this block; their sizes are set per instance, with reasons.
 
-.subckt rrs_ctrl CLK RET TEST TCE TWE TA0 TA1 TA2 TA3 TD0 TD1 CEQ WEQ RBL RWL VGND
-+ GCLK TESTB TNCE TNWE TNA0 TNA1 TNA2 TNA3 TND0 TND1 PCHB WLEN KILL WEN SAE LAT ACT CLMP RDY VDD VSS
+.subckt rrs_ctrl CLK RET TEST TCE TWE TA0 TA1 TA2 TA3 TD0 TD1 CEQ WEQ RBL RWL VGND WE
++ GCLK DCLK TESTB TNCE TNWE TNA0 TNA1 TNA2 TNA3 TND0 TND1 PCHB WLEN KILL WEN SAE LAT ACT CLMP RDY VDD VSS
 
 * ---- primitives (junctions: W x 0.29 um per lone diffusion end) ----
 .subckt c_inv a y vdd vss wn=0.42 wp=0.84 lenn=0.15 lenp=0.25
@@ -96,9 +96,23 @@ xcki CLK CLKB VDD VSS c_inv
 * RDY is latched while CLK is low (enable = CLKB) and held while CLK is high
 xcgl RDYI CLKB CLK ENL VDD VSS c_lat
 xcgn CLK ENL GCLKB VDD VSS c_nand2 wn=2.5 wp=2.5
-* GCLK drives 23 flop clock inputs (about 3 fF each), the control's own gates and about 30 fF
-* of wire: about 130 fF, in about 0.1 ns at tt
-xcgd GCLKB GCLK VDD VSS c_inv wn=6 wp=12
+* GCLK drives the seven control-side flops (CE, WE, A, MARGIN; about 6 fF each), the control's
+* own gates and about 10 fF of wire: about 80 fF
+xcgd GCLKB GCLK VDD VSS c_inv wn=4 wp=8
+* data clock: the sixteen data flops are clocked in writes only. WEX is WE as the flops' test mux
+* picks it, NAND(NAND(TESTB, WE), TNWE), with the flop's mux sizes; a latch clocked like a flop
+* (GCLK and a local inverter) samples it when the WE flop does, into a lighter node, so any WE
+* that the WE flop takes as a write is taken here too. The AND waits for the latch's output
+* (GCLKD, a delay stage after the local inverter), so DCLK is one whole pulse or none; GCLK
+* itself ends it before the latch reopens, and holds it off in retention and while an access runs
+xdw1 TESTB WE WEX1 VDD VSS c_nand2 wn=1.26 wp=1.26
+xdw2 WEX1 TNWE WEX VDD VSS c_nand2 wn=2 wp=3
+xdcn GCLK GCLKN VDD VSS c_inv
+xdwl WEX GCLKN GCLK WEL VDD VSS c_lat
+xdcd GCLKN GCLKD VDD VSS c_dly
+xdca GCLKD GCLK WEL DCLKB VDD VSS c_nand3 wn=3 wp=2
+* DCLK drives 16 flop clocks (about 6 fF each) and about 30 fF of wire along the columns
+xdcb DCLKB DCLK VDD VSS c_inv wn=4 wp=8
 
 * ================= start pulse and BUSY =================
 * START: a pulse (three long-L stages, about 0.25 ns at tt) on each accepted GCLK rise; it sets
@@ -112,8 +126,10 @@ xst GCLK gs3 STARTB VDD VSS c_nand2
 xbs1 STARTB NB BUSY VDD VSS c_nand2 wn=1.26 wp=2.52
 xbs2 BUSY DONEB NB VDD VSS c_nand2
 xbi BUSY BUSYB VDD VSS c_inv
-* PCHB (precharge off while high) drives 16 columns' and the replica's precharge gates
-xpc1 BUSY PCHBB VDD VSS c_inv wn=1.26 wp=2.52
+* PCHB = BUSY or WEN (precharge off while high): at the end of a write it falls two gates after
+* WEN, so the precharge never meets a write stack still on. WEN, the later input, is nearest the
+* output; 5 um series PMOS rise like the former 2.52 um inverter
+xpc1 WEN BUSY PCHBB VDD VSS c_nor2 wn=1.26 wp=5
 xpc2 PCHBB PCHB VDD VSS c_inv wn=4 wp=8
 * GO: BUSY delayed by four long-L stages (about 0.4 ns at tt, 0.65 ns at ss), past the flops'
 * clock-to-Q and the predecoders, so no wordline glitches on an old address; by then the
@@ -171,8 +187,8 @@ xsl1 SETSB STOPN STOP VDD VSS c_nand2
 xsl2 STOP GO STOPN VDD VSS c_nand2
 
 * ================= write enable =================
-* WEN = GO and CE and WE (not before the address has settled) and BUSY: it falls with BUSY, two
-* gates before PCHB, so the write stacks never fight the precharge
+* WEN = GO and CE and WE (not before the address has settled) and BUSY: it falls two gates after
+* BUSY, and PCHB waits for it
 xwe0 GOB GOQ VDD VSS c_inv
 xwe1 GOQ WEQ BUSY WENB VDD VSS c_nand3 wn=0.84 wp=0.84
 * WEN drives 32 write-stack gates (16 columns x 2)

@@ -10,9 +10,10 @@ import pathlib
 
 N = 16
 # wiring estimates (fF), removed when the macro is drawn: global control lines run along the
-# 16 columns (about 80 um of metal 2 at about 0.15 fF/um plus via stubs)
+# 16 columns (about 80 um of metal 2 at about 0.15 fF/um plus via stubs); GCLK reaches only the
+# seven control-side flops, DCLK the sixteen data flops along the columns
 WIRE_FF = {
-    "GCLK": 30, "PCHB": 20, "WEN": 15, "SAE": 15, "LAT": 15, "WLEN": 15, "KILL": 15, "CLMP": 10,
+    "GCLK": 10, "DCLK": 30, "PCHB": 20, "WEN": 15, "SAE": 15, "LAT": 15, "WLEN": 15, "KILL": 15, "CLMP": 10,
     "ACT": 10, "VGND": 20,
 }
 PRED_WIRE_FF = 15   # each predecode line over four wordline drivers
@@ -35,17 +36,18 @@ def main() -> None:
         o.append(f"vp{br.lower()} VDD VDD_{br} 0")
     # control
     o.append("* control")
-    o.append("xctrl CLK RET TEST TCE TWE TA0 TA1 TA2 TA3 TD0 TD1 CEQ WEQ RBLN RWL VGND")
-    o.append("+ GCLK TESTB TNCE TNWE TNA0 TNA1 TNA2 TNA3 TND0 TND1 PCHB WLEN KILL WEN SAE LAT ACT CLMP RDY VDD_CTL VSS rrs_ctrl")
+    o.append("xctrl CLK RET TEST TCE TWE TA0 TA1 TA2 TA3 TD0 TD1 CEQ WEQ RBLN RWL VGND WE")
+    o.append("+ GCLK DCLK TESTB TNCE TNWE TNA0 TNA1 TNA2 TNA3 TND0 TND1 PCHB WLEN KILL WEN SAE LAT ACT CLMP RDY VDD_CTL VSS rrs_ctrl")
     # flops
-    o.append("* input flops: TEST selects the test port (TN active low); MARGIN has no test input")
+    o.append("* input flops: TEST selects the test port (TN active low); MARGIN has no test input;")
+    o.append("* the data flops take DCLK, which runs in writes only")
     o.append("xfce CE TNCE TEST TESTB GCLK CEQ CEQB VDD_CTL VSS rrs_dff")
     o.append("xfwe WE TNWE TEST TESTB GCLK WEQ WEQB VDD_CTL VSS rrs_dff")
     for i in range(4):
         o.append(f"xfa{i} A{i} TNA{i} TEST TESTB GCLK AQ{i} AQB{i} VDD_CTL VSS rrs_dff")
     for i in range(N):
         tn = "TND0" if i % 2 == 0 else "TND1"
-        o.append(f"xfd{i} D{i} {tn} TEST TESTB GCLK DQ{i} DQB{i} VDD_CTL VSS rrs_dff")
+        o.append(f"xfd{i} D{i} {tn} TEST TESTB DCLK DQ{i} DQB{i} VDD_CTL VSS rrs_dff")
     o.append("xfm MARGIN VDD_CTL VSS VDD_CTL GCLK MS MSB VDD_CTL VSS rrs_dff")
     # decode and wordlines
     o.append("* predecode and wordline drivers: row r = 4*(A3A2) + (A1A0)")

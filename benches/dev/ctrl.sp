@@ -27,8 +27,8 @@ vms msi 0 pwl(0 0 20n 0 20.1n {vdd} 29n {vdd} 29.1n 0)
 rms msi ms 1k
 emsb msb 0 vdd ms 1
 vtest test 0 0
-x1 clk ret test 0 0 0 0 0 0 0 0 ce weq rbln rwl vgnd
-+ gclk testb tnce tnwe tna0 tna1 tna2 tna3 tnd0 tnd1 pchb wlen kill wen sae lat act clmp rdy vdd vss rrs_ctrl
+x1 clk ret test 0 0 0 0 0 0 0 0 ce weq rbln rwl vgnd weq
++ gclk dclk testb tnce tnwe tna0 tna1 tna2 tna3 tnd0 tnd1 pchb wlen kill wen sae lat act clmp rdy vdd vss rrs_ctrl
 * the replica wordline driver, and 16 more drivers' WLEN load (their rows unselected)
 xrwl vdd vdd wlen kill clmp rwl vdd vss rrs_wldrv
 xo0 0 vdd wlen kill clmp wo0 vdd vss rrs_wldrv
@@ -51,6 +51,7 @@ cwo15 wo15 0 250f
 xrep rbln rblf rwl pchb ms msb vgnd vdd vss rrs_replica
 * fan-out loads
 cg gclk 0 60f
+cdc dclk 0 130f
 cp pchb 0 150f
 cwl wlen 0 15f
 cwe wen 0 80f
