@@ -4,6 +4,7 @@
 #   make signoff   the macro's sign-off run, whole (signoff run signoff/rrs.toml)
 #   make sim B=rw C=tt   one bench at one corner while working
 #   make converge  the benches' settings against a reference at reltol 1e-4 and half the step
+#   make layout    the drawn core (bitcell, replica cell and column, array, footer) into build/layout
 # Runs of the review's findings that are too long for CI are make targets of their own, listed
 # in doc/design_review.rst with their recorded results.
 
@@ -12,10 +13,11 @@ B ?= rw
 C ?= tt
 
 GENERATED = cells/rrs_array.sp cells/rrs_replica.sp cells/rrs_macro.sp \
+            layout/rrs_array.sp layout/rrs_rcol.sp \
             benches/rw.sp benches/retention.sp benches/startup.sp benches/margin.sp \
             benches/converge.sp benches/converge_ref.sp benches/walk.sp benches/race.sp
 
-.PHONY: all build test signoff sim clean r8 r10 race walk converge
+.PHONY: all build test signoff sim clean r8 r10 race walk converge layout
 
 all: build test
 
@@ -24,7 +26,19 @@ build:
 	$(PYTHON) tools/gen_replica.py
 	$(PYTHON) tools/gen_macro.py
 	$(PYTHON) tools/gen_benches.py
+	$(PYTHON) tools/gen_core_sch.py
 	git diff --exit-code -- $(GENERATED)
+
+# Magic in batch, one script a cell, leaves first (the levels read the leaves' .mag files)
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS = rrs_bitcell rrs_rcell rrs_footer rrs_array rrs_rcol
+
+layout:
+	mkdir -p build/layout
+	cd build/layout && for c in $(LAYOUT_CELLS); do \
+	  $(MAGIC) $(CURDIR)/layout/$$c.tcl < /dev/null > $$c.log 2>&1 || exit 1; \
+	  test -s $$c.gds || { echo "layout: $$c.gds not written (build/layout/$$c.log)"; exit 1; }; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,51 @@
+# rrs_rcol: the replica column's cells, 16 rrs_rcell by abutment as tools/gen_replica.py wires
+# them. Rows 0-7 put their pass gate on the near segment RBLN, rows 8-15 on the far segment
+# RBLF; rows 0-5 (K_DRIVE) join WLR to WLD, the replica wordline RWL, and the others tie WLR
+# to the VSS rail under it. RWL runs on metal2 over the WLD vias. Odd rows are mirrored.
+source [file join [file dirname [info script]] common.tcl]
+fresh rrs_rcol
+set N 16
+set NEAR 8
+set K_DRIVE 6
+# y of a tile's local coordinate in row r
+proc ty {r y} {
+    global H
+    if {$r % 2 == 0} { return [expr {$r * $H + $y}] }
+    return [expr {($r + 1) * $H - $y}]
+}
+for {set r 0} {$r < $N} {incr r} {
+    if {$r % 2 == 0} {
+        getcell rrs_rcell child 0um 0um parent 0um [um [expr {$r * $H}]]
+    } else {
+        getcell rrs_rcell v child 0um 0um parent 0um [um [expr {($r + 1) * $H}]]
+    }
+    set a [ty $r 0.49]
+    set b [ty $r 0.72]
+    if {$a > $b} { lassign [list $b $a] a b }
+    if {$r < $K_DRIVE} {
+        # WLR to WLD across the gap in the wordline
+        r metal1 [expr {$XC - 0.3}] $a [expr {$XC + 0.3}] $b
+    } else {
+        # WLR down (or up) to the VSS rail beside it
+        set s [ty $r 0.30]
+        if {$s < $a} { r metal1 0.3 $s 0.6 $b } else { r metal1 0.3 $a 0.6 $s }
+    }
+}
+set top [expr {$N * $H}]
+set xb [expr {$XC - 3.42}]
+r metal2 $xb 0.07 [expr {$xb + 0.26}] [expr {$NEAR * $H - 0.07}]
+r metal2 $xb [expr {$NEAR * $H + 0.07}] [expr {$xb + 0.26}] [expr {$top - 0.07}]
+set xr [expr {$XC + 3.16}]
+r metal2 $xr 0.3 [expr {$xr + 0.26}] [expr {$top - 0.3}]
+port_label RBLN metal2 $xb 0.3 [expr {$xb + 0.26}] 0.6 1
+port_label RBLF metal2 $xb [expr {$top - 0.6}] [expr {$xb + 0.26}] [expr {$top - 0.3}] 2
+port_label RWL metal2 $xr [expr {$top - 0.6}] [expr {$xr + 0.26}] [expr {$top - 0.3}] 3
+r metal2 [expr {$XC - 0.13}] 2.0 [expr {$XC + 0.13}] 2.3
+port_label VGND metal2 [expr {$XC - 0.13}] 2.0 [expr {$XC + 0.13}] 2.3 4
+r metal1 0.2 [expr {$H - 0.3}] 0.5 [expr {$H - 0.05}]
+port_label VDD metal1 0.2 [expr {$H - 0.3}] 0.5 [expr {$H - 0.05}] 5
+r metal1 0.2 0.05 0.5 0.3
+port_label VSS metal1 0.2 0.05 0.5 0.3 6
+save rrs_rcol
+gds write rrs_rcol.gds
+quit -noprompt
