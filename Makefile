@@ -17,7 +17,7 @@ GENERATED = cells/rrs_array.sp cells/rrs_replica.sp cells/rrs_macro.sp \
             benches/rw.sp benches/retention.sp benches/startup.sp benches/margin.sp \
             benches/converge.sp benches/converge_ref.sp benches/walk.sp benches/race.sp
 
-.PHONY: all build test signoff sim clean r8 r10 race walk converge layout
+.PHONY: all build test signoff sim clean r8 r10 race walk converge layout layout-png
 
 all: build test
 
@@ -39,6 +39,13 @@ layout:
 	  $(MAGIC) $(CURDIR)/layout/$$c.tcl < /dev/null > $$c.log 2>&1 || exit 1; \
 	  test -s $$c.gds || { echo "layout: $$c.gds not written (build/layout/$$c.log)"; exit 1; }; \
 	done
+
+# the datasheet's layout pictures: the bitcell, and the array's lower-left corner (three by three
+# cells) with the tiles' VSS rows at the bottom and between rows 1 and 2
+layout-png: layout
+	klayout -zz -r layout/render.py -rd gds=build/layout/rrs_bitcell.gds -rd out=doc/layout_bitcell.png -rd width=700
+	klayout -zz -r layout/render.py -rd gds=build/layout/rrs_array.gds -rd out=doc/layout_array_corner.png \
+	  -rd box=-0.5,-0.5,21.9,11.3 -rd width=900
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -12,7 +12,7 @@ view.max_hier()
 # the kit's layers that matter here, as (layer, datatype, colour, dither pattern)
 styles = [(64, 20, 0x9bd4ff, 5), (65, 20, 0x20a020, 9), (65, 44, 0xd08000, 0), (66, 20, 0xd02020, 9),
           (66, 44, 0x202020, 0), (67, 20, 0x8040c0, 9), (67, 44, 0x202020, 0), (68, 20, 0x2040ff, 9),
-          (68, 44, 0x202020, 0), (69, 20, 0xc0a000, 10), (94, 20, 0xffb0b0, 1), (93, 44, 0xb0ffb0, 1)]
+          (68, 44, 0x202020, 0), (69, 20, 0xc0a000, 10), (69, 44, 0x202020, 0), (70, 20, 0x40c0c0, 11), (94, 20, 0xffb0b0, 1), (93, 44, 0xb0ffb0, 1)]
 it = view.begin_layers()
 while not it.at_end():
     lp = it.current()
@@ -29,8 +29,9 @@ box = globals().get("box")
 if box:
     x1, y1, x2, y2 = (float(v) for v in box.split(","))
     view.zoom_box(pya.DBox(x1, y1, x2, y2))
+    height = int(width * (y2 - y1) / (x2 - x1))
 else:
     view.zoom_fit()
-bb = view.box()
-height = int(width * bb.height() / bb.width())
+    bb = view.box()
+    height = int(width * bb.height() / bb.width())
 view.save_image(out, width, height)

@@ -152,3 +152,60 @@ run that made them (bench or dev deck, corner, schematic).
     transient of 240 ms after ACT falls, from the active operating point; it prints the drift
     over the last fifth. hsnm at ff, 30 samples, schematic: every run completed, VGND 266-281 mV,
     drift under 1 uV, hold SNM mean - 3 sigma 526.7 mV.
+
+## Layout
+
+The core is drawn by `make layout` (layout/*.tcl, Magic in batch, devices from the kit's
+generators) and signed off by `signoff run signoff/core.toml` (DRC in KLayout and Magic, LVS,
+one row a block on its extracted netlist). The tile is 7.14 x 3.59 um (25.6 um2 at pitch; the
+sign-off's rrs_bitcell.area_um2 of 29.2 um2 is the bounding box, which holds the n-well's
+0.18 um overhang shared with the neighbours). The kit ships no single-port 6T special-rule cell
+here; its dual-port OpenRAM cell, sky130_fd_bd_sram__openram_dp_cell (libs.ref
+sky130_sram_macros), is 3.12 x 1.975 um, 6.16 um2. Ours is about four times that: logic rules,
+and 2 um pass gates and 1 um pull-ups.
+
+29. **Every device landed on the origin.** The kit's mos_draw starts by setting the box to
+    0 0 0 0, so placing the box first did nothing and the six devices were drawn on top of each
+    other (Magic DRC: 22 errors of overlapping diffusion and poly). Fix: each device is drawn at
+    the origin, moved to a holding area 100 um off, and all are brought home together
+    (layout/common.tcl, dev and place_devices).
+30. **A rerun painted over the last run's cell.** `load` read the rrs_bitcell.mag left in the
+    working folder, so the second run held two copies at different places (87 DRC errors).
+    Fix: each script deletes its .mag before it starts (proc fresh).
+31. **The pass gate and the pull-down cannot share the Q diffusion.** With the bottoms (or the
+    centres) of the 0.42 um and 0.64 um diffusions aligned, the pass gate's 0.13 um poly end
+    meets the taller pull-down diffusion (poly.4). Fix: two diffusions 0.27 um apart, joined on
+    li; the pull-downs share their VGND contact and the pull-ups their VDD contact. It costs
+    0.56 um of width a side.
+32. **Contacts on the shared edges clashed with the mirrored row's.** Tap contacts and mcons
+    drawn 0.04 um from the VSS edge sat 0.08 um from their mirror images (licon.2, mcon.2).
+    Fix: every cut is at least 0.10 um from an edge that a mirrored row shares. For the same
+    reason no cut straddles a tile edge: Magic cuts contacts cell by cell.
+33. **The pass-gate poly contacts were 0.19 um from the p-tap** (licon.9 + psdm.5a asks 0.235).
+    Fix: the p-tap runs only over the middle 2.4 um of the tile.
+34. **Poly notches between the gate contacts' pads and the gates' poly ends** (poly.2, 0.06 um
+    gaps). Fix: the pads reach the poly ends.
+35. **The array's VGND was sixteen nets** (LVS: port VGND lacked 480 source/drains; one net a
+    column). The straps ran on metal2 down each column with nothing across. Fix: a metal3 VGND
+    rail across every tile with a via2 on the strap, so VGND is a mesh; the footer's bus can
+    land on any column.
+36. **The replica cell's li over its second pass gate sat 0.09 um from the poly contact pad**
+    (li.3). Fix: the link runs 0.08 um higher in the row.
+37. **Footer metal1 ended flush with its cuts** (met1.4 on the ACT strap's mcons, via.5a on the
+    clamp's vias). Fix: 0.03 um more metal1 at those ends.
+38. **benches/core/array.sp lost its first two figures.** Each `ac` makes a new plot, and a
+    vector computed in the previous plot is out of scope after it. Fix: each figure is printed
+    right after its own analysis.
+39. **Magic gives the n-tap's area to one nfet's source.** In the replica cell, where QB, both
+    ends of the second pass gate and the n-tap are all VDD, the extracted second pass gate has
+    as = 2.79 um2 and ps = 19.6 um: the tap's area counted as an n+ junction to the substrate.
+    It adds a few fF on VDD and femtoamps of leakage; left as extracted.
+40. **The edge column's lines differ** (benches/core/array.sp, tt, extracted): BL0 14.0 fF,
+    BLB0 17.4 fF. BLB sits 0.30 um from the next column's BL on metal2; BL0 has no neighbour at
+    the array's edge. Inner columns see both. Open: a dummy strap beyond column 0 would even it.
+
+With the array listed as a drawn cell in a copy of the models configuration, `signoff sim`
+drops the deck's included cells/rrs_array.sp and simulates the extracted array: the array deck
+then gives BL0 14.0 fF and WL0 106 fF at tt, where the leaves alone (extracted cells inside the
+schematic array with its 8 fF and 10 fF estimates) give 22.2 fF and 116 fF, counting the wires
+twice.
