@@ -166,7 +166,7 @@ vss vss 0 0
 
 def vec(name, values):
     """A control-language vector of numbers (compose ... values)."""
-    return f"compose {name} values " + " ".join(f"{v:.6g}" for v in values)
+    return f"compose {name} values " + " ".join(f"{v:.12g}" for v in values)
 
 
 def reads_of(seq: Seq, kinds=("r",)):
@@ -192,19 +192,21 @@ def read_checks(seq: Seq, with_split=True, with_access=True, trip=TRIP):
     detector's trip. Only crossings that must exist are measured; a split measure that finds
     nothing keeps the failing value set before it."""
     reads = reads_of(seq)
-    c = [vec("rd_t", [r[0] for r in reads]), vec("rd_e", [r[1] for r in reads]),
-         vec("rd_w", [r[2] for r in reads]), vec("rd_a", [r[3] for r in reads])]
+    # the sample times go in as text: ngspice substitutes a vector's value with seven
+    # significant digits, 100 ns at the end of a 300 ms retention deck
+    times = " ".join(f"{r[1] * 1e9:.4f}n" for r in reads)
+    c = [vec("rd_t", [r[0] for r in reads]), vec("rd_w", [r[2] for r in reads]),
+         vec("rd_a", [r[3] for r in reads])]
     c += [f"foreach b {BITS}", "  let okp$b = 0", "end"]
     c += [
         "let k = 0",
-        "while k < length(rd_t)",
+        f"foreach te {times}",
         "  let t0 = rd_t[k]",
         "  let tc = t0 + 0.05e-9",
-        "  let te = rd_e[k]",
         "  let w = rd_w[k]",
         f"  foreach b {BITS}",
         "    let bit = floor(w/2^$b) - 2*floor(w/2^($b+1))",
-        "    meas tran qv find v(q$b) at=$&te",
+        "    meas tran qv find v(q$b) at=$te",
         "    let ok = (qv gt vh) eq bit",
         "    let err = err + 1 - ok",
     ]
@@ -215,7 +217,7 @@ def read_checks(seq: Seq, with_split=True, with_access=True, trip=TRIP):
         c += [
             "    if rd_a[k] > 0",
             "      if (ok > 0) & (okp$b > 0)",
-            "        meas tran ta when v(q$b)=$&vh cross=LAST from=$&tc to=$&te",
+            "        meas tran ta when v(q$b)=$&vh cross=LAST from=$&tc to=$te",
             "        let tacc = max(tacc, ta - tc)",
             "      else",
             "        let tacc = 1",
@@ -228,8 +230,8 @@ def read_checks(seq: Seq, with_split=True, with_access=True, trip=TRIP):
         c += [
             "  let ts = 0",
             "  let tr = 0",
-            "  meas tran ts when v(xm.sae)=$&vh rise=1 from=$&t0 to=$&te",
-            f"  meas tran tr when v({trip})=$&vh fall=1 from=$&t0 to=$&te",
+            "  meas tran ts when v(xm.sae)=$&vh rise=1 from=$&t0 to=$te",
+            f"  meas tran tr when v({trip})=$&vh fall=1 from=$&t0 to=$te",
             f"  foreach c {BITS}",
             "    meas tran s find d$c at=$&ts",
             "    meas tran r find d$c at=$&tr",
@@ -494,9 +496,12 @@ def bench_retention(hold_ms=HOLD_MS):
         f"meas tran ist avg i(vdd) from={t_ret1 - fifth_r:.3f}n to={t_ret1:.3f}n",
         f"meas tran vg find v(xm.vgnd) at={t_ret1:.3f}n",
         f"meas tran vgm find v(xm.vgnd) at={t_ret1 - fifth_r:.3f}n",
+        "* settling: the first time VGND comes within 2 mV of its end value (none if it ends that low)",
         "let vgs = vg - 2e-3",
-        "let tset = 1",
-        f"meas tran tset when v(xm.vgnd)=$&vgs rise=1 from={t_ret0:.3f}n to={t_ret1:.3f}n",
+        f"let tset = {t_ret1:.3f}e-9",
+        "if vgs > 1e-3",
+        f"  meas tran tset when v(xm.vgnd)=$&vgs cross=1 from={t_ret0:.3f}n to={t_ret1:.3f}n",
+        "end",
         f"meas tran iar avg i(v.xm.vparr) from={t_ret1 - fifth_r:.3f}n to={t_ret1:.3f}n",
         f"meas tran irr avg i(v.xm.vprep) from={t_ret1 - fifth_r:.3f}n to={t_ret1:.3f}n",
         f"meas tran iai avg i(v.xm.vparr) from={t_idle1 - fifth_i:.3f}n to={t_idle1:.3f}n",
