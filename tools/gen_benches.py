@@ -509,7 +509,7 @@ def bench_retention(hold_ms=HOLD_MS):
         f"foreach b {' '.join(BRANCHES)}",
         f"  meas tran ib avg i(v.xm.vp$b) from={t_ret1 - fifth_r:.3f}n to={t_ret1:.3f}n",
         "  let x = ib*1e9",
-        '  echo "i_$b\\_na = $&x"',
+        '  echo "i_{$b}_na = $&x"',
         "end",
         "let istb_na = -ist*1e9",
         "let vg_mv = vg*1000",
