@@ -18,7 +18,7 @@
 * Gate primitives are defined inside this block; their sizes are set per instance, with reasons.
 
 .subckt rrs_ctrl CLK RET TEST TCE TWE TA0 TA1 TA2 TA3 TD0 TD1 CEQ WEQ RBL RWL VGND
-+ GCLK TESTB TNCE TNWE TNA0 TNA1 TNA2 TNA3 TND0 TND1 PCHB WLEN KILL WEN SAE LAT ACT CLMP RDY VDD VSS
++ GCLK TESTB TNCE TNWE TNA0 TNA1 TNA2 TNA3 TND0 TND1 PCHB WLEN ENDN WEN SAE LAT ACT CLMP RDY VDD VSS
 
 * ---- primitives (junctions: W x 0.29 um per lone diffusion end) ----
 .subckt c_inv a y vdd vss wn=0.42 wp=0.84 lenn=0.15 lenp=0.25
@@ -127,30 +127,44 @@ xd4 g3 GO VDD VSS c_dly
 xgo GO CEQ BUSY GOB VDD VSS c_nand3 wn=0.84 wp=0.84
 
 * ================= wordline enable and its end (R1, R2) =================
-* Read detector (R1): a PMOS with its gate on RBL pulls TRIPR up once RBL falls below VDD - |Vtp|
-* (TRIPR crosses half supply near RBL = 0.5 V at tt). TRIPR is reset low while idle and in
-* writes (RSTR = NAND(BUSY, RDQ); a series PMOS on WEQ also cuts it in writes) and held by a weak keeper (gate KILLB) during a read, so the
-* PMOS fights only the keeper, and KILLB's fall turns the keeper off.
-xtrp TRIPR RBL trs VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=0.6 pd=8.58 ps=4
-* series PMOS on WEQ: the detector is off in writes, so a write ends only at STOP (R2); fully on
-* in reads, its 8 um adds little to the detector's own resistance near its threshold
-xtrw trs WEQ VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=1.2 as=2.32 pd=8 ps=16.58
-xtrr TRIPR RSTR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtrk TRIPR KILLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtrs BUSY RDQ RSTR VDD VSS c_nand2
-* trip for the STOP latch (reads and writes): the same PMOS detector as a skewed inverter
-xta RBL TRIPA VDD VSS c_inv wn=0.42 wp=2 lenn=1
-* KILLB = NOR(TRIPR, STOP): reads end at the trip, writes at STOP. Its parallel NMOS make the
-* falling edge as fast as an inverter's (4 um on TRIPR); the series PMOS only restore it
-xkl1 TRIPR STOP KILLB VDD VSS c_nor2 wn=4 wp=8
-* KILL drives the 17 drivers' 12 um pull-down gates (about 0.3 pF): a wide inverter. KILL is low
-* while idle, so in retention its PMOS is on and its NMOS off
-xkl2 KILLB KILL VDD VSS c_inv wn=10 wp=40
-* WLEN = GO and CE and BUSY and not KILL. It drives 17 wordline drivers' NAND3 inputs (about
-* 0.2 pF with the wire) through a two-stage buffer; the wordline's end does not wait for it
-xwl KILL GOB WLENI VDD VSS c_nor2 wn=1 wp=4
-xwb1 WLENI WLENB VDD VSS c_inv wn=3 wp=6
-xwb2 WLENB WLEN VDD VSS c_inv wn=8 wp=16
+* Read detector (R1): an inverter on RBL, TRIP1, whose pull-up is enabled only in a read access
+* (RDAB low) and whose output is reset low otherwise, then two inverters of rising size to TRIPR.
+* The threshold is set by the ratio of the first inverter's two sides, near half supply, not by
+* VDD - |Vtp|. It is static: before the trip its own NMOS holds TRIP1 low, outside a read the
+* RDAB NMOS does, so no keeper holds it against the detector.
+* RBL PMOS 1.6/0.15 against a 0.84/0.15 NMOS: this ratio (DC sweep at 4/0.15 and 2/0.15) trips
+* at 0.83 V at tt, 0.72 V at ss, 0.92 V at ff, 0.73 V at fast n slow p, 0.79 V at slow n fast p:
+* 44-49 % of the supply. L 0.15: near the threshold a 0.25 um PMOS is barely on. The 3.2/0.25
+* header in series keeps the short PMOS's off current out of standby (RDAB is high while idle and
+* in retention). The first inverter drives only the second (about 6 fF); when the detector drove
+* the ENDN gate itself, TRIPR took 0.4-0.5 ns to swing at tt. In a read RBL has fallen to about
+* 0.4 V at tt (0.18 V at ss) when TRIPR crosses half supply: the three stages' delay is part of
+* the tracked time (benches/dev/readslice.sp).
+xtrp TRIP1 RBL trs VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.24 pd=3.78 ps=1.6
+xtrw trs RDAB VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.25 ad=0.48 as=0.928 pd=3.2 ps=6.98
+xtrn TRIP1 RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtrx TRIP1 RDAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* feedback pull-up from the enabled supply, gate TRIP2: off until TRIP1 has started to rise, then
+* it completes the swing and holds TRIP1 high for the rest of the read (it never opposes the
+* detector; outside a read its source is cut by the header)
+xtrf TRIP1 TRIP2 trs VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtr2 TRIP1 TRIP2 VDD VSS c_inv wn=1 wp=2
+* TRIPR drives the KILLB and ENDN gates (about 45 fF)
+xtr3 TRIP2 TRIPR VDD VSS c_inv wn=3 wp=8
+* RDAB = not (WLEN and read): low from the start of a read's wordline to the end of its cycle
+xrde WEQ RDE VDD VSS c_inv
+xrda WLEN RDE RDAB VDD VSS c_nand2
+* trip for the STOP latch (reads and writes): a minimum inverter of about the same threshold
+xta RBL TRIPA VDD VSS c_inv wn=0.42 wp=1 lenn=0.15
+* KILLB = NOR(TRIPR, STOP): reads end at the trip, writes at STOP (R2); it marks the trip for the
+* split's tracked part. ENDN is the same gate sized for five rrs_wlgrp ENDN inputs and their wire
+* (about 0.4 pF), so both fall together, one gate after the detector. ENDN's fall ends the
+* wordline; its rise comes between accesses and is not timed (small series PMOS)
+xkl1 TRIPR STOP KILLB VDD VSS c_nor2 wn=1 wp=2
+xkl2 TRIPR STOP ENDN VDD VSS c_nor2 wn=16 wp=3
+* WLEN = GO and CE and BUSY: starts the selected group's wordline; it drives five rrs_wlgrp
+* WLEN inputs and its wire (about 75 fF)
+xwl GOB WLEN VDD VSS c_inv wn=2 wp=4
 * minimum write width (R2): WLEN delayed by eight long-L stages (about 0.7 ns at tt, 1.3 ns at
 * ss); MARGIN does not touch it
 xm1 WLEN m1 VDD VSS c_dly

@@ -12,10 +12,11 @@ N = 16
 # wiring estimates (fF), removed when the macro is drawn: global control lines run along the
 # 16 columns (about 80 um of metal 2 at about 0.15 fF/um plus via stubs)
 WIRE_FF = {
-    "GCLK": 30, "PCHB": 20, "WEN": 15, "SAE": 15, "LAT": 15, "WLEN": 15, "KILL": 15, "CLMP": 10,
+    "GCLK": 30, "PCHB": 20, "WEN": 15, "SAE": 15, "LAT": 15, "WLEN": 15, "ENDN": 15, "CLMP": 10,
     "ACT": 10, "VGND": 20,
 }
-PRED_WIRE_FF = 15   # each predecode line over four wordline drivers
+PRED_WIRE_FF = 15   # each predecode line over four wordline drivers (NPA) or to its group gate (PB)
+GRP_WIRE_FF = 10    # each group's GB and VG lines over its four wordline drivers
 DQ_WIRE_FF = 5      # each data flop output to its write driver
 
 
@@ -29,14 +30,14 @@ def main() -> None:
     o.append("* Pins as the architecture gives them. VGND is the array's virtual ground behind rrs_footer.")
     o.append("* VDD reaches each block group through a 0 V current probe (a plain wire when drawn):")
     o.append("*   vparr: array   vprep: replica column   vpcol: column periphery x16")
-    o.append("*   vpwl: wordline drivers x17 and predecoders   vpctl: control and the 23 input flops")
+    o.append("*   vpwl: wordline drivers x17, group gates x5 and predecoders   vpctl: control and the 23 input flops")
     o.append(".subckt rrs_macro " + " ".join(pins))
     for br in ["ARR", "REP", "COL", "WL", "CTL"]:
         o.append(f"vp{br.lower()} VDD VDD_{br} 0")
     # control
     o.append("* control")
     o.append("xctrl CLK RET TEST TCE TWE TA0 TA1 TA2 TA3 TD0 TD1 CEQ WEQ RBLN RWL VGND")
-    o.append("+ GCLK TESTB TNCE TNWE TNA0 TNA1 TNA2 TNA3 TND0 TND1 PCHB WLEN KILL WEN SAE LAT ACT CLMP RDY VDD_CTL VSS rrs_ctrl")
+    o.append("+ GCLK TESTB TNCE TNWE TNA0 TNA1 TNA2 TNA3 TND0 TND1 PCHB WLEN ENDN WEN SAE LAT ACT CLMP RDY VDD_CTL VSS rrs_ctrl")
     # flops
     o.append("* input flops: TEST selects the test port (TN active low); MARGIN has no test input")
     o.append("xfce CE TNCE TEST TESTB GCLK CEQ CEQB VDD_CTL VSS rrs_dff")
@@ -48,11 +49,15 @@ def main() -> None:
         o.append(f"xfd{i} D{i} {tn} TEST TESTB GCLK DQ{i} DQB{i} VDD_CTL VSS rrs_dff")
     o.append("xfm MARGIN VDD_CTL VSS VDD_CTL GCLK MS MSB VDD_CTL VSS rrs_dff")
     # decode and wordlines
-    o.append("* predecode and wordline drivers: row r = 4*(A3A2) + (A1A0)")
-    o.append("xpd AQ0 AQ1 AQ2 AQ3 PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 VDD_WL VSS rrs_predec")
+    o.append("* predecode, group gates and wordline drivers: row r = 4*(A3A2) + (A1A0); group j = A3A2")
+    o.append("* switches GBj and VGj for rows 4j..4j+3; the replica row is a group of its own, always selected")
+    o.append("xpd AQ0 AQ1 AQ2 AQ3 NPA0 NPA1 NPA2 NPA3 PB0 PB1 PB2 PB3 VDD_WL VSS rrs_predec")
+    for j in range(N // 4):
+        o.append(f"xwg{j} PB{j} WLEN ENDN GB{j} VG{j} VDD_WL VSS rrs_wlgrp")
+    o.append("xwgr VDD_WL WLEN ENDN GBR VGR VDD_WL VSS rrs_wlgrp")
     for r in range(N):
-        o.append(f"xwl{r} PA{r % 4} PB{r // 4} WLEN KILL CLMP WL{r} VDD_WL VSS rrs_wldrv")
-    o.append("xwlr VDD_WL VDD_WL WLEN KILL CLMP RWL VDD_WL VSS rrs_wldrv")
+        o.append(f"xwl{r} NPA{r % 4} VG{r // 4} GB{r // 4} CLMP WL{r} VDD_WL VSS rrs_wldrv")
+    o.append("xwlr VSS VGR GBR CLMP RWL VDD_WL VSS rrs_wldrv")
     # array, replica, footer
     bl = " ".join(f"BL{c}" for c in range(N))
     blb = " ".join(f"BLB{c}" for c in range(N))
@@ -71,8 +76,11 @@ def main() -> None:
     for net, ff in WIRE_FF.items():
         o.append(f"cw{net.lower()} {net} VSS {ff}f")
     for i in range(4):
-        o.append(f"cwpa{i} PA{i} VSS {PRED_WIRE_FF}f")
+        o.append(f"cwpa{i} NPA{i} VSS {PRED_WIRE_FF}f")
         o.append(f"cwpb{i} PB{i} VSS {PRED_WIRE_FF}f")
+    for g in [str(j) for j in range(N // 4)] + ["R"]:
+        o.append(f"cwgb{g.lower()} GB{g} VSS {GRP_WIRE_FF}f")
+        o.append(f"cwvg{g.lower()} VG{g} VSS {GRP_WIRE_FF}f")
     for c in range(N):
         o.append(f"cwdq{c} DQ{c} VSS {DQ_WIRE_FF}f")
         o.append(f"cwdqb{c} DQB{c} VSS {DQ_WIRE_FF}f")
