@@ -1,12 +1,13 @@
 * ctrl: rrs_ctrl with the replica column (schematic), tt. CEQ/WEQ/MS stand in for the flops
-* (driven through 1 kOhm); RWL is driven from WLEN by a two-inverter buffer standing in for the
-* wordline driver; VGND returns through 20 Ohm standing in for the footer. Fan-out loads as caps.
+* (driven through 1 kOhm); RWL comes from the replica's own group gate and wordline driver, and
+* the four row groups' gates load WLEN and ENDN (unselected); VGND returns through 20 Ohm standing in for the footer. Fan-out loads as caps.
 * Sequence: read, write, read with margin, RET in and out, second CLK edge during an access.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/rrs_ctrl.sp
 .include ../../cells/rrs_rcell.sp
 .include ../../cells/rrs_rpch.sp
 .include ../../cells/rrs_replica.sp
+.include ../../cells/rrs_wlgrp.sp
 .include ../../cells/rrs_wldrv.sp
 .param vdd=1.8
 .temp 27
@@ -28,26 +29,18 @@ rms msi ms 1k
 emsb msb 0 vdd ms 1
 vtest test 0 0
 x1 clk ret test 0 0 0 0 0 0 0 0 ce weq rbln rwl vgnd
-+ gclk testb tnce tnwe tna0 tna1 tna2 tna3 tnd0 tnd1 pchb wlen kill wen sae lat act clmp rdy vdd vss rrs_ctrl
-* the replica wordline driver, and 16 more drivers' WLEN load (their rows unselected)
-xrwl vdd vdd wlen kill clmp rwl vdd vss rrs_wldrv
-xo0 0 vdd wlen kill clmp wo0 vdd vss rrs_wldrv
-xo1 0 vdd wlen kill clmp wo1 vdd vss rrs_wldrv
-xo2 0 vdd wlen kill clmp wo2 vdd vss rrs_wldrv
-xo3 0 vdd wlen kill clmp wo3 vdd vss rrs_wldrv
-xo4 0 vdd wlen kill clmp wo4 vdd vss rrs_wldrv
-xo5 0 vdd wlen kill clmp wo5 vdd vss rrs_wldrv
-xo6 0 vdd wlen kill clmp wo6 vdd vss rrs_wldrv
-xo7 0 vdd wlen kill clmp wo7 vdd vss rrs_wldrv
-xo8 0 vdd wlen kill clmp wo8 vdd vss rrs_wldrv
-xo9 0 vdd wlen kill clmp wo9 vdd vss rrs_wldrv
-xo10 0 vdd wlen kill clmp wo10 vdd vss rrs_wldrv
-xo11 0 vdd wlen kill clmp wo11 vdd vss rrs_wldrv
-xo12 0 vdd wlen kill clmp wo12 vdd vss rrs_wldrv
-xo13 0 vdd wlen kill clmp wo13 vdd vss rrs_wldrv
-xo14 0 vdd wlen kill clmp wo14 vdd vss rrs_wldrv
-xo15 vdd vdd wlen kill clmp wo15 vdd vss rrs_wldrv
-cwo15 wo15 0 250f
++ gclk testb tnce tnwe tna0 tna1 tna2 tna3 tnd0 tnd1 pchb wlen endn wen sae lat act clmp rdy vdd vss rrs_ctrl
+* the replica row's group gate and driver, and the four row groups (unselected: PB low) as loads
+xgr vdd wlen endn gbr vgr vdd vss rrs_wlgrp
+xrwl vss vgr gbr clmp rwl vdd vss rrs_wldrv
+xg0 0 wlen endn gb0 vg0 vdd vss rrs_wlgrp
+cgb0 gb0 0 70f
+xg1 0 wlen endn gb1 vg1 vdd vss rrs_wlgrp
+cgb1 gb1 0 70f
+xg2 0 wlen endn gb2 vg2 vdd vss rrs_wlgrp
+cgb2 gb2 0 70f
+xg3 0 wlen endn gb3 vg3 vdd vss rrs_wlgrp
+cgb3 gb3 0 70f
 xrep rbln rblf rwl pchb ms msb vgnd vdd vss rrs_replica
 * fan-out loads
 cg gclk 0 60f
@@ -61,8 +54,8 @@ ccl clmp 0 30f
 crdy rdy 0 20f
 .control
 set num_threads=1
-save v(x1.tripr) v(x1.wleni) v(x1.wlenb) v(x1.gob) v(x1.go) v(kill) v(clk) v(gclk) v(rdy) v(pchb) v(wlen) v(rwl) v(rbln) v(rblf) v(sae) v(lat) v(wen) v(act) v(ret) v(x1.busy) v(x1.stop) v(x1.go) v(x1.vlow) v(x1.retg) v(x1.x)
+save v(x1.tripr) v(x1.killb) v(x1.rdab) v(x1.gob) v(x1.go) v(endn) v(clk) v(gclk) v(rdy) v(pchb) v(wlen) v(rwl) v(rbln) v(rblf) v(sae) v(lat) v(wen) v(act) v(ret) v(x1.busy) v(x1.stop) v(x1.go) v(x1.vlow) v(x1.retg) v(x1.x)
 tran 5p 80n
-wrdata ctrl_waves.txt v(x1.tripr) v(x1.wleni) v(x1.wlenb) v(x1.gob) v(x1.go) v(kill) v(clk) v(gclk) v(rdy) v(pchb) v(wlen) v(rwl) v(rbln) v(rblf) v(sae) v(lat) v(wen) v(act) v(x1.busy) v(x1.stop) v(x1.vlow) v(x1.retg)
+wrdata ctrl_waves.txt v(x1.tripr) v(x1.killb) v(x1.rdab) v(x1.gob) v(x1.go) v(endn) v(clk) v(gclk) v(rdy) v(pchb) v(wlen) v(rwl) v(rbln) v(rblf) v(sae) v(lat) v(wen) v(act) v(x1.busy) v(x1.stop) v(x1.vlow) v(x1.retg)
 .endc
 .end
