@@ -53,5 +53,9 @@ ramp test of the detector alone (build only).
    180-216 mV in margin mode; at ss one margin read resolved against 206 mV (readslice, sense
    amplifier output 0.3 ns after SAE). The latch node on the high side (SL, 1.66 V) falls faster
    than the low side (SLB, 1.44 V) while SAE rises through 0.7-1.0 V, with the tail node floating
-   at 0.89 V before SAE. Not fixed here: rrs_sa belongs to the read chain; the first stage's 128
+   at 0.89 V before SAE, and SAE takes about 0.47 ns from 10 % to 90 % (readslice, tt), so the
+   tail turns on while the isolation devices still join the latch to the bitlines. In the
+   macro at ss (benches/dev/macro_split.sp) the margin-mode read (split 204-206 mV) left all
+   sixteen outputs at the previous word, while the normal reads (304-306 mV) were right. Not
+   fixed here: rrs_sa and the SAE and LAT drivers belong to the read chain; the first stage's 128
    wrong bits at the cold corners (review F7) may be this too.
