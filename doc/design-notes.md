@@ -56,6 +56,8 @@ ramp test of the detector alone (build only).
    at 0.89 V before SAE, and SAE takes about 0.47 ns from 10 % to 90 % (readslice, tt), so the
    tail turns on while the isolation devices still join the latch to the bitlines. In the
    macro at ss (benches/dev/macro_split.sp) the margin-mode read (split 204-206 mV) left all
-   sixteen outputs at the previous word, while the normal reads (304-306 mV) were right. Not
+   sixteen outputs at the previous word, while the normal reads (304-306 mV) were right. In the
+   macro at slow n fast p (split 256 mV) 0xAAAA read after 0x5555 returned 0x0000: the rising
+   outputs stayed low, as in the first stage at 512 mV (review F7). Not
    fixed here: rrs_sa and the SAE and LAT drivers belong to the read chain; the first stage's 128
    wrong bits at the cold corners (review F7) may be this too.
