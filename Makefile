@@ -12,8 +12,7 @@ PYTHON ?= python3
 B ?= rw
 C ?= tt
 
-GENERATED = cells/rrs_array.sp cells/rrs_replica.sp cells/rrs_macro.sp \
-            layout/rrs_array.sp layout/rrs_rcol.sp \
+GENERATED = cells/rrs_array.sp cells/rrs_rcol.sp cells/rrs_replica.sp cells/rrs_macro.sp \
             benches/rw.sp benches/retention.sp benches/startup.sp benches/margin.sp \
             benches/converge.sp benches/converge_ref.sp benches/walk.sp benches/race.sp
 
@@ -26,7 +25,6 @@ build:
 	$(PYTHON) tools/gen_replica.py
 	$(PYTHON) tools/gen_macro.py
 	$(PYTHON) tools/gen_benches.py
-	$(PYTHON) tools/gen_core_sch.py
 	git diff --exit-code -- $(GENERATED)
 
 # Magic in batch, one script a cell, leaves first (the levels read the leaves' .mag files)

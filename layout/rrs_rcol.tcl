@@ -1,12 +1,13 @@
 # rrs_rcol: the replica column's cells, 16 rrs_rcell by abutment as tools/gen_replica.py wires
-# them. Rows 0-7 put their pass gate on the near segment RBLN, rows 8-15 on the far segment
-# RBLF; rows 0-5 (K_DRIVE) join WLR to WLD, the replica wordline RWL, and the others tie WLR
-# to the VSS rail under it. RWL runs on metal2 over the WLD vias. Odd rows are mirrored.
+# them (NEAR and K_DRIVE below are its own). Rows under NEAR put their pass gate on the near
+# segment RBLN, the rest on the far segment RBLF; rows under K_DRIVE join WLR to WLD, the replica
+# wordline RWL, and the others tie WLR to the VSS rail under it. RWL runs on metal2 over the WLD
+# vias. Odd rows are mirrored. With every row near, the column has no RBLF.
 source [file join [file dirname [info script]] common.tcl]
 fresh rrs_rcol
 set N 16
-set NEAR 8
-set K_DRIVE 6
+set NEAR 16
+set K_DRIVE 16
 # y of a tile's local coordinate in row r
 proc ty {r y} {
     global H
@@ -33,19 +34,26 @@ for {set r 0} {$r < $N} {incr r} {
 }
 set top [expr {$N * $H}]
 set xb [expr {$XC - 3.42}]
-r metal2 $xb 0.07 [expr {$xb + 0.26}] [expr {$NEAR * $H - 0.07}]
-r metal2 $xb [expr {$NEAR * $H + 0.07}] [expr {$xb + 0.26}] [expr {$top - 0.07}]
+set p 1
+if {$NEAR < $N} {
+    r metal2 $xb 0.07 [expr {$xb + 0.26}] [expr {$NEAR * $H - 0.07}]
+    r metal2 $xb [expr {$NEAR * $H + 0.07}] [expr {$xb + 0.26}] [expr {$top - 0.07}]
+} else {
+    r metal2 $xb 0.07 [expr {$xb + 0.26}] [expr {$top - 0.07}]
+}
 set xr [expr {$XC + 3.16}]
 r metal2 $xr 0.3 [expr {$xr + 0.26}] [expr {$top - 0.3}]
-port_label RBLN metal2 $xb 0.3 [expr {$xb + 0.26}] 0.6 1
-port_label RBLF metal2 $xb [expr {$top - 0.6}] [expr {$xb + 0.26}] [expr {$top - 0.3}] 2
-port_label RWL metal2 $xr [expr {$top - 0.6}] [expr {$xr + 0.26}] [expr {$top - 0.3}] 3
+port_label RBLN metal2 $xb 0.3 [expr {$xb + 0.26}] 0.6 [incr p 0]
+if {$NEAR < $N} {
+    port_label RBLF metal2 $xb [expr {$top - 0.6}] [expr {$xb + 0.26}] [expr {$top - 0.3}] [incr p]
+}
+port_label RWL metal2 $xr [expr {$top - 0.6}] [expr {$xr + 0.26}] [expr {$top - 0.3}] [incr p]
 r metal2 [expr {$XC - 0.13}] 2.0 [expr {$XC + 0.13}] 2.3
-port_label VGND metal2 [expr {$XC - 0.13}] 2.0 [expr {$XC + 0.13}] 2.3 4
+port_label VGND metal2 [expr {$XC - 0.13}] 2.0 [expr {$XC + 0.13}] 2.3 [incr p]
 r metal1 0.2 [expr {$H - 0.3}] 0.5 [expr {$H - 0.05}]
-port_label VDD metal1 0.2 [expr {$H - 0.3}] 0.5 [expr {$H - 0.05}] 5
+port_label VDD metal1 0.2 [expr {$H - 0.3}] 0.5 [expr {$H - 0.05}] [incr p]
 r metal1 0.2 0.05 0.5 0.3
-port_label VSS metal1 0.2 0.05 0.5 0.3 6
+port_label VSS metal1 0.2 0.05 0.5 0.3 [incr p]
 save rrs_rcol
 gds write rrs_rcol.gds
 quit -noprompt

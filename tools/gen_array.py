@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write cells/rrs_array.sp: the 16x16 array of rrs_bitcell, one instance a cell.
+"""Write cells/rrs_array.sp: the 16x16 array of rrs_bitcell, one instance a cell, as drawn.
 
 The array is a level (not a leaf): it is .included by the benches. Each cell is its own
 instance so that a mismatch run draws every cell on its own (m= would share one draw).
@@ -9,11 +9,9 @@ import pathlib
 
 ROWS = 16
 COLS = 16
-# Wiring estimates, removed when the array is drawn and extracted:
-#  - bitline: about 8 fF over 16 rows of metal 1/2 at the cell pitch
-#  - wordline: about 10 fF over 16 columns of poly strap and metal
-C_BL_FF = 8
-C_WL_FF = 10
+# The array is drawn (layout/rrs_array.tcl): its wires come from the extraction, so this level
+# holds the cells alone (the estimates of the first cut, 8 fF a bitline and 10 fF a wordline,
+# are gone; the drawn array gives 14-18 fF a bitline and 106 fF a wordline with its cells).
 
 
 def main() -> None:
@@ -29,12 +27,6 @@ def main() -> None:
     for r in range(ROWS):
         for c in range(COLS):
             out.append(f"xr{r}c{c} BL{c} BLB{c} WL{r} VGND VDD VSS rrs_bitcell")
-    out.append(f"* wiring estimates (removed once drawn): bitlines {C_BL_FF} fF, wordlines {C_WL_FF} fF")
-    for c in range(COLS):
-        out.append(f"cwbl{c} BL{c} VSS {C_BL_FF}f")
-        out.append(f"cwblb{c} BLB{c} VSS {C_BL_FF}f")
-    for r in range(ROWS):
-        out.append(f"cwwl{r} WL{r} VSS {C_WL_FF}f")
     out.append(".ends rrs_array")
     pathlib.Path("cells/rrs_array.sp").write_text("\n".join(out) + "\n")
 

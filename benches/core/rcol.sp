@@ -1,16 +1,14 @@
-* rcol: the drawn replica column (extracted) discharging its near segment. RBLN and RBLF start
-* at VDD, RWL rises from 0 to VDD in 100 ps through 1 kOhm; the six driving cells pull RBLN
-* down. t_rbl_ns is RWL at VDD/2 to RBLN at VDD/2, the column's part of the wordline-to-trip
+* rcol: the drawn replica column (extracted) discharging its near segment. RBLN starts at
+* VDD, RWL rises from 0 to VDD in 100 ps through 1 kOhm; the driving cells (all sixteen) pull
+* RBLN down. t_rbl_ns is RWL at VDD/2 to RBLN at VDD/2, the column's part of the wordline-to-trip
 * time (the segment switch, precharge and detector of rrs_rpch add their load in the macro).
-* c_rbln_ff and c_rblf_ff are the segments' capacitances (AC at 10 MHz, RWL at 0).
 vdd vdd 0 {vdd}
 vss vss 0 0
 vgn vgnd 0 0
 vrw rwd 0 dc 0 pwl(0 0 0.2n 0 0.3n {vdd})
 rrw rwd rwl 1k
-vrf rblf 0 dc {vdd} ac 0
 crn rbln 0 1a
-xr rbln rblf rwl vgnd vdd vss rrs_rcol
+xr rbln rwl vgnd vdd vss rrs_rcol
 .ic v(rbln)={vdd}
 .control
 set num_threads=1
