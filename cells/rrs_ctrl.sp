@@ -107,24 +107,27 @@ xcgd GCLKB GCLK VDD VSS c_inv wn=6 wp=12
 xsd1 GCLK gs1 VDD VSS c_dly
 xsd2 gs1 gs2 VDD VSS c_dly
 xsd3 gs2 gs3 VDD VSS c_dly
-xst GCLK gs3 STARTB VDD VSS c_nand2
-* BUSY set by STARTB (active low), reset by DONEB (active low); BUSY drives about 20 fF of gates
-xbs1 STARTB NB BUSY VDD VSS c_nand2 wn=1.26 wp=2.52
+* STARTB drives the 7 um set NAND
+xst GCLK gs3 STARTB VDD VSS c_nand2 wn=1.26 wp=1.68
+* BUSY set by STARTB (active low), reset by DONEB (active low). BUSY drives about 17 um of gates
+* and their wire, about 35 fF, and is on the access path: 5 um of PMOS (2.52 um took 0.38 ns
+* from GCLK at ss)
+xbs1 STARTB NB BUSY VDD VSS c_nand2 wn=2 wp=5
 xbs2 BUSY DONEB NB VDD VSS c_nand2
 xbi BUSY BUSYB VDD VSS c_inv
 * PCHB (precharge off while high) drives 16 columns' and the replica's precharge gates
 xpc1 BUSY PCHBB VDD VSS c_inv wn=1.26 wp=2.52
 xpc2 PCHBB PCHB VDD VSS c_inv wn=4 wp=8
-* GO: BUSY delayed by four long-L stages (about 0.4 ns at tt, 0.65 ns at ss), past the flops'
-* clock-to-Q and the predecoders, so no wordline glitches on an old address; by then the
-* precharge is long off
+* GO: BUSY delayed by two long-L stages (0.39 ns at ss). With GO's gates and WLEN's buffer after
+* it, WLEN reaches the drivers 1.49 ns after GCLK at ss, 0.6 ns after the flops and predecoders
+* have settled (0.89 ns), so no wordline glitches on an old address (the others stay under
+* 16 mV; benches/dev/readchain_macro.sp, ss); four stages took 0.3 ns more
 xd1 BUSY g1 VDD VSS c_dly
-xd2 g1 g2 VDD VSS c_dly
-xd3 g2 g3 VDD VSS c_dly
-xd4 g3 GO VDD VSS c_dly
+xd2 g1 GO VDD VSS c_dly
 * GOB = not (GO and CEQ and BUSY): a cycle with CE low runs no wordline and no write, and no
-* wordline can rise once BUSY has fallen while GO is still high
-xgo GO CEQ BUSY GOB VDD VSS c_nand3 wn=0.84 wp=0.84
+* wordline can rise once BUSY has fallen while GO is still high. GO nearest the output, as it
+* comes last; 1.68 um stack for GOB's fall into the WLEN gate
+xgo GO CEQ BUSY GOB VDD VSS c_nand3 wn=1.68 wp=0.84
 
 * ================= wordline enable and its end (R1, R2) =================
 * Read detector (R1): a PMOS with its gate on RBL pulls TRIPR up once RBL falls below VDD - |Vtp|
@@ -179,25 +182,32 @@ xwe1 GOQ WEQ BUSY WENB VDD VSS c_nand3 wn=0.84 wp=0.84
 xwe2 WENB WEN VDD VSS c_inv wn=2 wp=4
 
 * ================= sense and latch timing (reads) =================
-* the replica wordline, loaded like a wordline, tells when every wordline has fallen
-xrw RWL RWLB VDD VSS c_inv
+* the replica wordline, loaded like a wordline, tells when every wordline has fallen. RWLB's rise
+* is on the access path: 2 um PMOS into the 4 um SAE NAND
+xrw RWL RWLB VDD VSS c_inv wn=0.42 wp=2
 xwei WEQ RDQ VDD VSS c_inv
-* SAE = STOP and read and RWL low and BUSY
-xsa1 STOP RDQ RWLB SAEA VDD VSS c_nand3
-xsa2 SAEA BUSYB SAEN VDD VSS c_nor2 wn=0.84 wp=3.36
-* SAEN is SAE inverted twice; SAE drives 16 sense amplifier tails and isolation gates
-xsa3 SAEN SAEI VDD VSS c_inv wn=1.26 wp=2.52
-xsa4 SAEI SAE VDD VSS c_inv wn=4 wp=8
-* LAT opens about 0.2 ns (tt) after SAE (the sense amplifier resolves an 80 mV split in 0.13 ns
-* at tt, 0.17 ns at ss) and closes about 0.3 ns later
-xl1 SAE s1 VDD VSS c_dly
-xl4 s1 SAED1 VDD VSS c_dly
-xl5 SAED1 s5 VDD VSS c_dly
-xl6 s5 s6 VDD VSS c_dly
-xl7 s6 SAED2B VDD VSS c_dly
-xla1 SAED1 SAED2B LATB VDD VSS c_nand2
-* LAT drives 16 output latches
-xla2 LATB LAT VDD VSS c_inv wn=2 wp=4
+* RB = read and BUSY, settled long before the wordline ends
+xsr RDQ BUSY RBN VDD VSS c_nand2
+xsri RBN RB VDD VSS c_inv
+* SAE = RWL low and STOP and RB, in two stages after RWLB: RWLB nearest the output, as it comes
+* last. 4 um stack: SAEA falls into the SAE driver's 32 um of gate (the first cut's NAND3, NOR2
+* and two inverters took 0.63 ns from RWL's fall to SAE at ss)
+xsa1 RWLB STOP RB SAEA VDD VSS c_nand3 wn=4 wp=1.5
+* SAE drives 16 sense amplifier tails and isolation gates and 15 fF of wire (about 0.25 pF): 24 um
+* of PMOS (8 um took 0.32 ns at ss, 16 um 0.2 ns)
+xsa4 SAEA SAE VDD VSS c_inv wn=8 wp=24
+* LAT: SAE's own driver input through a minimum inverter, so LAT opens about 0.25 ns after SAE
+* at ss, once the sense amplifier has resolved (80 mV in 0.15 ns at ss), and stays open three
+* delay stages (a delay stage here put LAT 0.38 ns after DOUT)
+xl1 SAEA SAED1 VDD VSS c_inv
+xl3 SAED1 s3 VDD VSS c_dly
+xl4 s3 s4 VDD VSS c_dly
+xl5 s4 SAED2B VDD VSS c_dly
+* LATB drives the 6/16 LAT driver (about 35 fF of gate)
+xla1 SAED1 SAED2B LATB VDD VSS c_nand2 wn=3 wp=3
+* LAT drives 16 output latches and 15 fF of wire: 16 um of PMOS rises in about 0.12 ns at ss
+* (2/4 um peaked at 1.04 V of 1.62 at ss; 4/10 um took 0.2 ns)
+xla2 LATB LAT VDD VSS c_inv wn=6 wp=16
 * DONE ends BUSY: a read after the LAT pulse (SAED2B low); a write once STOP is set and the
 * wordline is down; a cycle with CE low once GO has risen
 xdw STOP WEQ RWLB DWB VDD VSS c_nand3
