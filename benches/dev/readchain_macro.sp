@@ -160,6 +160,7 @@ foreach k 4 5 6 7 8 9
     let t_sae = 1
     let t_lat = 1
     let t_latf = 1
+    let t_bf = 0
     let t_aq = 0
     let t_pd = 0
     let t_q = 0
@@ -174,6 +175,7 @@ foreach k 4 5 6 7 8 9
     meas tran t_sae when v(xm.sae)=$&vh rise=1 from=$&tk to=$&tf
     meas tran t_lat when v(xm.lat)=$&vh rise=1 from=$&tk to=$&tf
     meas tran t_latf when v(xm.lat)=$&vh fall=1 from=$&tk to=$&tf
+    meas tran t_bf when v(xm.xctrl.busy)=$&vh fall=1 from=$&tk to=$&te
     meas tran lat_pk max v(xm.lat) from=$&tk to=$&tf
     meas tran latb_min min v(xm.xdo0.latb) from=$&tk to=$&tf
     * the last address flop output and the last predecode line of the new row to settle
@@ -222,8 +224,10 @@ foreach k 4 5 6 7 8 9
     let x3 = (t_wlen - t_go)*ns
     let x4 = (t_wl - t_wlen)*ns
     let x5 = (t_latf - t_lat)*ns
+    let x6 = (t_bf - t_latf)*ns
     echo "  GCLK->BUSY $&x1  BUSY->GO $&x2  GO->WLEN $&x3  WLEN->WL $&x4  LAT width $&x5 ns"
     echo "  LAT peak $&lat_pk V  local LATB min $&latb_min V  highest other WL $&wlo V"
+    echo "  BUSY falls $&x6 ns after LAT"
   end
 end
 echo "wrong_bits $&err"
