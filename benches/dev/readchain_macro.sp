@@ -30,28 +30,32 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* cycle k starts at 10 + 15 k ns; addresses 0 15 5 10 15 0 15 0 5 10, so A0 = A2 and A1 = A3
+* every input but CE waits tst: at slow_n_fast_p the operating point leaves BUSY and the cells
+* near mid-supply, CE's rise at 2.5 ns sets off one access of the sequencer's own, and RDY rises
+* about 12 ns later, so a CLK edge at 10 ns is refused
+.param tst=15n
+* cycle k starts at tst + 10 + 15 k ns; addresses 0 15 5 10 15 0 15 0 5 10, so A0 = A2, A1 = A3
 vclk sclk 0 pwl(0 0 10n 0 10.1n {vdd} 17.5n {vdd} 17.6n 0 25n 0 25.1n {vdd} 32.5n {vdd} 32.6n 0
 + 40n 0 40.1n {vdd} 47.5n {vdd} 47.6n 0 55n 0 55.1n {vdd} 62.5n {vdd} 62.6n 0 70n 0 70.1n {vdd}
 + 77.5n {vdd} 77.6n 0 85n 0 85.1n {vdd} 92.5n {vdd} 92.6n 0 100n 0 100.1n {vdd} 107.5n {vdd}
 + 107.6n 0 115n 0 115.1n {vdd} 122.5n {vdd} 122.6n 0 130n 0 130.1n {vdd} 137.5n {vdd} 137.6n 0
-+ 145n 0 145.1n {vdd} 152.5n {vdd} 152.6n 0)
++ 145n 0 145.1n {vdd} 152.5n {vdd} 152.6n 0) td={tst}
 rclk sclk clk 1k
 vce sce 0 pwl(0 0 2.5n 0 2.6n {vdd})
 rce sce ce 1k
-vwe swe 0 pwl(0 0 2.5n 0 2.6n {vdd} 62.5n {vdd} 62.6n 0)
+vwe swe 0 pwl(0 0 2.5n 0 2.6n {vdd} 62.5n {vdd} 62.6n 0) td={tst}
 rwe swe we 1k
 va0 sa0 0 pwl(0 0 17.5n 0 17.6n {vdd} 47.5n {vdd} 47.6n 0 62.5n 0 62.6n {vdd} 77.5n {vdd} 77.6n 0
-+ 92.5n 0 92.6n {vdd} 107.5n {vdd} 107.6n 0 122.5n 0 122.6n {vdd} 137.5n {vdd} 137.6n 0)
++ 92.5n 0 92.6n {vdd} 107.5n {vdd} 107.6n 0 122.5n 0 122.6n {vdd} 137.5n {vdd} 137.6n 0) td={tst}
 ra0 sa0 a0 1k
 ra2 sa0 a2 1k
 va1 sa1 0 pwl(0 0 17.5n 0 17.6n {vdd} 32.5n {vdd} 32.6n 0 47.5n 0 47.6n {vdd} 77.5n {vdd} 77.6n 0
-+ 92.5n 0 92.6n {vdd} 107.5n {vdd} 107.6n 0 137.5n 0 137.6n {vdd})
++ 92.5n 0 92.6n {vdd} 107.5n {vdd} 107.6n 0 137.5n 0 137.6n {vdd}) td={tst}
 ra1 sa1 a1 1k
 ra3 sa1 a3 1k
 * data written: 0x5555, 0xAAAA, 0x0000, 0xFFFF (even bits from sde, odd bits from sdo)
-vde sde 0 pwl(0 0 2.5n 0 2.6n {vdd} 17.5n {vdd} 17.6n 0 47.5n 0 47.6n {vdd})
-vdo sdo 0 pwl(0 0 17.5n 0 17.6n {vdd} 32.5n {vdd} 32.6n 0 47.5n 0 47.6n {vdd})
+vde sde 0 pwl(0 0 2.5n 0 2.6n {vdd} 17.5n {vdd} 17.6n 0 47.5n 0 47.6n {vdd}) td={tst}
+vdo sdo 0 pwl(0 0 17.5n 0 17.6n {vdd} 32.5n {vdd} 32.6n 0 47.5n 0 47.6n {vdd}) td={tst}
 rd0 sde d0 1k
 rd1 sdo d1 1k
 rd2 sde d2 1k
@@ -113,7 +117,7 @@ save v(vdd) v(clk) v(xm.gclk) v(xm.aq0) v(xm.aq1) v(xm.aq2) v(xm.aq3)
 + v(xm.wl8) v(xm.wl9) v(xm.wl10) v(xm.wl11) v(xm.wl12) v(xm.wl13) v(xm.wl14) v(xm.wl15)
 + v(xm.bl0) v(xm.blb0) v(xm.bl1) v(xm.blb1) v(xm.do0) v(xm.do1)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-tran 50p 160n 0 500p
+tran 50p 175n 0 500p
 let vd = vecmax(v(vdd))
 let vh = vd/2
 let v10 = vd/10
@@ -134,7 +138,7 @@ foreach k 4 5 6 7 8 9
   set w = $rw[$&j]
   set p = $rp[$&j]
   set tg = $rt[$&j]
-  let tk = 10e-9 + 15e-9*$k
+  let tk = 25e-9 + 15e-9*$k
   let te = tk + 14.7e-9
   let nb = 0
   * every bit sampled at the end of its cycle

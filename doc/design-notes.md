@@ -39,3 +39,13 @@ run that made them (deck, corner, schematic). The first cut's notes are in docs/
    the last read at 159.7 ns of a 159 ns run: the meas failed, kept the previous bit's value and
    counted 16 wrong bits (ss). Fix: the run ends at 160 ns, every read is sampled 0.3 ns before its
    cycle ends, and each sample is first set to the failing level, so a missed sample counts.
+8. **The macro deck's first write was refused at slow_n_fast_p.** Word 0 read back with 8 wrong
+   bits in both of its reads, every other word right (readchain_macro.sp, slow_n_fast_p). A
+   40 ns diagnostic run of the same deck showed the cause: the operating point leaves BUSY at
+   0.74 V and every cell at 0.68 V, the sequencer runs one access of its own (WL15 and WEN high
+   until 12 ns) and RDY rises only at about 14 ns, so the CLK edge at 10 ns was dropped and
+   word 0 was never written. Delaying every input by 15 ns moved the fault with it: BUSY stays at
+   mid-supply until an input moves, CE's rise sets off that access, and RDY rose again just after
+   the first edge (diagnostic run, 45 ns). Fix in the deck: CE rises at 2.5 ns and every other
+   input waits 15 ns (PWL td). The locked benches also put their first edge 7.5 ns after CE's
+   rise.
