@@ -1,26 +1,11 @@
-* rrs_ctrl: control of the macro, all always-on (1.8 V domain).
-*  - test gating (review R3): TEST (weak long-L pull-down) selects the self-test port; each input
-*    from the switched domain VDDB goes into a NAND with TEST whose series pull-down is cut while
-*    TEST=0, so a floating TCE/TWE/TA/TD draws no crowbar current. Outputs TN* are active-low test
-*    bits for the flops' test muxes.
-*  - clock gate (R5): a latch passes RDY while CLK is low; GCLK = CLK and latched RDY, so an edge
-*    while RDY is low (an access running, lines not restored, retention, VGND high) is dropped whole.
-*  - sequencer: a START pulse on each accepted GCLK rise sets BUSY; PCHB follows BUSY; GO (BUSY
-*    delayed past the flops and predecoders) raises WLEN when CE is set; a read ends when the
-*    replica detector fires KILL, which pulls every wordline down two gates later (R1); a write
-*    ends at STOP, the later of the replica trip and a minimum write width (R2); SAE fires after
-*    the replica wordline has fallen; LAT pulses; DONE resets BUSY.
-*  - RET arbiter (R4): RETG follows RET only while idle with GCLK low; ACT falls only when RETG is
-*    set with no access running; CLMP holds every wordline low in retention.
-*  - VGND-low detector (R4): enabled only from wake until VGND is seen under about 50 mV; RDY waits
-*    for it and for the replica bitline to be restored.
-* Every PMOS has L >= 0.25 um (pfet_01v8 at L 0.15 leaks 57 nA/um at ff 85 C; review R9).
-* Gate primitives are defined inside this block; their sizes are set per instance, with reasons.
+* rrs_ctrl: the macro's control, always-on. Every PMOS has L >= 0.25 um: pfet_01v8 at L 0.15
+* leaks about 57 nA/um at ff 85 C (review R9). The gate primitives are local; their sizes are
+* set per instance, with reasons.
 
 .subckt rrs_ctrl CLK RET TEST TCE TWE TA0 TA1 TA2 TA3 TD0 TD1 CEQ WEQ RBL RWL VGND WE
 + GCLK DCLK TESTB TNCE TNWE TNA0 TNA1 TNA2 TNA3 TND0 TND1 PCHB WLEN ENDN WEN SAE LAT ACT CLMP RDY VDD VSS
 
-* ---- primitives (junctions: W x 0.29 um per lone diffusion end) ----
+* primitives; junctions W x 0.29 um a lone diffusion end
 .subckt c_inv a y vdd vss wn=0.42 wp=0.84 lenn=0.15 lenp=0.25
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lenp} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lenn} ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
@@ -75,7 +60,7 @@ xfn2 x enb f2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.4
 xfn1 f2 qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.42 ps=1.42
 .ends c_lat
 
-* ================= test gating (R3) =================
+* test gating (R3)
 * weak pull-down: nfet 0.42/8 sinks about 4 uA when TEST is driven high, and holds TEST low when
 * nothing drives it (long L keeps the pin's drive fight small)
 xtpd TEST VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -91,7 +76,7 @@ xg5 TA3 TEST TNA3 VDD VSS c_nand2
 xg6 TD0 TEST TND0 VDD VSS c_nand2 wn=1.68 wp=1.68
 xg7 TD1 TEST TND1 VDD VSS c_nand2 wn=1.68 wp=1.68
 
-* ================= clock gate (R5) =================
+* clock gate (R5)
 xcki CLK CLKB VDD VSS c_inv
 * RDY is latched while CLK is low (enable = CLKB) and held while CLK is high
 xcgl RDYI CLKB CLK ENL VDD VSS c_lat
@@ -114,7 +99,7 @@ xdca GCLKD GCLK WEL DCLKB VDD VSS c_nand3 wn=3 wp=2
 * DCLK drives 16 flop clocks (about 6 fF each) and about 30 fF of wire along the columns
 xdcb DCLKB DCLK VDD VSS c_inv wn=4 wp=8
 
-* ================= start pulse and BUSY =================
+* start pulse and BUSY
 * START: a pulse (three long-L stages, about 0.25 ns at tt) on each accepted GCLK rise; it sets
 * BUSY at once, so RDY falls within a few gates of the edge and the clock gate refuses any later
 * edge (R5)
@@ -145,7 +130,7 @@ xd2 g1 GO VDD VSS c_dly
 * comes last; 1.68 um stack for GOB's fall into the WLEN gate
 xgo GO CEQ BUSY GOB VDD VSS c_nand3 wn=1.68 wp=0.84
 
-* ================= wordline enable and its end (R1, R2) =================
+* wordline enable and its end (R1, R2)
 * Read detector (R1): an inverter on RBL, TRIP1, whose pull-up is enabled only in a read access
 * (RDAB low) and whose output is reset low otherwise, then two inverters of rising size to TRIPR.
 * The threshold is set by the ratio of the first inverter's two sides, near half supply, not by
@@ -168,18 +153,17 @@ xtrx TRIP1 RDAB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 * detector; outside a read its source is cut by the header)
 xtrf TRIP1 TRIP2 trs VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xtr2 TRIP1 TRIP2 VDD VSS c_inv wn=1 wp=2
-* TRIPR drives the KILLB and ENDN gates (about 45 fF)
+* TRIPR drives the ENDN gate (about 40 fF)
 xtr3 TRIP2 TRIPR VDD VSS c_inv wn=3 wp=8
 * RDAB = not (WLEN and read): low from the start of a read's wordline to the end of its cycle
 xrde WEQ RDE VDD VSS c_inv
 xrda WLEN RDE RDAB VDD VSS c_nand2
 * trip for the STOP latch (reads and writes): a minimum inverter of about the same threshold
 xta RBL TRIPA VDD VSS c_inv wn=0.42 wp=1 lenn=0.15
-* KILLB = NOR(TRIPR, STOP): reads end at the trip, writes at STOP (R2); it marks the trip for the
-* split's tracked part. ENDN is the same gate sized for five rrs_wlgrp ENDN inputs and their wire
-* (about 0.4 pF), so both fall together, one gate after the detector. ENDN's fall ends the
-* wordline; its rise comes between accesses and is not timed (small series PMOS)
-xkl1 TRIPR STOP KILLB VDD VSS c_nor2 wn=1 wp=2
+* ENDN = NOR(TRIPR, STOP): reads end at the trip, writes at STOP (R2). It drives five rrs_wlgrp
+* ENDN inputs and their wire (about 0.4 pF), one gate after the detector; its fall ends the
+* wordline and marks the trip for the split's tracked part. Its rise comes between accesses
+* and is not timed (small series PMOS)
 xkl2 TRIPR STOP ENDN VDD VSS c_nor2 wn=16 wp=3
 * WLEN = GO and CE and BUSY: starts the selected group's wordline; it drives five rrs_wlgrp
 * WLEN inputs and its wire (about 75 fF)
@@ -203,7 +187,7 @@ xss TRIPA ENDOK SETSB VDD VSS c_nand2
 xsl1 SETSB STOPN STOP VDD VSS c_nand2
 xsl2 STOP GO STOPN VDD VSS c_nand2
 
-* ================= write enable =================
+* write enable
 * WEN = GO and CE and WE (not before the address has settled) and BUSY: it falls two gates after
 * BUSY, and PCHB waits for it
 xwe0 GOB GOQ VDD VSS c_inv
@@ -211,7 +195,7 @@ xwe1 GOQ WEQ BUSY WENB VDD VSS c_nand3 wn=0.84 wp=0.84
 * WEN drives 32 write-stack gates (16 columns x 2)
 xwe2 WENB WEN VDD VSS c_inv wn=2 wp=4
 
-* ================= sense and latch timing (reads) =================
+* sense and latch timing (reads)
 * the replica wordline, loaded like a wordline, tells when every wordline has fallen. RWLB's rise
 * is on the access path: 2 um PMOS into the 4 um SAE NAND
 xrw RWL RWLB VDD VSS c_inv wn=0.42 wp=2
@@ -250,7 +234,7 @@ xdi DONE DONEB VDD VSS c_inv
 * meet a reset still held
 xbs3 BUSYB DONEB BSY2 VDD VSS c_nand2
 
-* ================= RET arbiter (R4) =================
+* RET arbiter (R4)
 * RETG follows RET only while no access runs and GCLK is low
 xra GCLK BUSY RETEN VDD VSS c_nor2
 xrai RETEN RETENB VDD VSS c_inv
@@ -263,7 +247,7 @@ xac3 ACTI ACT VDD VSS c_inv wn=3 wp=6
 * CLMP = not ACT: holds every wordline low in retention (17 clamp gates)
 xcl ACT CLMP VDD VSS c_inv wn=1 wp=2
 
-* ================= VGND-low detector (R4) =================
+* VGND-low detector (R4)
 * enabled (DEN=1) from wake until VLOW is latched. A bias NMOS (diode) and a sense NMOS of twice
 * its width, the sense one with its source on VGND, each fed 10 uA by equal PMOS: with VGND at
 * 0 the sense device wins and X falls; VGND above about 40-60 mV leaves X high.
@@ -284,7 +268,7 @@ xvs DEN XB VSETB VDD VSS c_nand2
 xvl1 VSETB VLOWN VLOW VDD VSS c_nand2
 xvl2 VLOW RETGB VLOWN VDD VSS c_nand2
 
-* ================= RDY (R4, R5) =================
+* RDY (R4, R5)
 * RBL restored: skewed inverter (strong PMOS, weak NMOS) whose output falls only above about 1.2 V
 xrh RBL RBLHB VDD VSS c_inv wn=0.42 wp=4 lenn=1
 * RDY = idle (neither BUSY nor DONE) and not RETG and VLOW and RBL restored

@@ -2,7 +2,7 @@
 at SAE and its untracked part, the margin-mode split and the write width.
 
 The generator's own .control lines are run by ngspice on a stand-in macro: a `rrs_macro` with
-the real pin list whose probed nodes (Q, SAE, BL/BLB, WL, xctrl.killb, the saved cells' Q/QB)
+the real pin list whose probed nodes (Q, SAE, BL/BLB, WL, endn, the saved cells' Q/QB)
 are ideal PWL sources, so every figure has an answer known by construction. PWL is linear
 between its corners and ngspice steps on them, so measured crossings and values are exact to
 rounding. No PDK models are used.
@@ -82,7 +82,7 @@ class Stub:
         self.q_delay = {}   # (k, bit) -> access time, ns after CLK's 50%; None: Q never moves
         self.sae = {}       # k -> SAE's 50% rise (default T_S); None: no rise
         self.sae_high = {}  # k -> True: SAE high before the cycle starts, falls at 4.0 ns
-        self.kill = {}      # k -> KILLB's 50% fall (default T_R); None: no fall
+        self.kill = {}      # k -> ENDN's 50% fall (default T_R); None: no fall
         self.split = {}     # (k, col) -> (d at T_R, d at T_S), volts, signed
         self.flip = {}      # (k, col) -> a write's Q/QB crossing (default 3.0); None: no flip
         self.wl_fall = {}   # k -> wordline's 50% fall (default 5.0)
@@ -92,7 +92,7 @@ class Stub:
         op = self.seq.cycles[k][2]
         sign = 1 if (op[2] >> col) & 1 else -1
         mag = 0.1 if op[0] == "m" else 0.2           # margin mode: half the split
-        return sign * 0.8 * mag, sign * mag          # 20% built after KILLB
+        return sign * 0.8 * mag, sign * mag          # 20% built after ENDN
 
     def netlist(self):
         seq = self.seq
@@ -100,7 +100,7 @@ class Stub:
         bl = [Pwl(VDD) for _ in range(N)]
         blb = [Pwl(VDD) for _ in range(N)]
         wl = [Pwl(0.0) for _ in range(N)]
-        sae, killb = Pwl(0.0), Pwl(VDD)
+        sae, endn = Pwl(0.0), Pwl(VDD)
         cells = {(r, c): [Pwl(0.0), Pwl(VDD)] for r in range(N) for c in self.CELL_COLS}
         for k, (levels, clk, op) in enumerate(seq.cycles):
             if not op:
@@ -136,8 +136,8 @@ class Stub:
                 sae.edge(tk + self.sae.get(k, T_S), VDD)
                 sae.edge(tk + 7.0, 0.0)
             if self.kill.get(k, T_R) is not None:
-                killb.edge(tk + self.kill.get(k, T_R), 0.0)
-                killb.edge(tk + 7.5, VDD)
+                endn.edge(tk + self.kill.get(k, T_R), 0.0)
+                endn.edge(tk + 7.5, VDD)
             for c in range(N):
                 r, s = self.split.get((k, c), self.default_split(k, c))
                 pts = [(T_BL0, 0.0), (T_R, r), (T_S, s), (T_G, 1.5 * s), (T_P, 1.5 * s),
@@ -155,8 +155,7 @@ class Stub:
         for r in range(N):
             out.append(f"vwl{r} wl{r} vss {wl[r].spice()}")
         out += [f"vsae sae vss {sae.spice()}", "rrwl rwl vss 1k", "rrdy rdy vss 1k",
-                "xctrl vss stub_ctrl", "xarr vss stub_arr", ".ends",
-                ".subckt stub_ctrl vss", f"vkillb killb vss {killb.spice()}", ".ends",
+                f"vendn endn vss {endn.spice()}", "xarr vss stub_arr", ".ends",
                 ".subckt stub_arr vss"]
         out += [f"xr{r}c{c} vss stub_r{r}c{c}" for (r, c) in cells]
         out.append(".ends")
@@ -311,7 +310,7 @@ def test_split_min_max_abs(tmp_path, swap):
 @pytest.mark.parametrize("swap", [False, True])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_split_untracked(tmp_path, swap, sign):
-    """Untracked part = |split at SAE| - |split at KILLB fall|: the largest in mV and the
+    """Untracked part = |split at SAE| - |split at ENDN fall|: the largest in mV and the
     largest share are different columns of different reads, of opposite polarities, each
     polarity in turn."""
     ka, kb = (R1, R2) if not swap else (R2, R1)
@@ -338,8 +337,8 @@ def test_split_follows_late_sae(tmp_path):
     assert fig(figs, "split_untracked_pct") == pytest.approx(100 * (late - 0.16) / late, abs=0.01)
 
 
-def test_split_uses_killb_fall_not_rise(tmp_path):
-    """KILLB falling early (1.5 ns) in one read: the tracked part is the split then, not at
+def test_split_uses_endn_fall_not_rise(tmp_path):
+    """ENDN falling early (1.5 ns) in one read: the tracked part is the split then, not at
     its rise (7.5 ns, where the split is larger than at SAE)."""
     stub = Stub(short_seq())
     stub.kill[R1] = 1.5
@@ -418,7 +417,7 @@ def test_split_both_sae_missing_prints_no_passing_split(tmp_path):
     assert not any(50 <= v <= 1000 for v in figs.get("split_mv", []))
 
 
-def test_untracked_refuses_missing_killb(tmp_path):
+def test_untracked_refuses_missing_endn(tmp_path):
     stub = Stub(short_seq())
     stub.kill[R1] = None
     stub.kill[R2] = None

@@ -23,8 +23,9 @@ RELTOL = "1e-3"
 TMAX = "500p"
 GUARD_NS = 1.0
 ACTIVE_NS = 11.0    # the part of a cycle after its CLK edge that the guard covers
-# the node whose fall marks the replica detector's trip (the split's tracked part ends there)
-TRIP = "xm.xctrl.killb"
+# the node whose fall marks the replica detector's trip (the split's tracked part ends there):
+# ENDN, one gate after the detector, which ends the wordline
+TRIP = "xm.endn"
 
 PIN_ORDER = (["CLK", "CE", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(N)]
              + [f"Q{i}" for i in range(N)]

@@ -55,8 +55,8 @@ ccl clmp 0 30f
 crdy rdy 0 20f
 .control
 set num_threads=1
-save v(x1.tripr) v(x1.killb) v(x1.rdab) v(x1.gob) v(x1.go) v(endn) v(clk) v(gclk) v(rdy) v(pchb) v(wlen) v(rwl) v(rbln) v(rblf) v(sae) v(lat) v(wen) v(act) v(ret) v(x1.busy) v(x1.stop) v(x1.go) v(x1.vlow) v(x1.retg) v(x1.x)
+save v(x1.tripr) v(x1.rdab) v(x1.gob) v(x1.go) v(endn) v(clk) v(gclk) v(rdy) v(pchb) v(wlen) v(rwl) v(rbln) v(rblf) v(sae) v(lat) v(wen) v(act) v(ret) v(x1.busy) v(x1.stop) v(x1.go) v(x1.vlow) v(x1.retg) v(x1.x)
 tran 5p 80n
-wrdata ctrl_waves.txt v(x1.tripr) v(x1.killb) v(x1.rdab) v(x1.gob) v(x1.go) v(endn) v(clk) v(gclk) v(rdy) v(pchb) v(wlen) v(rwl) v(rbln) v(rblf) v(sae) v(lat) v(wen) v(act) v(x1.busy) v(x1.stop) v(x1.vlow) v(x1.retg)
+wrdata ctrl_waves.txt v(x1.tripr) v(x1.rdab) v(x1.gob) v(x1.go) v(endn) v(clk) v(gclk) v(rdy) v(pchb) v(wlen) v(rwl) v(rbln) v(rblf) v(sae) v(lat) v(wen) v(act) v(x1.busy) v(x1.stop) v(x1.vlow) v(x1.retg)
 .endc
 .end

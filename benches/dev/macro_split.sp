@@ -1,7 +1,7 @@
 * macro_split: the whole macro (schematic), five accesses: write word 5 (0x5555), write word 10
 * (0xAAAA), read 5, read 10, read 5 in margin mode. Pins driven as the sign-off benches drive
 * them (PWL through 1 kOhm, 100 ps edges, 20 fF on Q, 15 ns cycle). Figures: wrong bits, access,
-* split at SAE over all sixteen columns and its untracked part (after KILLB falls), the margin
+* split at SAE over all sixteen columns and its untracked part (after ENDN falls), the margin
 * split over the normal split of the same word, the replica trip to WL under 10 %.
 * Corner: change the .lib section, .temp and vdd together (tt 27 1.8, ss -40 1.62, ff 85 1.98,
 * fs -40 1.62 = slow n fast p, sf 85 1.62 = fast n slow p). Run from benches/dev: ngspice -b macro_split.sp
@@ -106,7 +106,7 @@ rtd1 td1 0 1k
 set num_threads=1
 option reltol=1e-3
 option method=gear
-save v(clk) v(rdy) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xm.sae) v(xm.xctrl.killb) v(xm.bl0) v(xm.bl1) v(xm.bl2) v(xm.bl3) v(xm.bl4) v(xm.bl5) v(xm.bl6) v(xm.bl7) v(xm.bl8) v(xm.bl9) v(xm.bl10) v(xm.bl11) v(xm.bl12) v(xm.bl13) v(xm.bl14) v(xm.bl15) v(xm.blb0) v(xm.blb1) v(xm.blb2) v(xm.blb3) v(xm.blb4) v(xm.blb5) v(xm.blb6) v(xm.blb7) v(xm.blb8) v(xm.blb9) v(xm.blb10) v(xm.blb11) v(xm.blb12) v(xm.blb13) v(xm.blb14) v(xm.blb15) v(xm.rwl) v(xm.wl5) v(xm.wl10) v(xm.xctrl.tripr) v(xm.rbln)
+save v(clk) v(rdy) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xm.sae) v(xm.endn) v(xm.bl0) v(xm.bl1) v(xm.bl2) v(xm.bl3) v(xm.bl4) v(xm.bl5) v(xm.bl6) v(xm.bl7) v(xm.bl8) v(xm.bl9) v(xm.bl10) v(xm.bl11) v(xm.bl12) v(xm.bl13) v(xm.bl14) v(xm.bl15) v(xm.blb0) v(xm.blb1) v(xm.blb2) v(xm.blb3) v(xm.blb4) v(xm.blb5) v(xm.blb6) v(xm.blb7) v(xm.blb8) v(xm.blb9) v(xm.blb10) v(xm.blb11) v(xm.blb12) v(xm.blb13) v(xm.blb14) v(xm.blb15) v(xm.rwl) v(xm.wl5) v(xm.wl10) v(xm.xctrl.tripr) v(xm.rbln)
 tran 50p 107.5n 0 500p
 let vh = vecmax(v(vdd))/2
 let err = 0
@@ -215,7 +215,7 @@ let tacc = max(tacc, a2_15 - 40.050e-9)
 let ts2 = 0
 let tt2 = 0
 meas tran ts2 when v(xm.sae)=$&vh rise=1 from=40.000n to=54.700n
-meas tran tt2 when v(xm.xctrl.killb)=$&vh fall=1 from=40.000n to=54.700n
+meas tran tt2 when v(xm.endn)=$&vh fall=1 from=40.000n to=54.700n
 meas tran s2_0 find d0 at=ts2
 meas tran r2_0 find d0 at=tt2
 let smin = min(smin, abs(s2_0))
@@ -396,7 +396,7 @@ let tacc = max(tacc, a3_15 - 55.050e-9)
 let ts3 = 0
 let tt3 = 0
 meas tran ts3 when v(xm.sae)=$&vh rise=1 from=55.000n to=69.700n
-meas tran tt3 when v(xm.xctrl.killb)=$&vh fall=1 from=55.000n to=69.700n
+meas tran tt3 when v(xm.endn)=$&vh fall=1 from=55.000n to=69.700n
 meas tran s3_0 find d0 at=ts3
 meas tran r3_0 find d0 at=tt3
 let smin = min(smin, abs(s3_0))

@@ -6,7 +6,7 @@
 * GCLK, PCHB, WEN, SAE and LAT are lumped capacitors. Pins through 1 kOhm, 100 ps edges, 15 ns
 * cycle, as the macro benches drive them.
 * Sequence: write 5, write 10, read 5, read 10, read 5 and 10 in margin mode, write 5 inverse,
-* read 5. Figures: split at SAE and at KILLB's fall (tracked part), the detector trip to WL
+* read 5. Figures: split at SAE and at ENDN's fall (tracked part), the detector trip to WL
 * under 10 %, WL rise to SAE, margin split over normal, wrong bits.
 * Corner: change the .lib section, .temp and vdd together (tt 27 1.8, ss -40 1.62, ff 85 1.98,
 * fs -40 1.62 = slow n fast p, sf 85 1.62 = fast n slow p). Run from benches/dev: ngspice -b readslice.sp
@@ -247,7 +247,7 @@ cxgclk gclk vss 84f
 .control
 set num_threads=1
 option reltol=1e-3 method=gear
-save v(vdd) v(clk) v(gclk) v(rdy) v(pchb) v(wlen) v(endn) v(xc.killb) v(xc.tripr) v(xc.stop) v(rwl) v(rbln) v(rblf) v(sae) v(lat) v(wen) v(wl5) v(wl10) v(gb1) v(gb2) v(gbr) v(bl0) v(blb0) v(bl1) v(blb1) v(q0) v(q1) v(vgnd) v(ms) v(do0) v(do1)
+save v(vdd) v(clk) v(gclk) v(rdy) v(pchb) v(wlen) v(endn) v(xc.tripr) v(xc.stop) v(rwl) v(rbln) v(rblf) v(sae) v(lat) v(wen) v(wl5) v(wl10) v(gb1) v(gb2) v(gbr) v(bl0) v(blb0) v(bl1) v(blb1) v(q0) v(q1) v(vgnd) v(ms) v(do0) v(do1)
 tran 50p 125.0n 0 500p
 let vh = vecmax(v(vdd))/2
 let vdd0 = vecmax(v(vdd))
@@ -263,7 +263,7 @@ let tr2 = 0
 let tw2 = 1
 let tu2 = 0
 meas tran ts2 when v(sae)=vh rise=1 from=35.000n to=49.700n
-meas tran tk2 when v(xc.killb)=vh fall=1 from=35.000n to=49.700n
+meas tran tk2 when=vh fall=1 from=35.000n to=49.700n
 meas tran tr2 when v(xc.tripr)=vh rise=1 from=35.000n to=49.700n
 meas tran tu2 when v(wl5)=vh rise=1 from=35.000n to=49.700n
 meas tran tw2 when v(wl5)=v10 fall=1 from=35.000n to=49.700n
@@ -292,7 +292,7 @@ let tr3 = 0
 let tw3 = 1
 let tu3 = 0
 meas tran ts3 when v(sae)=vh rise=1 from=50.000n to=64.700n
-meas tran tk3 when v(xc.killb)=vh fall=1 from=50.000n to=64.700n
+meas tran tk3 when=vh fall=1 from=50.000n to=64.700n
 meas tran tr3 when v(xc.tripr)=vh rise=1 from=50.000n to=64.700n
 meas tran tu3 when v(wl10)=vh rise=1 from=50.000n to=64.700n
 meas tran tw3 when v(wl10)=v10 fall=1 from=50.000n to=64.700n
@@ -321,7 +321,7 @@ let tr4 = 0
 let tw4 = 1
 let tu4 = 0
 meas tran ts4 when v(sae)=vh rise=1 from=65.000n to=79.700n
-meas tran tk4 when v(xc.killb)=vh fall=1 from=65.000n to=79.700n
+meas tran tk4 when=vh fall=1 from=65.000n to=79.700n
 meas tran tr4 when v(xc.tripr)=vh rise=1 from=65.000n to=79.700n
 meas tran tu4 when v(wl5)=vh rise=1 from=65.000n to=79.700n
 meas tran tw4 when v(wl5)=v10 fall=1 from=65.000n to=79.700n
@@ -350,7 +350,7 @@ let tr5 = 0
 let tw5 = 1
 let tu5 = 0
 meas tran ts5 when v(sae)=vh rise=1 from=80.000n to=94.700n
-meas tran tk5 when v(xc.killb)=vh fall=1 from=80.000n to=94.700n
+meas tran tk5 when=vh fall=1 from=80.000n to=94.700n
 meas tran tr5 when v(xc.tripr)=vh rise=1 from=80.000n to=94.700n
 meas tran tu5 when v(wl10)=vh rise=1 from=80.000n to=94.700n
 meas tran tw5 when v(wl10)=v10 fall=1 from=80.000n to=94.700n
@@ -379,7 +379,7 @@ let tr7 = 0
 let tw7 = 1
 let tu7 = 0
 meas tran ts7 when v(sae)=vh rise=1 from=110.000n to=124.700n
-meas tran tk7 when v(xc.killb)=vh fall=1 from=110.000n to=124.700n
+meas tran tk7 when=vh fall=1 from=110.000n to=124.700n
 meas tran tr7 when v(xc.tripr)=vh rise=1 from=110.000n to=124.700n
 meas tran tu7 when v(wl5)=vh rise=1 from=110.000n to=124.700n
 meas tran tw7 when v(wl5)=v10 fall=1 from=110.000n to=124.700n
@@ -409,6 +409,6 @@ let mrx5 = 100*max(abs(s5_0)/abs(s3_0), abs(s5_1)/abs(s3_1))
 echo "margin/normal, read 5 over 3: $&mr5 - $&mrx5 %"
 echo "wrong bits at Q: $&err, at the sense amplifier output: $&derr"
 rusage totiter traniter tranpoints
-wrdata readslice_waves.txt v(vdd) v(clk) v(gclk) v(rdy) v(pchb) v(wlen) v(endn) v(xc.killb) v(xc.tripr) v(xc.stop) v(rwl) v(rbln) v(rblf) v(sae) v(lat) v(wen) v(wl5) v(wl10) v(gb1) v(gb2) v(gbr) v(bl0) v(blb0) v(bl1) v(blb1) v(q0) v(q1) v(vgnd) v(ms) v(do0) v(do1)
+wrdata readslice_waves.txt v(vdd) v(clk) v(gclk) v(rdy) v(pchb) v(wlen) v(endn) v(xc.tripr) v(xc.stop) v(rwl) v(rbln) v(rblf) v(sae) v(lat) v(wen) v(wl5) v(wl10) v(gb1) v(gb2) v(gbr) v(bl0) v(blb0) v(bl1) v(blb1) v(q0) v(q1) v(vgnd) v(ms) v(do0) v(do1)
 .endc
 .end
