@@ -4,7 +4,8 @@
 #   make signoff   the macro's sign-off run, whole (signoff run signoff/rrs.toml)
 #   make sim B=rw C=tt   one bench at one corner while working
 #   make converge  the benches' settings against a reference at reltol 1e-4 and half the step
-#   make layout    the drawn core (bitcell, replica cell and column, array, footer) into build/layout
+#   make layout    the drawn core (bitcell, replica cell and column, array, footer) into build/layout,
+#                  and the array's extraction with its coupling grounded for the macro's benches
 # Runs of the review's findings that are too long for CI are make targets of their own, listed
 # in doc/design_review.rst with their recorded results.
 
@@ -37,6 +38,8 @@ layout:
 	  $(MAGIC) $(CURDIR)/layout/$$c.tcl < /dev/null > $$c.log 2>&1 || exit 1; \
 	  test -s $$c.gds || { echo "layout: $$c.gds not written (build/layout/$$c.log)"; exit 1; }; \
 	done
+	signoff extract signoff/core.toml rrs_array
+	$(PYTHON) tools/ground_coupling.py build/extracted/rrs_array.spice build/extracted/rrs_array_grounded.spice
 
 # the datasheet's layout pictures: the bitcell, and the array's lower-left corner (three by three
 # cells) with the tiles' VSS rows at the bottom and between rows 1 and 2

@@ -430,7 +430,7 @@ def test_untracked_refuses_missing_endn(tmp_path):
 
 def rw_seq():
     """bench_rw's sequence, rebuilt; test_rw_seq_matches checks it against the deck."""
-    seq = gb.Seq(period_ns=15.0, t0_ns=10.0)
+    seq = gb.Seq(period_ns=15.0, t0_ns=gb.START_NS)
     gb.write_read_pass(seq, gb.checkerboard, False)
     gb.write_read_pass(seq, gb.checkerboard, True)
     for a in (0, 1):

@@ -23,6 +23,10 @@ RELTOL = "1e-3"
 TMAX = "500p"
 GUARD_NS = 1.0
 ACTIVE_NS = 11.0    # the part of a cycle after its CLK edge that the guard covers
+# The first CLK edge: from the operating point the sequencer may sit half set, finish an access
+# of its own when CE first rises, and raise RDY about 12 ns later (slow_n_fast_p); a user waits
+# for RDY, so the benches' first edge comes well after it.
+START_NS = 40.0
 # the node whose fall marks the replica detector's trip (the split's tracked part ends there):
 # ENDN, one gate after the detector, which ends the wordline
 TRIP = "xm.endn"
@@ -394,7 +398,7 @@ def write_width_checks(seq: Seq, ks, cols=(0, N - 1)):
 def rw_seq():
     """rw: checkerboard and its inverse to all 16 words, each read back; then two reads in
     margin mode of words that hold the inverse checkerboard."""
-    seq = Seq(period_ns=15.0, t0_ns=10.0)
+    seq = Seq(period_ns=15.0, t0_ns=START_NS)
     write_read_pass(seq, checkerboard, False)
     write_read_pass(seq, checkerboard, True)
     for a in (0, 1):
@@ -426,7 +430,7 @@ def bench_walk():
     The checkerboard of rw gives two words one pattern, so it can't see two addresses on one row,
     nor two data inputs shorted that always carry equal bits; here every word and every bit
     position differ."""
-    seq = Seq(period_ns=15.0, t0_ns=10.0)
+    seq = Seq(period_ns=15.0, t0_ns=START_NS)
     write_read_pass(seq, walking, False)
     write_read_pass(seq, walking, True)
     seq.add(None, clk=False, CE=0)
@@ -455,7 +459,7 @@ BRANCHES = ["arr", "rep", "col", "wl", "ctl"]
 
 
 def retention_seq(hold_ms=HOLD_MS):
-    seq = Seq(period_ns=15.0, t0_ns=10.0)
+    seq = Seq(period_ns=15.0, t0_ns=START_NS)
     for a in range(N):
         access(seq, "w", a, checkerboard(a, False))
     k_idle = len(seq.cycles)
@@ -572,7 +576,7 @@ def bench_margin():
     MARGIN is sampled at CLK and both replica segments are precharged every cycle, so the read
     after is a normal one: right data, normal split. A read with MARGIN set 2 ns after its CLK is
     a normal read too."""
-    seq = Seq(period_ns=15.0, t0_ns=10.0)
+    seq = Seq(period_ns=15.0, t0_ns=START_NS)
     for a in range(4):
         access(seq, "w", a, checkerboard(a, False))
     access(seq, "r", 0, checkerboard(0, False))
@@ -614,7 +618,7 @@ def bench_margin():
 def converge_seq():
     """converge: two writes and four reads that toggle every bit (0x5555 and 0xAAAA), so that
     errors, the split and the access are all measured in a few accesses."""
-    seq = Seq(period_ns=15.0, t0_ns=10.0)
+    seq = Seq(period_ns=15.0, t0_ns=START_NS)
     access(seq, "w", 0, 0x5555)
     access(seq, "w", 15, 0xAAAA)
     for a in (15, 0, 15, 0):
@@ -651,7 +655,7 @@ def bench_race():
     word, its inverse); a mix of the two is counted as wrong bits. Every word is read back at the
     end; no two wordlines may be high at once."""
     T = 15.0
-    seq = Seq(period_ns=T, t0_ns=10.0)
+    seq = Seq(period_ns=T, t0_ns=START_NS)
     mem = {}
     ret_ev = [(0.0, 0)]
     clk_ev = []
