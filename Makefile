@@ -4,8 +4,8 @@
 #   make signoff   the macro's sign-off run, whole (signoff run signoff/rrs.toml)
 #   make sim B=rw C=tt   one bench at one corner while working
 #   make converge  the benches' settings against a reference at reltol 1e-4 and half the step
-#   make layout    the drawn core (bitcell, replica cell and column, array, footer) into build/layout,
-#                  and the array's extraction with its coupling grounded for the macro's benches
+#   make layout    the drawn core (bitcell, replica cell and column, array, footer) into build/layout
+#   make extract   the array's extraction with its coupling grounded, for the macro's benches
 # Runs of the review's findings that are too long for CI are make targets of their own, listed
 # in doc/design_review.rst with their recorded results.
 
@@ -17,7 +17,7 @@ GENERATED = cells/rrs_array.sp cells/rrs_rcol.sp cells/rrs_replica.sp cells/rrs_
             benches/rw.sp benches/retention.sp benches/startup.sp benches/margin.sp \
             benches/converge.sp benches/converge_ref.sp benches/walk.sp benches/race.sp
 
-.PHONY: all build test signoff sim clean r8 r10 race walk converge layout layout-png
+.PHONY: all build test signoff sim clean r8 r10 race walk converge layout extract layout-png
 
 all: build test
 
@@ -38,6 +38,9 @@ layout:
 	  $(MAGIC) $(CURDIR)/layout/$$c.tcl < /dev/null > $$c.log 2>&1 || exit 1; \
 	  test -s $$c.gds || { echo "layout: $$c.gds not written (build/layout/$$c.log)"; exit 1; }; \
 	done
+
+# the array's extraction with its coupling grounded, which the macro's configuration simulates
+extract: layout
 	signoff extract signoff/core.toml rrs_array
 	$(PYTHON) tools/ground_coupling.py build/extracted/rrs_array.spice build/extracted/rrs_array_grounded.spice
 

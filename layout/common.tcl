@@ -177,3 +177,25 @@ proc fresh {name} {
     load $name -silent
     box values 0 0 0 0
 }
+
+# the tile's supply ports, numbered from idx: VGND on the metal2 strap at the centre, VDD and
+# VSS on the metal1 rails at the top and bottom edges; paint 1 draws the pads too (in a level,
+# whose own top cell holds the labels over the tiles' metal)
+proc supply_ports {idx {paint 0}} {
+    global XC H
+    if {$paint} {
+        r metal2 [expr {$XC - 0.13}] 2.0 [expr {$XC + 0.13}] 2.3
+        r metal1 0.2 [expr {$H - 0.3}] 0.5 [expr {$H - 0.05}]
+        r metal1 0.2 0.05 0.5 0.3
+    }
+    port_label VGND metal2 [expr {$XC - 0.13}] 2.0 [expr {$XC + 0.13}] 2.3 $idx
+    port_label VDD metal1 0.2 [expr {$H - 0.3}] 0.5 [expr {$H - 0.05}] [incr idx]
+    port_label VSS metal1 0.2 0.05 0.5 0.3 [incr idx]
+}
+
+# save the cell, write its GDS beside it and leave Magic
+proc finish {name} {
+    save $name
+    gds write $name.gds
+    quit -noprompt
+}

@@ -38,14 +38,5 @@ for {set r 0} {$r < $N} {incr r} {
     port_label WL$r metal1 0.2 $y0 0.5 [expr {$y0 + 0.23}] $idx
     incr idx
 }
-r metal2 [expr {$XC - 0.13}] 2.0 [expr {$XC + 0.13}] 2.3
-port_label VGND metal2 [expr {$XC - 0.13}] 2.0 [expr {$XC + 0.13}] 2.3 $idx
-incr idx
-r metal1 0.2 [expr {$H - 0.3}] 0.5 [expr {$H - 0.05}]
-port_label VDD metal1 0.2 [expr {$H - 0.3}] 0.5 [expr {$H - 0.05}] $idx
-incr idx
-r metal1 0.2 0.05 0.5 0.3
-port_label VSS metal1 0.2 0.05 0.5 0.3 $idx
-save rrs_array
-gds write rrs_array.gds
-quit -noprompt
+supply_ports $idx 1
+finish rrs_array

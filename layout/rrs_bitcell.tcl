@@ -11,9 +11,5 @@ bitline  3.29 0 $H
 port_label BL metal2 [expr {$XC - 3.42}] [expr {$H - 0.4}] [expr {$XC - 3.16}] [expr {$H - 0.2}] 1
 port_label BLB metal2 [expr {$XC + 3.16}] [expr {$H - 0.4}] [expr {$XC + 3.42}] [expr {$H - 0.2}] 2
 port_label WL metal1 0.2 0.49 0.5 0.72 3
-port_label VGND metal2 [expr {$XC - 0.13}] 2.0 [expr {$XC + 0.13}] 2.3 4
-port_label VDD metal1 0.2 [expr {$H - 0.3}] 0.5 [expr {$H - 0.05}] 5
-port_label VSS metal1 0.2 0.05 0.5 0.3 6
-save rrs_bitcell
-gds write rrs_bitcell.gds
-quit -noprompt
+supply_ports 4
+finish rrs_bitcell

@@ -66,6 +66,4 @@ port_label VGND metal2 3.0 0.5 3.4 1.0 1
 port_label ACT metal1 -1.75 -0.3 -1.45 0.3 2
 port_label VDD metal1 -1.6 2.4 -1.0 2.7 3
 port_label VSS metal2 3.0 -2.0 3.4 -1.5 4
-save rrs_footer
-gds write rrs_footer.gds
-quit -noprompt
+finish rrs_footer

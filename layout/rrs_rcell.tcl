@@ -21,9 +21,5 @@ rc metal2 3.16 0.445 3.42 0.765
 port_label RBL metal2 [expr {$XC - 3.42}] [expr {$H - 0.4}] [expr {$XC - 3.16}] [expr {$H - 0.2}] 1
 port_label WLR metal1 0.2 0.49 0.5 0.72 2
 port_label WLD metal1 [expr {$W - 0.5}] 0.49 [expr {$W - 0.2}] 0.72 3
-port_label VGND metal2 [expr {$XC - 0.13}] 2.0 [expr {$XC + 0.13}] 2.3 4
-port_label VDD metal1 0.2 [expr {$H - 0.3}] 0.5 [expr {$H - 0.05}] 5
-port_label VSS metal1 0.2 0.05 0.5 0.3 6
-save rrs_rcell
-gds write rrs_rcell.gds
-quit -noprompt
+supply_ports 4
+finish rrs_rcell

@@ -48,12 +48,5 @@ if {$NEAR < $N} {
     port_label RBLF metal2 $xb [expr {$top - 0.6}] [expr {$xb + 0.26}] [expr {$top - 0.3}] [incr p]
 }
 port_label RWL metal2 $xr [expr {$top - 0.6}] [expr {$xr + 0.26}] [expr {$top - 0.3}] [incr p]
-r metal2 [expr {$XC - 0.13}] 2.0 [expr {$XC + 0.13}] 2.3
-port_label VGND metal2 [expr {$XC - 0.13}] 2.0 [expr {$XC + 0.13}] 2.3 [incr p]
-r metal1 0.2 [expr {$H - 0.3}] 0.5 [expr {$H - 0.05}]
-port_label VDD metal1 0.2 [expr {$H - 0.3}] 0.5 [expr {$H - 0.05}] [incr p]
-r metal1 0.2 0.05 0.5 0.3
-port_label VSS metal1 0.2 0.05 0.5 0.3 [incr p]
-save rrs_rcol
-gds write rrs_rcol.gds
-quit -noprompt
+supply_ports [incr p] 1
+finish rrs_rcol
