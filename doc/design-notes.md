@@ -136,9 +136,11 @@ run that made them (bench or dev deck, corner, schematic).
     nothing and the sign-off voided every figure resting on them (review F7). Presetting a
     failing value did not help: the failed measure itself voids. Fix: the access is taken only
     on reads whose previous read returned the inverse word, so every bit must cross; rw's
-    sequence makes every read but the first of each pass such a read. The checks now run in
-    control-language loops over vectors of the reads' times and words (rw.sp from 6,215
-    generated lines to about 200).
+    sequence makes every read but the first of each pass such a read, and a bit is measured only
+    if it reads right after a right read of the inverse, so a wrong bit counts as an error and
+    sets the access to 1 s without a failed measure (which would void the error count too). The
+    checks now run in control-language loops over vectors of the reads' times and words (rw.sp
+    from 6,215 generated lines to about 200).
 27. **Retention was judged before the footer had acted** (review F6): after 200 us VGND was 24 mV
     at tt and 1-3 mV at the cold corners, against a settled 250-300 mV. The footer-and-array
     deck (benches/dev/footer.sp, gear, from VGND at VSS) at slow_n_fast_p, the slowest to settle:
@@ -345,3 +347,36 @@ ramp test of the detector alone (build only).
    the first edge (diagnostic run, 45 ns). Fix in the deck: CE rises at 2.5 ns and every other
    input waits 15 ns (PWL td). The locked benches also put their first edge 7.5 ns after CE's
    rise.
+
+## Integration
+
+61. **Seven digits of a vector's value are 100 ns at 300 ms.** ngspice substitutes `$&t` with
+    seven significant digits, so the retention deck's reads, 300 ms into the run, were sampled
+    at 0.3000010 s, past the end of the run (retention, tt, schematic: every Q measure out of
+    interval). Fix: the loops take the sample times as text (`foreach te 300000324.7000n ...`).
+62. **The drawn array's coupling capacitance nearly doubled the cost of an access.** Magic's
+    extraction of rrs_array holds 4,481 capacitors, 2,798 of them between two signal nets (960
+    between neighbouring cells' nodes), which fill the sparse matrix: the converge deck at tt
+    took 11.5 minutes with them, 6.4 with each coupling grounded at both its nets, and 6.3 with
+    the schematic array (one run each, nothing else running). The split moved from 282-291 mV
+    (coupled) to 264-275 mV (grounded), the access from 4.514 to 4.499 ns. Fix: the macro's
+    configuration simulates the extraction with its coupling grounded (tools/ground_coupling.py,
+    `make extract`); every net keeps its capacitance, and the lost coupling is within the split
+    row's margin. The drawn array's own rows in signoff/core.toml keep the coupled extraction.
+63. **The first access was refused at slow_n_fast_p.** From the operating point the sequencer
+    can sit half set (BUSY 0.74 V); CE's first rise lets it finish an access of its own, and RDY
+    rises about 12 ns later, after the benches' first CLK edge at 10 ns, so word 0 was never
+    written (read chain's macro deck, slow_n_fast_p, schematic). The control behaves as
+    designed: a user waits for RDY. Fix: the benches' first edge comes at 40 ns.
+64. **A run beside the sign-off was killed for memory.** With seven macro runs of about 2.7 GB
+    each under `signoff run -j 7`, a layout sign-off started beside it took the machine past its
+    23 GB, and the kernel killed rw's five runs. Fix: nothing else runs beside the sign-off;
+    .ci/run signs off the drawn core after the macro.
+65. **A lone gate kept a net alive for the bench.** KILLB, a copy of ENDN's NOR driving nothing,
+    stayed in the control only because the split's tracked part was measured at its fall.
+    Fix: the tracked part is taken at ENDN's own fall, and the gate is gone.
+66. **The layout fault read as a crash.** `make layout` also extracted the array through the
+    sign-off's match, which fails on purpose in the planted layout fault, so the fault's build
+    failed before LVS could catch it. Fix: the extraction is `make extract`, outside the
+    fault's build.
+
