@@ -1,54 +1,190 @@
-Design review: cases from a second reading of the plan
-=======================================================
+Design review table
+===================
 
-Four cases were raised by reading the plan and the specification, before the circuit existed.
-Each is entered here as it held for the plan, in the project's own words, with what the project
-does about it now.
+One row for each finding: the review of the first architecture (R1-R13), the four cases of a
+second reading of the plan (C1-C4), and the review of the first cut (F1-F7) with the second
+reading of its fixes (S1-S5). Each gives the failing case, its severity (high: a row or the
+function fails; medium: a figure or a mode is wrong in some case; low: a name or a cost), the
+fix or the reason for none, and the test or run that covers it. The figures of the sign-off's
+rows are in the README's results table, each with its run; figures here name their own run.
+Design notes are in design-notes.md beside this file.
 
-1. The checkerboard cannot find aliased rows or shorted data inputs
---------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 32 25
 
-The checkerboard of rw gives every even word one pattern and every odd word its inverse, so two
-addresses that select one row (a predecoder or wordline-driver wiring slip) read back correctly,
-and two data inputs that are shorted together always carry equal bits in half the columns.
-A walking one (word A holds 1 << A) and its inverse give every word its own pattern and every
-data bit its own position.
-
-Status: still open (listed). The bench ``walk`` writes and reads the walking one and its
-inverse through the whole macro and holds it to zero wrong bits at the typical corner
-(row ``walk_tt``), but it takes about 25 CPU minutes, so it runs as ``make walk`` outside CI,
-and its first run was cut short; it stands on the pending list until its result is recorded.
-
-2. A self-test on a solid background cannot see swapped test data inputs
-------------------------------------------------------------------------
-
-With a solid background TD[0] and TD[1] always carry equal values, so the self-test passes with
-the even and odd columns' test data swapped (or shorted). A checkerboard background (TD[0] and
-TD[1] opposite) shows it.
-
-Status: not built yet. The self-test and its co-simulation come with the logic; the rule is in
-the architecture of that bench (the co-simulation runs one checkerboard-background pass besides
-the solid one) and the case is on the pending list (``bist.checkerboard_background``).
-
-3. A MARGIN pin that does nothing would pass
---------------------------------------------
-
-Margin mode is only exercised by the self-test, which passes whether or not MARGIN shortens
-the split, so a MARGIN pin that is not wired (or a segment switch that never opens) would go
-unnoticed.
-
-Status: fixed in the benches, and the figure is unmet. rw ends with two reads in margin mode and prints ``margin_split_pct``, the split
-at sense-enable in margin mode over the normal split of the same word and column; the project's
-row ``margin_split_tt`` holds it under 70 % at the typical corner, and ``margin_read_tt`` holds
-those reads to zero wrong bits. At tt the ratio is 78.7 % (rw, schematic): the row fails
-and stands on the pending list; margin reads have no wrong bits.
-
-4. The access time row must be judged on the extracted core
-------------------------------------------------------------
-
-The specification sets clock to data at the slow corner with the array extracted; a figure taken
-from the schematic with estimated wire loads does not meet that row.
-
-Status: not built yet. The array, replica column and footer are drawn in the next stage; until
-then ``access`` is measured on the schematic and stays on the pending list with its figure, and
-the layout of each of the three blocks is listed as not drawn.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - the split is set by logic the replica does not track (0.6-1.3 V at every corner)
+     - high
+     - the read detector ends the wordline through ENDN and the group gates one gate after it
+       trips; SAE after the replica wordline falls; slow bitline (0.42/2 pass gate, MIM load);
+       k (16 cells) chosen last
+     - rw: split_mv and split_untracked_pct at five corners (rows split, untracked_split)
+   * - R2
+     - writes timed by the read replica get too short a pulse at slow n, fast p, cold
+     - high
+     - minimum write width of eight delay stages, independent of MARGIN
+     - rw: write_flip_before_wl_fall_ns at five corners (row write_width)
+   * - R3
+     - a floating self-test port draws crowbar current or writes the trim words
+     - high
+     - TEST and MARGIN always-on, TEST with a weak long-L pull-down, each VDDB input in a NAND
+       whose pull-down TEST cuts
+     - retention with the port at mid-supply through 1 MOhm and TEST undriven (every corner);
+       benches/dev/test_port.sp: three test inputs swept 0 to 1.98 V at ff, 85 C raise the
+       control's supply current by 0.11 nA (from 2.07 nA)
+   * - R4
+     - RET racing an access drops ACT under a wordline; a CLK soon after wake reads with VGND high
+     - high
+     - RET arbiter (RET taken only when idle), VGND-low detector holding RDY
+     - ``make race`` at tt, ss and fast_n_slow_p (rows race, one_wordline in tools/race.toml);
+       not yet run at the converged settings (listed: race.make_target)
+   * - R5
+     - a second CLK edge or a runt during an access corrupts it
+     - high
+     - the flops and the sequencer clocked through a latch gate enabled by RDY
+     - ``make race`` (as R4); read after an inverse write at a shrinking cycle is not built
+       (listed: finding.R5_cycle)
+   * - R6
+     - MARGIN changing mid-access; the cut far segment never precharged
+     - medium
+     - MARGIN sampled at CLK; both segments precharged every cycle
+     - margin bench (row margin_hold_tt)
+   * - R7
+     - a replica cell tied to VSS shorts the footer
+     - high
+     - the replica cell returns through its pull-down to VGND; no node on VSS
+     - retention: vg_ret_mv (row vgnd_ceiling) and leak_ratio; signoff/core.toml:
+       rcell_tracking on the drawn cells
+   * - R8
+     - the retention VGND ceiling leaves no hold margin at low supply
+     - high
+     - the footer's diode clamp bounds VGND at 250-300 mV
+     - hsnm, 30 samples at five corners (row hold_snm); ``make r8``: ff process, 85 C, 1.62 V:
+       435.7 mV at mean - 3 sigma (hsnm, schematic cells)
+   * - R9
+     - standby at ff is PMOS leakage, which the footer barely touches
+     - high
+     - long-L cell pull-ups, every PMOS off in retention L >= 0.25 or stacked, WL clamped by NMOS
+     - retention: i_standby_na and the branch currents (rows standby_tt, standby_ff)
+   * - R10
+     - the simulator's gmin floor counted as leakage
+     - medium
+     - gmin 1e-15 in every leakage deck
+     - ``make r10`` (footer-and-array deck): at ss, gmin 1e-15 gives VGND 301.9 mV and
+       0.0106 nA, 1e-16 gives 301.7 mV and 0.0084 nA, 1e-12 gives 320.6 mV and 2.12 nA;
+       slow_n_fast_p: 300.0 mV and 0.0097 nA at 1e-15, 321.2 mV and 2.12 nA at 1e-12
+   * - R11
+     - CI time; the failure-probability arithmetic
+     - medium
+     - accesses are CI's budget; .ci/run prints its wall and CPU minutes and each macro run's
+       time points and iterations; the arithmetic comes with the error model
+     - .ci/run; the README's bench minutes; the model bench (listed: bench.model)
+   * - R12
+     - the kit's skewed sections are named the other way round
+     - low
+     - corners named for what the devices do (slow_n_fast_p = fs, fast_n_slow_p = sf)
+     - the locked corners
+   * - R13
+     - the self-test launches on the edge on which the macro captures
+     - medium
+     - launch on the falling edge, compare at a stated latency (with the logic)
+     - not built (listed: bench.bist, bench.bist_rtl)
+   * - C1
+     - the checkerboard cannot find aliased rows or shorted data inputs
+     - medium
+     - walking one and its inverse through the whole macro
+     - ``make walk`` (row walk_tt in tools/walk.toml); not yet run at the converged settings
+       (listed: walk.make_target)
+   * - C2
+     - a self-test on a solid background cannot see swapped test data inputs
+     - medium
+     - a checkerboard-background pass in the co-simulation
+     - not built (listed: bench.bist.checkerboard_background)
+   * - C3
+     - a MARGIN pin that does nothing would pass
+     - medium
+     - rw reads two words in margin mode and prints the split over the normal one
+     - rw: margin_split_pct and margin_errors (rows margin_split_tt, margin_read_tt)
+   * - C4
+     - the access row must be judged on the extracted core
+     - high
+     - the array, replica column and footer drawn; the macro's configuration simulates their
+       extractions (the array's coupling grounded, design note 62)
+     - rw at ss with the drawn array (row access); signoff/core.toml: DRC, LVS and one row on
+       each drawn block
+   * - F1
+     - the wrong reads were the integrator's (trapezoidal steps several times the latch's
+       regeneration time), not the LAT pulse
+     - high
+     - gear at reltol 1e-3, 500 ps maximum step (design notes 23, 25)
+     - ``make converge`` at tt and ss against reltol 1e-4 at half the step (README)
+   * - F2
+     - simulation cost: 15 CPU-hours for the benches as built
+     - high
+     - accesses counted per row; checks in loops; retention held with large steps; startup four
+       words; the array's coupling grounded
+     - .ci/run's minutes; the README's bench minutes
+   * - F3
+     - LAT a runt on its real load (1.04 V of 1.62 at ss)
+     - high
+     - LAT from a 3/3 NAND into a 6/16 driver, three delay stages wide; SAE two stages after the
+       replica wordline falls; GO in two stages
+     - benches/dev/sense_latch.sp at five corners (LAT 1.66-2.02 V); rw at ss and
+       slow_n_fast_p (rows function, access)
+   * - F4
+     - active energy 14-16 pJ an access against 9 pJ a cycle
+     - high
+     - wordline end per predecode group with no fighting pull-down; PCHB after WEN; the data
+       flops clocked in writes only; the rest is open
+     - power (row active_current, unmet, listed with its figure)
+   * - F5
+     - the replica detector trips near RBL 0.3 V, riding on |Vtp|
+     - high
+     - inverter-threshold detector enabled in reads, static, no fighting keeper (trip 44-49 %
+       of the supply); k = 16 on the near segment, the far segment a MIM load for margin mode
+     - rw: split and margin split at five corners (rows split, margin_split_tt)
+   * - F6
+     - retention judged before the footer had acted
+     - high
+     - 150 ms hold, settling time and last-fifth drift printed, IDD over the last fifth,
+       leak_ratio against an equal idle hold
+     - retention at five corners (rows retention, standby_tt, standby_ff, vgnd_ceiling)
+   * - F7
+     - at the cold corners a rising output stays low when others fall; access voided by
+       measures on bits that did not move
+     - high
+     - F3's fix; access taken only where a crossing must exist
+     - rw at ss and slow_n_fast_p (rows function, access); tests/test_bench_measures.py
+   * - S1
+     - ending the wordline through a fourth NAND input is slower or costlier
+     - medium
+     - the end gated per predecode group (rrs_wlgrp)
+     - rw: split_untracked_pct; benches/dev/readslice.sp: trip to WL under 10 % in 175-272 ps
+   * - S2
+     - with the fight gone the cycle still needs about 11.7 pJ
+     - high
+     - WLEN and the end per group, no data-flop clock on reads; bitline load kept (a smaller one
+       breaks the untracked share)
+     - power (listed)
+   * - S3
+     - the access budget was stale
+     - medium
+     - rebuilt stage by stage from a converged ss run (design notes, read chain)
+     - benches/dev/readchain_macro.sp stage table; rw at ss
+   * - S4
+     - one maximum step can't serve a long hold and resolved reads
+     - medium
+     - a guard source bounds the step inside accesses (1 ns corners: 250 ps cost four time
+       points each); the hold sized by the footer-and-array deck
+     - retention; design notes 25, 27
+   * - S5
+     - presetting the array by .ic would let the function row read its preset
+     - high
+     - no .ic in any sign-off deck; every word is written before it is read
+     - rw, retention, startup decks (tools/gen_benches.py)
