@@ -17,7 +17,7 @@ GENERATED = cells/rrs_array.sp cells/rrs_rcol.sp cells/rrs_replica.sp cells/rrs_
             benches/rw.sp benches/retention.sp benches/startup.sp benches/margin.sp \
             benches/converge.sp benches/converge_ref.sp benches/walk.sp benches/race.sp
 
-.PHONY: all build test signoff sim clean r8 r10 race walk converge layout extract layout-png
+.PHONY: all build test signoff sim clean r8 r10 race walk converge crossings layout extract layout-png
 
 all: build test
 
@@ -104,3 +104,13 @@ converge:
 	  build/converge/converge-tt/spec/converge/tt/run.log build/converge/converge_ref-tt/spec/converge_ref/tt/run.log \
 	  build/converge/converge-ss/spec/converge/ss/run.log build/converge/converge_ref-ss/spec/converge_ref/ss/run.log \
 	  | tee build/converge/result.txt
+
+# Each block's shortest bench at the crossings the operating ranges allow (tools/crossings.toml):
+# the macro's converge deck at all three, the cell's noise margins at fast and hot, low supply.
+crossings:
+	mkdir -p build/crossings
+	for c in ff_low_supply ss_low_cap ff_high_cap; do \
+	  signoff sim tools/crossings.toml converge --corner $$c --out build/crossings/converge-$$c > build/crossings/converge-$$c.log 2>&1 & \
+	done; \
+	signoff sim tools/crossings.toml hsnm rsnm --corner ff_low_supply --out build/crossings/snm > build/crossings/snm.log 2>&1; wait
+	cat build/crossings/*.log
