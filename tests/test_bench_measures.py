@@ -2,7 +2,7 @@
 at SAE and its untracked part, the margin-mode split and the write width.
 
 The generator's own .control lines are run by ngspice on a stand-in macro: a `rrs_macro` with
-the real pin list whose probed nodes (Q, SAE, BL/BLB, WL, endn, the saved cells' Q/QB)
+the real pin list whose probed nodes (Q, SAE, BL/BLB, WL, ENDN, the saved cells' Q/QB)
 are ideal PWL sources, so every figure has an answer known by construction. PWL is linear
 between its corners and ngspice steps on them, so measured crossings and values are exact to
 rounding. No PDK models are used.
@@ -157,11 +157,11 @@ class Stub:
         out += [f"vsae sae vss {sae.spice()}", "rrwl rwl vss 1k", "rrdy rdy vss 1k",
                 f"vendn endn vss {endn.spice()}", "xarr vss stub_arr", ".ends",
                 ".subckt stub_arr vss"]
-        out += [f"xr{r}c{c} vss stub_r{r}c{c}" for (r, c) in cells]
-        out.append(".ends")
+        # the extracted array's flat node names: xr<row>c<col>_q
         for (r, c), (qn, qbn) in cells.items():
-            out += [f".subckt stub_r{r}c{c} vss", f"vq q vss {qn.spice()}",
-                    f"vqb qb vss {qbn.spice()}", ".ends"]
+            out += [f"vq{r}_{c} xr{r}c{c}_q vss {qn.spice()}",
+                    f"vqb{r}_{c} xr{r}c{c}_qb vss {qbn.spice()}"]
+        out.append(".ends")
         return out
 
 

@@ -385,7 +385,7 @@ def write_width_checks(seq: Seq, ks, cols=(0, N - 1)):
         "  meas tran tw when v(xm.wl{$a})=$&vh fall=1 from=$&t0 to=$&te",
         "  foreach c " + " ".join(str(c) for c in cols),
         "    let tx = 1",
-        "    meas tran tx when v(xm.xarr.xr{$a}c{$c}.q)=v(xm.xarr.xr{$a}c{$c}.qb) cross=1 from=$&t0 to=$&te",
+        "    meas tran tx when v(xm.xarr.xr{$a}c{$c}_q)=v(xm.xarr.xr{$a}c{$c}_qb) cross=1 from=$&t0 to=$&te",
         "    let wmarg = min(wmarg, tw - tx)",
         "  end",
         "  let j = j + 1",
@@ -414,7 +414,9 @@ def bench_rw():
     lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0})
     lines += dut_lines()
     save = save_reads() + ["v(xm.rwl)"] + [f"v(xm.wl{r})" for r in range(N)]
-    save += [f"v(xm.xarr.xr{r}c{c}.{n})" for r in range(N) for c in (0, N - 1) for n in ("q", "qb")]
+    # the array is simulated from its extraction, whose flat netlist names a cell's node
+    # xr<row>c<col>_q (the schematic's xr<row>c<col>.q)
+    save += [f"v(xm.xarr.xr{r}c{c}_{n})" for r in range(N) for c in (0, N - 1) for n in ("q", "qb")]
     c = control_common(seq.end(), save)
     c += bl_diffs()
     c += read_checks(seq)

@@ -13,22 +13,27 @@ transistor-level SPICE subcircuit under `cells/`.
  always-on pins: CLK CE WE A[3:0] D[15:0] RET MARGIN TEST      self-test domain: TCE TWE TA[3:0] TD[1:0]
    |                                                                  | (NAND-gated by TEST)
  +-v------------------------------------------------------------------v-+
- | rrs_ctrl: test gating, RDY clock gate, sequencer, read detector and  |--ACT--> rrs_footer
- | KILL, RET arbiter, VGND-low detector -> RDY;  rrs_dff x23 flops       |   (VGND <-> VSS, clamp)
- +--AQ[3:0]--WLEN--KILL--PCHB--WEN--SAE--LAT--MS/MSB (margin, sampled)--+
-      |        |     |     |      |    |    |
- rrs_predec -> rrs_wldrv x17 (16 rows + RWL); WL clamped low in retention (CLMP)
-   WL[15:0] -> rrs_array: 16x16 rrs_bitcell, NMOS sources on VGND
-   RWL      -> rrs_replica: 16 rrs_rcell on RBL (near and far segment, rrs_rpch), 6 driving
+ | rrs_ctrl: test gating, RDY clock gate, data-clock gate, sequencer,   |--ACT--> rrs_footer
+ | read detector -> ENDN, RET arbiter, VGND-low detector -> RDY         |   (VGND <-> VSS, clamp)
+ | rrs_dff x23: CE WE A MARGIN on GCLK, D[15:0] on DCLK (writes only)   |
+ +--AQ[3:0]--WLEN--ENDN--PCHB--WEN--SAE--LAT--MS/MSB (margin, sampled)--+
+      |        |     |
+ rrs_predec -> rrs_wlgrp x5 (four row groups + the replica row): GB/VG gated by WLEN, ENDN, PB
+            -> rrs_wldrv x17 (16 rows + RWL); WL clamped low in retention (CLMP)
+   WL[15:0] -> rrs_array: 16x16 rrs_bitcell, NMOS sources on VGND (drawn)
+   RWL      -> rrs_replica: rrs_rcol, 16 rrs_rcell all driving RBLN (drawn); rrs_rpch: far
+               segment RBLF (MIM), cut off in margin mode
                BL/BLB x16 -> rrs_precharge_wd x16 -> rrs_sa x16 -> rrs_dout x16 -> Q[15:0]
 ```
 
-One access: an accepted CLK rise (RDY high) sets BUSY; precharge turns off; after the flops and
-predecoders settle the addressed wordline and the replica wordline rise; the replica cells pull
-RBL down and the read detector fires KILL, which ends every wordline at once; SAE fires after
-the replica wordline has fallen, LAT passes the sense amplifiers' result to Q, BUSY falls and
-RDY rises once the lines are restored. Writes end at the later of the replica trip and a
-minimum write width of their own. RET is taken only while idle: the footer's switch opens and
+One access: an accepted CLK rise (RDY high) sets BUSY; precharge turns off; GO, two delay
+stages after BUSY, raises WLEN and the selected group's gate drives one wordline and the replica
+wordline. The replica cells pull RBL down; the read detector, an inverter-type threshold near
+half supply, trips and ENDN ends the group's wordline one gate later, with no pull-down fighting
+the driver. SAE fires two stages after the replica wordline has fallen, LAT (a full-swing pulse
+on its real load) passes the sense amplifiers' result to Q, BUSY falls and RDY rises once the
+lines are restored. Writes end at the later of the replica trip and a minimum write width of
+their own; PCHB falls after WEN. RET is taken only while idle: the footer's switch opens and
 VGND rises on the array's leakage until the clamp bounds it; on wake RDY waits until VGND is low.
 
 ## Results
@@ -83,27 +88,41 @@ short; now make targets). The whole CI run on a fresh clone: about 60 minutes (`
 
 - `signoff` (on PATH): the project's sign-off. `signoff run signoff/rrs.toml` judges every row
   of the locked specification (`signoff/rrs.limits.toml`, an equal copy of the locked file) and
-  the project's own rows. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means
-  that everything that failed is on the pending list `signoff/pending`.
-- ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with pytest and NumPy, make.
+  the project's own rows; `signoff run signoff/core.toml` judges the drawn core (DRC, LVS, one
+  row on each drawn block, the planted layout fault). Only a last line of **SIGNOFF PASS** is
+  signed off; SIGNOFF OPEN means that everything that failed is on the pending list
+  `signoff/pending`.
+- ngspice 45, Magic 8.3 and KLayout (the drawn core), the SKY130 kit under `$PDK_ROOT`
+  (sky130A), Python 3 with pytest and NumPy, make.
 
 ## Commands
 
-    make signoff      # the main job: the macro's sign-off run, signoff run signoff/rrs.toml
     make test         # the project's tests (python3 -m pytest -q tests)
+    make signoff      # the macro's sign-off run, signoff run signoff/rrs.toml
+    make layout extract   # the drawn core into build/layout; the array's extraction for the macro
 
 `make build` regenerates the generated netlists and decks and checks that they equal the
 committed ones; `make sim B=rw C=tt` runs one bench at one corner. `.ci/run` does all of it
-from a fresh clone.
+from a fresh clone, then signs off the drawn core, and prints its wall and CPU minutes and each
+macro run's time points and Newton iterations. Runs too long for CI, with their results above:
+`make converge` (the benches' settings against a reference), `make crossings` (the crossings of
+the operating ranges), `make r8`, `make r10`, `make race`, `make walk`.
 
 ## Layout of the repository
 
 - `cells/`: one subcircuit a file. Leaves: rrs_bitcell, rrs_rcell, rrs_footer, rrs_precharge_wd,
-  rrs_sa, rrs_dout, rrs_predec, rrs_wldrv, rrs_dff, rrs_ctrl, rrs_rpch. Levels (generated, with
-  their wiring estimates): rrs_array, rrs_replica, rrs_macro.
+  rrs_sa, rrs_dout, rrs_predec, rrs_wlgrp, rrs_wldrv, rrs_dff, rrs_ctrl, rrs_rpch. Levels,
+  generated by `tools/gen_*.py`: rrs_array and rrs_rcol (as drawn), rrs_replica, rrs_macro (with
+  its global wiring estimates).
+- `layout/`: one Magic Tcl script a drawn block (rrs_bitcell, rrs_rcell, rrs_array, rrs_rcol,
+  rrs_footer) from the kit's device generators, and the script of the layout pictures.
 - `benches/`: the sign-off decks (rw, retention, rsnm, power, startup, the project's margin;
-  hsnm is a command bench, benches/hsnm.py) and the decks of `make walk` and `make race`;
-  those of the macro are generated by `tools/gen_benches.py`. `benches/dev/` holds the blocks'
-  own standalone decks.
-- `tools/`: the generators. `tests/`: the project's tests. `docs/`: design notes and the review
-  table. `doc/design_review.rst`: cases from the second review of the plan.
+  hsnm is a command bench, benches/hsnm.py) and the decks of `make converge`, `make walk` and
+  `make race`; those of the macro are generated by `tools/gen_benches.py`, power.sp is written
+  by hand. `benches/core/`: the drawn blocks' own benches. `benches/dev/`: the blocks'
+  standalone decks.
+- `tools/`: the generators, the convergence comparison, the coupling grounding of the
+  extracted array, the configurations of the make targets. `tests/`: the project's tests;
+  `tests/faults/`: the planted faults.
+- `doc/`: design notes (design-notes.md), the design review table (design_review.rst), the
+  layout pictures.
