@@ -380,3 +380,22 @@ ramp test of the detector alone (build only).
     failed before LVS could catch it. Fix: the extraction is `make extract`, outside the
     fault's build.
 
+67. **The active current is still over its row after three attempts** (power, tt, the row's
+    limit 5 uA). First cut: 7.83 uA (14.4 pJ a write cycle, 13.2 a read; unconverged settings).
+    Second, PCHB after WEN and the data flops clocked in writes only: 7.68 uA (14.76 and
+    12.87 pJ; note 32). Third, the wordline ended per predecode group with no fighting
+    pull-down, and the read chain rebuilt: 6.76 uA (13.25 and 11.08 pJ; the sign-off run of this
+    stage, array extracted). By branch, a cycle: control and flops 5.65 pJ, columns 3.66,
+    wordlines 2.18, replica 0.52, array 0.16. Open: the control branch (its delay chains switch
+    in every access, the minimum-write-width chain in reads too), the bitlines' MIM load on
+    writes and the data flops' internal nodes are the levers left; the row stays on the pending
+    list with this figure.
+68. **Retention loses data at fast_n_slow_p** (retention, the sign-off run of this stage, array
+    extracted): 148 wrong bits; VGND 538 mV at the end of the hold, reached within 1.6 ms; the
+    array branch draws 422 nA in retention against 6.2 nA in the idle hold with the footer on
+    (leak_ratio 0.015). The footer-and-array deck and hsnm at that corner put VGND at 254-270 mV
+    with the same cells and clamp, and the other four corners settle at 253-326 mV with no wrong
+    bit, so something in the macro drives VGND or the cells that those decks leave out. Not
+    found yet: a waveform run of the retention deck at fast_n_slow_p (VGND, the wordlines, the
+    group supplies VG, the replica wordline and a few cells) is the next step. The rows
+    retention and vgnd_ceiling stand on the pending list with these figures.
