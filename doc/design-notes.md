@@ -396,6 +396,10 @@ ramp test of the detector alone (build only).
     (leak_ratio 0.015). The footer-and-array deck and hsnm at that corner put VGND at 254-270 mV
     with the same cells and clamp, and the other four corners settle at 253-326 mV with no wrong
     bit, so something in the macro drives VGND or the cells that those decks leave out. Not
-    found yet: a waveform run of the retention deck at fast_n_slow_p (VGND, the wordlines, the
-    group supplies VG, the replica wordline and a few cells) is the next step. The rows
-    retention and vgnd_ceiling stand on the pending list with these figures.
+    found yet. A waveform run of the same deck with both holds shortened to 5 ms (fast_n_slow_p,
+    array extracted, a diagnostic copy not kept) read every word back: VGND settled at 254 mV
+    within 0.6 ms and stayed there, the array drew 1.45 nA, the wordlines stayed under 5 nV and
+    the group supplies VG at 0.48 V. So the loss needs the long holds: a slow drift over tens of
+    milliseconds, or the integrator's millisecond steps there, are what to look at next (the
+    150 ms deck with the same nodes saved, and at a 200 us maximum step). The rows retention and
+    vgnd_ceiling stand on the pending list with these figures.
