@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Write the macro benches: benches/rw.sp, retention.sp, startup.sp, margin.sp, converge.sp,
-and the decks of make targets (walk.sp, race.sp).
+and the decks of make targets (walk.sp, race.sp, read_wave.sp).
 
 Each is a plain ngspice deck: the macro (.include of the levels), every pin driven from a PWL
 source through 1 kOhm with 100 ps edges, Q loaded with 20 fF, and a .control block that runs one
@@ -457,6 +457,11 @@ FLOATING_TEST_PORT = [
 # within 2 mV of its level after about 100 ms: 298 mV at 100 ms, 299.8 at 150). The idle hold
 # before it, footer on, is as long, for leak_ratio.
 HOLD_MS = 150.0
+# the holds' largest step. With 2 ms steps the solver once landed every cell on its metastable
+# point in a single step at fast_n_slow_p (both nodes at 0.93 V, VGND 538 mV) and the damping of
+# so long a step kept them there; the cells' regeneration is never resolved at such steps
+# (design note 72). Half this step gives the same figures.
+HOLD_TMAX = "100u"
 BRANCHES = ["arr", "rep", "col", "wl", "ctl"]
 
 
@@ -496,7 +501,7 @@ def bench_retention(hold_ms=HOLD_MS):
     lines += dut_lines(test_port_lines=FLOATING_TEST_PORT)
     lines += guard(seq)
     save = save_reads(with_split=False) + ["i(vdd)", "v(xm.vgnd)", "v(ret)"] + [f"i(v.xm.vp{b})" for b in BRANCHES]
-    c = control_common(seq.end(), save, tmax="2m")
+    c = control_common(seq.end(), save, tmax=HOLD_TMAX)
     c += read_checks(seq, with_split=False, with_access=False)
     c += [
         f"* retention {t_ret0:.0f}-{t_ret1:.0f} ns, averaged over its last fifth; idle hold (footer on) likewise",
@@ -647,6 +652,25 @@ def bench_converge(reference=False):
     return "\n".join(lines + c) + "\n"
 
 
+def bench_read_wave():
+    """read_wave: the converge deck's accesses, with the read path's nodes written to
+    read_waves.txt for the datasheet's read waveform (tools/plots.py)."""
+    seq = converge_seq()
+    lines = [HEADER.format(title="read_wave: the converge deck's accesses, read path written out")]
+    lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0})
+    lines += dut_lines()
+    nodes = ["v(clk)", "v(xm.wl0)", "v(xm.wl15)", "v(xm.rwl)", "v(xm.rbln)", "v(xm.endn)",
+             "v(xm.sae)", "v(xm.lat)", "v(xm.bl0)", "v(xm.blb0)", "v(xm.bl1)", "v(xm.blb1)",
+             "v(q0)", "v(q1)", "v(rdy)"]
+    c = control_common(seq.end(), save_reads() + [n for n in nodes if n not in save_reads()])
+    c += bl_diffs()
+    c += read_checks(seq)
+    c += read_prints()
+    c += ["set wr_singlescale", "set wr_vecnames", "wrdata read_waves.txt " + " ".join(nodes)]
+    c += [".endc", ".end"]
+    return "\n".join(lines + c) + "\n"
+
+
 def bench_race():
     """race: mode changes and clock edges that race an access (reviews R4 and R5), at tt.
     - RET rising from 1 ns before to 1 ns after the CLK edge of a read;
@@ -783,6 +807,7 @@ def main():
         "converge_ref": bench_converge(reference=True),
         "walk": bench_walk(),
         "race": bench_race()[0],
+        "read_wave": bench_read_wave(),
     }
     for name, text in out.items():
         pathlib.Path(f"benches/{name}.sp").write_text(text)
