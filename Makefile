@@ -15,9 +15,11 @@ C ?= tt
 
 GENERATED = cells/rrs_array.sp cells/rrs_rcol.sp cells/rrs_replica.sp cells/rrs_macro.sp \
             benches/rw.sp benches/retention.sp benches/startup.sp benches/margin.sp \
-            benches/converge.sp benches/converge_ref.sp benches/walk.sp benches/race.sp
+            benches/converge.sp benches/converge_ref.sp benches/walk.sp benches/race.sp \
+            benches/read_wave.sp
 
-.PHONY: all build test signoff sim clean r8 r10 race walk converge crossings layout extract layout-png
+.PHONY: all build test signoff sim clean r8 r10 race walk converge crossings layout extract layout-png \
+        datasheet-runs plots
 
 all: build test
 
@@ -114,3 +116,24 @@ crossings:
 	done; \
 	signoff sim tools/crossings.toml hsnm rsnm --corner ff_low_supply --out build/crossings/snm > build/crossings/snm.log 2>&1; wait
 	cat build/crossings/*.log
+
+# The datasheet's runs (build/ds/) and pictures (doc/ds_*.png, tools/plots.py): the hold
+# butterfly at tt and fast_n_slow_p (nominal), a read waveform at tt, the model bench at the five
+# corners, and retention at tt over temperature. Two runs at a time hold the macro.
+DS_CORNERS = tt ss ff slow_n_fast_p fast_n_slow_p
+datasheet-runs:
+	mkdir -p build/ds
+	for c in tt fast_n_slow_p; do \
+	  signoff sim signoff/rrs.toml hsnm --corner $$c --samples 0 --out build/ds/hsnm_$$c > build/ds/hsnm_$$c.log 2>&1 || exit 1; \
+	done
+	signoff sim tools/datasheet.toml read_wave --corner tt --out build/ds/read_wave > build/ds/read_wave.log 2>&1
+	for c in $(DS_CORNERS); do \
+	  signoff sim signoff/rrs.toml model --corner $$c --out build/ds/model_$$c > build/ds/model_$$c.log 2>&1 || exit 1; \
+	done
+	signoff sim signoff/rrs.toml retention --corner tt --at temp=-40 --out build/ds/retention_tm40 > build/ds/retention_tm40.log 2>&1 & \
+	signoff sim signoff/rrs.toml retention --corner tt --at temp=85 --out build/ds/retention_t85 > build/ds/retention_t85.log 2>&1 & \
+	wait
+	signoff sim signoff/rrs.toml retention --corner tt --out build/ds/retention_t27 > build/ds/retention_t27.log 2>&1
+
+plots:
+	for p in butterfly read split standby; do $(PYTHON) tools/plots.py $$p build/ds || exit 1; done

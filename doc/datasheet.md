@@ -1,0 +1,110 @@
+# RushReplicaSram datasheet
+
+RushReplicaSram is a 16-word by 16-bit always-on SRAM macro for SKY130's 1.8 V domain
+(1.62-1.98 V, -40 to 85 C), built from nfet_01v8 and pfet_01v8 only. It holds a power-management
+chip's regulator trim words and fault log. Its 6T cells sit behind one shared footer-only SVL
+that lifts the array's virtual ground (VGND) in retention; a replica bitline times every read; a
+margin mode fires sense-enable early for production test; a March C- self-test on its own
+switched domain drives the whole array through a test port. There is no trim: every margin is
+taken untrimmed.
+
+Figures below name the run that made them. "Extracted" means that the array, the replica
+column's cells and the footer were simulated from their drawn layouts (the rest of the macro is
+schematic with estimated wire loads); "schematic" that every block was.
+
+## Pins
+
+| pin | dir | domain | function |
+|---|---|---|---|
+| VDD, VSS | supply | always-on | 1.62-1.98 V; VSS is the substrate |
+| CLK | in | always-on | a rising edge starts one self-timed access if RDY is high; an edge while RDY is low is ignored |
+| CE | in | always-on | 1: the accepted edge runs an access; 0: no access |
+| WE | in | always-on | 1: write, 0: read; sampled with CE |
+| A[3:0] | in | always-on | word address, sampled at the accepted edge |
+| D[15:0] | in | always-on | write data, sampled at an accepted write edge only |
+| Q[15:0] | out | always-on | read data, valid t_access after the edge, held until the next read; drives 20 fF |
+| RDY | out | always-on | 1: idle, lines restored, VGND near VSS, CLK accepted |
+| RET | in | always-on | 1: retention; taken only while idle; accesses refused until RET falls and RDY rises |
+| MARGIN | in | always-on | 1: sense-enable fires early from fewer replica cells (production test); sampled at CLK |
+| TEST | in | always-on | 1: the test port replaces CE, WE, A and D; weak long-L pull-down (about 4 uA when driven high) |
+| TCE, TWE, TA[3:0] | in | self-test (VDDB) | test port: CE, WE, A while TEST is 1 |
+| TD[1:0] | in | self-test (VDDB) | test data: TD[0] drives the even columns, TD[1] the odd |
+
+Only TCE, TWE, TA and TD come from the self-test's switched domain, each through a NAND with
+TEST whose series pull-down is cut while TEST is 0: a floating test input draws no crowbar
+current. TEST falls before VDDB goes down and rises after VDDB is good and the self-test is out
+of reset (benches/dev/test_port.sp, ff, 85 C, schematic: three test inputs swept 0 to 1.98 V with
+TEST low raise the control's current by 0.11 nA).
+
+## Modes
+
+- **Read** (CE=1, WE=0): the replica wordline rises with the selected wordline; the replica cells
+  pull RBL down and the read detector, an inverter-type threshold near half supply, ends the
+  wordline one gate after it trips, freezing the bitline split; sense-enable fires after the
+  wordline has fallen, a latch pulse passes the sense amplifiers' result to Q, and RDY rises once
+  the lines are restored.
+- **Write** (CE=1, WE=1): the data flops are clocked only on writes; the write drivers pull one
+  line of each pair low while the wordline is high; the pulse ends at the later of the replica
+  trip and a minimum write width of its own.
+- **Retention** (RET=1 while idle): the footer's switch opens, every wordline is clamped low,
+  and VGND rises on the array's leakage until the footer's clamp bounds it; each cell's '0' node
+  sits at VGND, cutting the drain-to-source leakage. When RET falls, RDY rises only once VGND is
+  back under about 50 mV. Cells hold their data; no access is taken in retention.
+- **Margin** (MARGIN=1 at the edge): the far segment of the replica bitline is cut off, so fewer
+  replica cells load RBL and sense-enable fires with about two thirds of the normal split,
+  screening weak cells and sense amplifiers.
+- **Self-test** (TEST=1, VDDB on): rtl/rrs_bist.sv runs March C- {up(w0); up(r0,w1);
+  up(r1,w0); down(r0,w1); down(r1,w0); up(r0)} over the 16 words on a solid or a checkerboard
+  background with MARGIN high, launching each operation on the falling CLK edge and comparing Q
+  at the first falling edge after the capture at which RDY is high; FAIL is sticky, DONE ends
+  the run, PASS = DONE and not FAIL.
+
+## Timing
+
+| figure | tt, 1.8 V, 27 C | ss, 1.62 V, -40 C | run |
+|---|---|---|---|
+| CLK to Q, slowest bit of a toggling read | 3.62 ns | 5.58 ns (limit 8) | rw, extracted |
+| cycle the benches run | 15 ns | 15 ns | rw |
+| bitline split at sense-enable | 264-277 mV | 276-290 mV (limits 80-400) | rw, extracted |
+| written nodes cross before the wordline falls | 0.68 ns | 1.43 ns (limit 0.1) | rw, extracted |
+
+Inputs are sampled at the accepted CLK rise. The benches change every input at the falling
+edge, 7.5 ns before the capture and 7.5 ns after the previous one; setup and hold times are not
+characterised beyond that. A user waits for RDY before the next edge: in the read waveform below
+(read_wave, tt, extracted) RDY is low from 1.0 ns to 6.3 ns after the edge.
+
+![a read at tt](ds_read.png)
+
+## Results
+
+The last sign-off run of the macro (`signoff run signoff/rrs.toml`, in `.ci/run` on a fresh
+clone) gives the README's results table, each row with its bench, corner and whether the run was
+schematic or extracted; that table is the datasheet's. In short, at the converged settings
+(gear, reltol 1e-3):
+
+- function, start-up: no wrong bit at any of the five corners (rw, startup, extracted);
+- retention: no wrong bit at tt, ss, ff and slow_n_fast_p; at fast_n_slow_p (sf, 1.62 V, 85 C)
+  148 wrong bits with VGND at 538 mV: an open row (retention, extracted);
+- standby in retention: 0.234 nA at tt (limit 20) and 18.8 nA at ff, 1.98 V, 85 C (limit 1,500)
+  (retention, extracted);
+- hold SNM with the footer engaged, mean - 3 sigma of 30: 382 mV at the worst corner (limit
+  200); read SNM 369 mV (limit 90) (hsnm, rsnm, extracted cell, seeded mismatch);
+- mean current at 1 MHz alternating reads and writes: 6.76 uA at tt against 5 uA, an open row
+  (power, extracted);
+- footer gain (array leakage, footer bypassed over engaged): 6.25 at tt (stretch 4).
+
+![hold butterfly with the footer engaged](ds_butterfly.png)
+
+## Area
+
+The bitcell is 25.6 um2 at its tile pitch (29.2 um2 bounding box), drawn to the kit's logic
+rules with 0.42/2 pass gates (the kit's special-rule SRAM cell is about a quarter of that). The
+array, the replica column and the footer are reported by their analog configuration
+(signoff/core.toml).
+
+![the array's lower-left corner](layout_array_corner.png)
+
+## Pictures
+
+Drawn by tools/plots.py from the runs of `make datasheet-runs` (build/ds/), and by
+layout/render.py (`make layout-png`) for the layout.
