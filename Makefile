@@ -17,7 +17,8 @@ GENERATED = cells/rrs_array.sp cells/rrs_rcol.sp cells/rrs_replica.sp cells/rrs_
             benches/rw.sp benches/retention.sp benches/startup.sp benches/margin.sp \
             benches/converge.sp benches/converge_ref.sp benches/walk.sp benches/race.sp
 
-.PHONY: all build test signoff sim clean r8 r10 race walk converge crossings layout extract layout-png
+.PHONY: all build test signoff sim clean r8 r10 race walk converge crossings layout extract layout-png \
+        bist-rtl bist-flow
 
 all: build test
 
@@ -114,3 +115,10 @@ crossings:
 	done; \
 	signoff sim tools/crossings.toml hsnm rsnm --corner ff_low_supply --out build/crossings/snm > build/crossings/snm.log 2>&1; wait
 	cat build/crossings/*.log
+
+# the self-test's logic: its Icarus bench and reset test, and its run through the stock flow
+bist-rtl:
+	$(PYTHON) tb/bist_rtl.py
+
+bist-flow:
+	flow/run.sh
