@@ -121,4 +121,4 @@ bist-rtl:
 	$(PYTHON) tb/bist_rtl.py
 
 bist-flow:
-	flow/run.sh
+	$(PYTHON) flow/run.py
