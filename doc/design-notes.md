@@ -403,3 +403,29 @@ ramp test of the detector alone (build only).
     milliseconds, or the integrator's millisecond steps there, are what to look at next (the
     150 ms deck with the same nodes saved, and at a 200 us maximum step). The rows retention and
     vgnd_ceiling stand on the pending list with these figures.
+
+## Self-test logic (rrs_bist)
+
+69. **The interface's port `checker` is a keyword.** IEEE 1800-2009 made `checker` reserved,
+    so Icarus (-g2012) and Verilator rejected the module at its port list. Fix: rtl/rrs_bist.sv
+    sits between `` `begin_keywords "1800-2005" `` and `` `end_keywords ``, which keeps the
+    port's name; a 2012 source that instantiates it writes `.\checker (...)`, as the benches do.
+    Icarus, Verilator (lint) and yosys's read_slang all read it.
+70. **The bench tripped its own hold check at every case but the first.** It asserted rst_n on a
+    rising CLK edge, and the reset cleared TWE and TA inside the port's 1.0 ns hold window
+    (tb/rrs_bist_tb.sv, 13 failed checks). Fix: the bench asserts reset 3.1 ns after a rising
+    edge; the self-test's own launches sit half a cycle from the capture edge.
+71. **Setup slack -1.744 ns at the slow corner** (flow/run.py, ss_n40C_1v60 library, 5% derate,
+    routed). Cause: the timing contract compares Q, and decides on RDY, at the first falling
+    edge at which RDY is high, and RDY returns 6.33 ns after CLK at tt (power bench,
+    t_rdy_read_ns, the sign-off run of this stage), 1.17 ns before that edge; the compare of
+    Q (XOR, a 16-input OR, the sticky OR; or4_1 alone takes 1.47 ns) and RDY's enable of 24
+    flops need about 2.8 ns in that library. The fast corner meets with 0.355 ns. The same
+    window is a metastability hazard on silicon: RDY's return (about 4.5 ns at ff to past 9 ns
+    at ss, by the access times of the sign-off run) crosses the falling edge at some corner
+    between them. Not fixed in the committed design, which keeps the contract the
+    co-simulation is built on. A variant that registers RDY and Q at every falling edge and
+    acts on them one edge later (two cycles an operation at tt, three at ss; 16 more flops)
+    routes with 0 violations and slack 0.431 ns (slow) and 0.139 ns hold (fast), 196 cells,
+    and passes the bench's function checks (build-only copy, not committed); it moves the
+    stated latency by one edge, so it waits for a decision on the contract.
