@@ -421,9 +421,9 @@ ramp test of the detector alone (build only).
     t_rdy_read_ns, the sign-off run of this stage), 1.17 ns before that edge; the compare of
     Q (XOR, a 16-input OR, the sticky OR; or4_1 alone takes 1.47 ns) and RDY's enable of 24
     flops need about 2.8 ns in that library. The fast corner meets with 0.355 ns. The same
-    window is a metastability hazard on silicon: RDY's return (about 4.5 ns at ff to past 9 ns
-    at ss, by the access times of the sign-off run) crosses the falling edge at some corner
-    between them. Not fixed in the committed design, which keeps the contract the
+    window is a metastability hazard on silicon: RDY's return, estimated at 4.8 ns at ff and
+    9.8 ns at ss by scaling tt's 6.33 ns with the access times of the sign-off run (2.76, 5.58
+    and 3.62 ns; RDY not measured there), crosses the falling edge at some corner between them. Not fixed in the committed design, which keeps the contract the
     co-simulation is built on. A variant that registers RDY and Q at every falling edge and
     acts on them one edge later (two cycles an operation at tt, three at ss; 16 more flops)
     routes with 0 violations and slack 0.431 ns (slow) and 0.139 ns hold (fast), 196 cells,
