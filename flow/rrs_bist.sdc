@@ -1,6 +1,6 @@
-# rrs_bist on the macro's CLK, 15 ns as in benches/rw.sp. Every flop of the self-test takes the
-# falling edge; the macro captures on the rising edge (design review R13). Delays count from
-# CLK at the port, which is the macro's CLK pin.
+# rrs_bist on the macro's CLK, 15 ns as in benches/rw.sp. The self-test launches on the falling
+# edge and the macro captures on the rising edge (design review R13); Q and RDY are sampled at
+# the rising edge. Delays count from CLK at the port, which is the macro's CLK pin.
 create_clock -name clk -period 15.0 [get_ports clk]
 set_clock_uncertainty -setup 0.10 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
@@ -18,12 +18,14 @@ set_output_delay -clock clk -max 1.5 $to_macro
 set_output_delay -clock clk -min -1.0 $to_macro
 set_load 0.02 [all_outputs]
 
-# RDY and Q from the macro, from CLK's rise: RDY returns 6.33 ns after CLK at tt (benches/power.sp,
-# t_rdy_read_ns, the sign-off run of this stage) and Q is latched before it; both move no earlier
-# than 0.3 ns after CLK. Where RDY returns later (ss) the next falling edge takes it.
-set from_macro [get_ports {rdy q[*]}]
-set_input_delay -clock clk -max 6.5 $from_macro
-set_input_delay -clock clk -min 0.3 $from_macro
+# RDY and Q from the macro, from CLK's rise, sampled at the next rise: Q is valid 5.58 ns after
+# CLK at ss (rw, the sign-off run of this stage); RDY returns 6.33 ns after CLK at tt
+# (benches/power.sp, t_rdy_read_ns, same run), about 9.8 ns at ss scaled by the access times (not
+# measured there). Both move no earlier than 0.3 ns after CLK (RDY falls about 1.0 ns after it
+# at tt, read_wave).
+set_input_delay -clock clk -max 6.5 [get_ports {q[*]}]
+set_input_delay -clock clk -max 10.0 [get_ports rdy]
+set_input_delay -clock clk -min 0.3 [get_ports {rdy q[*]}]
 
 # start and checker from the test controller, set before rst_n rises and held for the run
 set from_ctrl [get_ports {start checker}]

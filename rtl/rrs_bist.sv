@@ -1,7 +1,10 @@
 // March C- self-test of rrs_macro through its test port (TCE, TWE, TA, TD).
-// Every flop is clocked on the falling edge of clk; the macro captures on the rising edge, so
-// each launch meets the macro's flops half a cycle before and after their edge (design review
-// R13). A read's Q is compared at the first falling edge after its capture at which rdy is high.
+// It launches one operation at every falling edge of clk, so each launch meets the macro's flops
+// half a cycle before and after their rising edge (design review R13). Q and RDY are sampled at
+// the rising edge: a read captured at one rising edge is compared with Q as sampled at the next
+// (one clock period later, the stated latency), and RDY must be high at every rising edge that
+// takes an operation. The clock period must cover the macro's access and its return to RDY
+// (15 ns: rw runs back to back at that cycle at every corner).
 // `checker` is a keyword from IEEE 1800-2009 on; the port keeps its name under the 2005 keywords.
 `begin_keywords "1800-2005"
 module rrs_bist (
@@ -28,9 +31,22 @@ module rrs_bist (
   logic [3:0] addr;
   logic       second;     // the element's write, after its read
   logic       last_sent;  // the final read is out; compare it, then done
-  logic       rd_pend;    // a read is out and not yet compared
-  logic       rd_val;     // its solid value
-  logic       rd_a0;      // its address parity
+  // two operations in flight: p1 launched at the last falling edge, p2 at the one before
+  logic       p1_op, p1_rd, p1_val, p1_a0;
+  logic       p2_rd, p2_val, p2_a0;
+  // sampled at the rising edge: Q of the read captured one period earlier, and RDY, which is
+  // high at that edge only if the macro took the operation offered there
+  logic [15:0] q_s;
+  logic        rdy_s;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      q_s <= 16'd0;
+      rdy_s <= 1'b0;
+    end else begin
+      q_s <= q;
+      rdy_s <= rdy;
+    end
 
   // rst_n clears every flop at once. While arm[1] is low every other flop holds its reset
   // value, so only arm[0] can see rst_n rise at an edge; arm[1] gives it a cycle to settle.
@@ -51,12 +67,14 @@ module rrs_bist (
   // checkerboard: word a, column c holds value ^ ((a + c) mod 2); td = {odd columns, even}
   logic [1:0] word_bits, exp_bits;
   assign word_bits = {value ^ (bg & ~addr[0]), value ^ (bg & addr[0])};
-  assign exp_bits = {rd_val ^ (bg & ~rd_a0), rd_val ^ (bg & rd_a0)};
+  assign exp_bits = {p2_val ^ (bg & ~p2_a0), p2_val ^ (bg & p2_a0)};
 
-  // the word that the pending read must return
-  logic miscompare, fail_next;
-  assign miscompare = rd_pend && (q != {8{exp_bits}});
-  assign fail_next = fail | miscompare;
+  // the read launched two falling edges ago against Q as sampled since; the operation launched
+  // at the last falling edge refused (RDY low at its capture edge)
+  logic miscompare, refused, fail_next;
+  assign miscompare = p2_rd && (q_s != {8{exp_bits}});
+  assign refused = p1_op && !rdy_s;
+  assign fail_next = fail | miscompare | refused;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -66,9 +84,13 @@ module rrs_bist (
       addr <= 4'd0;
       second <= 1'b0;
       last_sent <= 1'b0;
-      rd_pend <= 1'b0;
-      rd_val <= 1'b0;
-      rd_a0 <= 1'b0;
+      p1_op <= 1'b0;
+      p1_rd <= 1'b0;
+      p1_val <= 1'b0;
+      p1_a0 <= 1'b0;
+      p2_rd <= 1'b0;
+      p2_val <= 1'b0;
+      p2_a0 <= 1'b0;
       tce <= 1'b0;
       twe <= 1'b0;
       ta <= 4'd0;
@@ -84,18 +106,20 @@ module rrs_bist (
         margin <= 1'b1;
         bg <= checker;
       end
-    end else if (!rdy) begin
-      tce <= 1'b0;  // macro busy: no-op, wait
     end else begin
       fail <= fail_next;
+      p2_rd <= p1_rd;
+      p2_val <= p1_val;
+      p2_a0 <= p1_a0;
       if (!last_sent) begin
         tce <= 1'b1;
         twe <= !is_read;
         ta <= addr;
         td <= word_bits;
-        rd_pend <= is_read;
-        rd_val <= value;
-        rd_a0 <= addr[0];
+        p1_op <= 1'b1;
+        p1_rd <= is_read;
+        p1_val <= value;
+        p1_a0 <= addr[0];
         last_sent <= final_op;
         if (!last_op_of_word) begin
           second <= 1'b1;
@@ -110,13 +134,17 @@ module rrs_bist (
           end
         end
       end else begin
+        // drain: the final read is compared at the second falling edge after its launch
         tce <= 1'b0;
         twe <= 1'b0;
-        rd_pend <= 1'b0;
-        running <= 1'b0;
-        margin <= 1'b0;
-        done <= 1'b1;
-        pass <= !fail_next;
+        p1_op <= 1'b0;
+        p1_rd <= 1'b0;
+        if (!p1_op) begin
+          running <= 1'b0;
+          margin <= 1'b0;
+          done <= 1'b1;
+          pass <= !fail_next;
+        end
       end
     end
   end

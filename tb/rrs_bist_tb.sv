@@ -1,8 +1,9 @@
 // Self-checking bench of rrs_bist around a behavioural model of the macro's test port.
 // The model captures TCE, TWE, TA, TD at a rising CLK edge while RDY is high, drops RDY for the
-// access (a set of busy times, some past the next falling edge, some several cycles long),
-// drives Q unknown during a read until its access time, and asserts setup and hold of the port
-// around its capture edge (design review R13). Faults are planted in the model, never in the
+// access (a set of busy times, some past the next falling edge, and in one mode longer than the
+// period, so that an edge finds RDY low and refuses the operation), drives Q unknown during a
+// read until its access time, and asserts setup and hold of the port around its capture edge
+// (design review R13). Faults are planted in the model, never in the
 // design. The bench prints `failures = N`, the number of failed checks.
 `timescale 1ns/1ps
 
@@ -98,10 +99,13 @@ module rrs_bist_tb;
   int n_ops, n_reads;
   bit in_hold;
   realtime t_port;                 // last change of the port
-  bit bad_read_out;                // a wrong word has been returned and not yet compared
-  bit fail_due;                    // the compare edge of the first wrong word has passed
-  bit last_read_out;               // the final read has been captured
-  bit done_due;
+  // the stated latency, counted in falling edges: a read captured at a rising edge is compared
+  // at the second falling edge after it (Q sampled one period after the capture); an operation
+  // refused at a rising edge (RDY low) is flagged at the next falling edge
+  int nneg;                        // falling edges since reset was released
+  int fail_at;                     // the falling edge at which fail must first be high
+  int done_at;                     // the falling edge at which done must rise
+  bit fail_due, done_due;
   int dropped;                     // operations offered while the macro was busy
 
   always @(tce or twe or ta or td) begin
@@ -118,13 +122,17 @@ module rrs_bist_tb;
   logic [15:0] word, rd;
 
   always @(posedge clk) if (rst_n) begin
-    if (!rdy && tce === 1'b1) dropped++;
+    if (!rdy && tce === 1'b1) begin
+      dropped++;
+      if (nneg + 1 < fail_at) fail_at = nneg + 1;
+    end
     if (rdy) begin
       check($realtime - t_port >= T_SU || $realtime < T_SU, "port changed within its setup time");
       fork start_hold(); join_none
       check(tce !== 1'bx && tce !== 1'bz, "TCE unknown at a capture edge");
     end
-    if (rdy && tce === 1'b1) begin
+    if (tce === 1'b1) begin
+      // every operation offered, taken or refused, is the March's next
       check(margin === 1'b1, "MARGIN low at an operation");
       word = {td[1], td[0], td[1], td[0], td[1], td[0], td[1], td[0],
               td[1], td[0], td[1], td[0], td[1], td[0], td[1], td[0]};
@@ -138,6 +146,9 @@ module rrs_bist_tb;
         check(0, "more operations than the March holds");
       end
       n_ops++;
+      if (n_ops == n_exp) done_at = nneg + 2;
+    end
+    if (rdy && tce === 1'b1) begin
       case (busy_mode)
         B_NOMINAL: busy = 6.3;
         B_MIXED: case ($urandom(seed) % 4)
@@ -160,19 +171,17 @@ module rrs_bist_tb;
         n_reads++;
         rd = mem[ta];
         if (fault_kind == F_FLIP && n_reads == f_read_n) rd[f_bit] = ~rd[f_bit];
-        if (rd !== gold[ta]) bad_read_out = 1;
-        if (n_ops == n_exp) last_read_out = 1;
+        if (rd !== gold[ta] && nneg + 2 < fail_at) fail_at = nneg + 2;
         q <= #0.5 16'hxxxx;
         q <= #(t_acc) rd;
       end
     end
   end
 
-  // the stated latency: a wrong word raises fail at the first falling edge after its capture
-  // at which rdy is high; the final compare raises done at that edge
   always @(negedge clk) if (rst_n) begin
-    if (rdy && bad_read_out && !fail_due) fail_due = 1;
-    if (rdy && last_read_out) done_due = 1;
+    nneg++;
+    if (nneg >= fail_at) fail_due = 1;
+    if (nneg >= done_at) done_due = 1;
     #0.1;
     check(fail === fail_due, fail_due ? "fail not raised at the compare edge of a wrong word"
                                       : "fail raised with every word read right");
@@ -197,9 +206,10 @@ module rrs_bist_tb;
     n_ops = 0;
     n_reads = 0;
     dropped = 0;
-    bad_read_out = 0;
+    nneg = 0;
+    fail_at = 1 << 30;
+    done_at = 1 << 30;
     fail_due = 0;
-    last_read_out = 0;
     done_due = 0;
     for (int a = 0; a < 16; a++) begin
       mem[a] = apply_stuck(16'($urandom(seed)), a);  // power-up contents
@@ -219,14 +229,18 @@ module rrs_bist_tb;
       begin wait (done === 1'b1); disable wait_done; end
       begin repeat (MAX_CYCLES) @(posedge clk); disable wait_done; end
     join
-    repeat (4) @(posedge clk);
+    // the model's scheduled RDY and Q changes (up to 66.3 ns) end before the next case
+    repeat (8) @(posedge clk);
     check(done === 1'b1, "no done");
     check(n_ops == 160, $sformatf("%0d operations, the March holds 160", n_ops));
-    check(dropped == 0, $sformatf("%0d operations offered while the macro was busy", dropped));
+    if (bm == B_LONG)
+      check(dropped > 0, "the long busy times refused no operation");
+    else
+      check(dropped == 0, $sformatf("%0d operations offered while the macro was busy", dropped));
     check(pass === expect_pass && fail === !expect_pass,
           $sformatf("pass=%b fail=%b, expected pass=%b", pass, fail, expect_pass));
     check(tce === 1'b0 && margin === 1'b0, "port not idle after done");
-    if (fk == F_NONE)
+    if (fk == F_NONE && bm != B_LONG)  // refused writes leave words unwritten
       for (int a = 0; a < 16; a++)
         check(mem[a] === pattern(0, a, cb), $sformatf("word %0d not at the background", a));
     $display("case %s: %s, %0d operations, pass %b fail %b, %0d failed checks", name,
@@ -241,7 +255,8 @@ module rrs_bist_tb;
     run_case("solid_clean", 0, F_NONE, B_NOMINAL, 1);
     run_case("checker_clean", 1, F_NONE, B_NOMINAL, 1);
     run_case("solid_clean_mixed_busy", 0, F_NONE, B_MIXED, 1);
-    run_case("checker_clean_long_busy", 1, F_NONE, B_LONG, 1);
+    // RDY still low at a capture edge: the macro refused an operation, which the self-test flags
+    run_case("checker_long_busy_refused", 1, F_NONE, B_LONG, 0);
 
     // stuck cells: seen at the first read (r0 of word 0), in r1 of the third element, in the
     // checkerboard's odd column
@@ -250,7 +265,7 @@ module rrs_bist_tb;
     f_word = 15; f_bit = 15; f_val = 0;
     run_case("stuck0_w15_b15", 0, F_STUCK, B_MIXED, 0);
     f_word = 9; f_bit = 13; f_val = 0;
-    run_case("stuck0_w9_b13_checker", 1, F_STUCK, B_LONG, 0);
+    run_case("stuck0_w9_b13_checker", 1, F_STUCK, B_MIXED, 0);
 
     // transition fault: the cell never rises
     f_word = 8; f_bit = 0;
@@ -271,7 +286,7 @@ module rrs_bist_tb;
     f_bit = 2; f_read_n = 1;
     run_case("flip_read_1", 1, F_FLIP, B_NOMINAL, 0);
     f_bit = 11; f_read_n = 40;
-    run_case("flip_read_40", 0, F_FLIP, B_LONG, 0);
+    run_case("flip_read_40", 0, F_FLIP, B_MIXED, 0);
     f_bit = 15; f_read_n = 80;
     run_case("flip_read_80_last", 1, F_FLIP, B_MIXED, 0);
 

@@ -416,16 +416,16 @@ ramp test of the detector alone (build only).
     (tb/rrs_bist_tb.sv, 13 failed checks). Fix: the bench asserts reset 3.1 ns after a rising
     edge; the self-test's own launches sit half a cycle from the capture edge.
 71. **Setup slack -1.744 ns at the slow corner** (flow/run.py, ss_n40C_1v60 library, 5% derate,
-    routed). Cause: the timing contract compares Q, and decides on RDY, at the first falling
-    edge at which RDY is high, and RDY returns 6.33 ns after CLK at tt (power bench,
-    t_rdy_read_ns, the sign-off run of this stage), 1.17 ns before that edge; the compare of
-    Q (XOR, a 16-input OR, the sticky OR; or4_1 alone takes 1.47 ns) and RDY's enable of 24
-    flops need about 2.8 ns in that library. The fast corner meets with 0.355 ns. The same
-    window is a metastability hazard on silicon: RDY's return, estimated at 4.8 ns at ff and
-    9.8 ns at ss by scaling tt's 6.33 ns with the access times of the sign-off run (2.76, 5.58
-    and 3.62 ns; RDY not measured there), crosses the falling edge at some corner between them. Not fixed in the committed design, which keeps the contract the
-    co-simulation is built on. A variant that registers RDY and Q at every falling edge and
-    acts on them one edge later (two cycles an operation at tt, three at ss; 16 more flops)
-    routes with 0 violations and slack 0.431 ns (slow) and 0.139 ns hold (fast), 196 cells,
-    and passes the bench's function checks (build-only copy, not committed); it moves the
-    stated latency by one edge, so it waits for a decision on the contract.
+    routed), in the self-test's first cut, which compared Q and decided on RDY at the first
+    falling edge at which RDY was high. RDY returns 6.33 ns after CLK at tt (power bench,
+    t_rdy_read_ns, the sign-off run of this stage), 1.17 ns before that edge; the compare of Q
+    (XOR, a 16-input OR, the sticky OR) and RDY's enable of 24 flops need about 2.8 ns in that
+    library. The same window is a metastability hazard on silicon: RDY's return (estimated at
+    4.8 ns at ff and 9.8 ns at ss from the access times; not measured there) crosses the falling
+    edge at some corner. Fix: Q and RDY are sampled at the rising edge, one clock period after a
+    read's capture (17 flops); the self-test launches an operation at every falling edge, checks
+    that RDY was high at the edge that took it, and compares each read one edge later, so the
+    clock period (15 ns, at which rw runs back to back at every corner) must cover the access
+    and RDY's return, and an edge that finds RDY low is flagged as a failure. Routed: 0
+    violations, setup slack 0.696 ns (slow) and 2.001 ns (fast), hold slack 0.139 ns (fast),
+    218 cells (flow/run.py).
