@@ -19,7 +19,7 @@ GENERATED = cells/rrs_array.sp cells/rrs_rcol.sp cells/rrs_replica.sp cells/rrs_
             benches/read_wave.sp
 
 .PHONY: all build test signoff sim clean r8 r10 race walk converge crossings layout extract layout-png \
-        datasheet-runs plots
+        datasheet-runs plots bist-rtl bist-flow
 
 all: build test
 
@@ -137,3 +137,10 @@ datasheet-runs:
 
 plots:
 	for p in butterfly read split standby; do $(PYTHON) tools/plots.py $$p build/ds || exit 1; done
+
+# the self-test's logic: its Icarus bench and reset test, and its run through the stock flow
+bist-rtl:
+	$(PYTHON) tb/bist_rtl.py
+
+bist-flow:
+	$(PYTHON) flow/run.py

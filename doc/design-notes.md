@@ -403,3 +403,29 @@ ramp test of the detector alone (build only).
     milliseconds, or the integrator's millisecond steps there, are what to look at next (the
     150 ms deck with the same nodes saved, and at a 200 us maximum step). The rows retention and
     vgnd_ceiling stand on the pending list with these figures.
+
+## Self-test logic (rrs_bist)
+
+69. **The interface's port `checker` is a keyword.** IEEE 1800-2009 made `checker` reserved,
+    so Icarus (-g2012) and Verilator rejected the module at its port list. Fix: rtl/rrs_bist.sv
+    sits between `` `begin_keywords "1800-2005" `` and `` `end_keywords ``, which keeps the
+    port's name; a 2012 source that instantiates it writes `.\checker (...)`, as the benches do.
+    Icarus, Verilator (lint) and yosys's read_slang all read it.
+70. **The bench tripped its own hold check at every case but the first.** It asserted rst_n on a
+    rising CLK edge, and the reset cleared TWE and TA inside the port's 1.0 ns hold window
+    (tb/rrs_bist_tb.sv, 13 failed checks). Fix: the bench asserts reset 3.1 ns after a rising
+    edge; the self-test's own launches sit half a cycle from the capture edge.
+71. **Setup slack -1.744 ns at the slow corner** (flow/run.py, ss_n40C_1v60 library, 5% derate,
+    routed), in the self-test's first cut, which compared Q and decided on RDY at the first
+    falling edge at which RDY was high. RDY returns 6.33 ns after CLK at tt (power bench,
+    t_rdy_read_ns, the sign-off run of this stage), 1.17 ns before that edge; the compare of Q
+    (XOR, a 16-input OR, the sticky OR) and RDY's enable of 24 flops need about 2.8 ns in that
+    library. The same window is a metastability hazard on silicon: RDY's return (estimated at
+    4.8 ns at ff and 9.8 ns at ss from the access times; not measured there) crosses the falling
+    edge at some corner. Fix: Q and RDY are sampled at the rising edge, one clock period after a
+    read's capture (17 flops); the self-test launches an operation at every falling edge, checks
+    that RDY was high at the edge that took it, and compares each read one edge later, so the
+    clock period (15 ns, at which rw runs back to back at every corner) must cover the access
+    and RDY's return, and an edge that finds RDY low is flagged as a failure. Routed: 0
+    violations, setup slack 0.696 ns (slow) and 2.001 ns (fast), hold slack 0.139 ns (fast),
+    218 cells (flow/run.py).
