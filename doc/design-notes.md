@@ -403,3 +403,32 @@ ramp test of the detector alone (build only).
     milliseconds, or the integrator's millisecond steps there, are what to look at next (the
     150 ms deck with the same nodes saved, and at a 200 us maximum step). The rows retention and
     vgnd_ceiling stand on the pending list with these figures.
+
+## Error model
+
+69. **The model bench could not import the model.** benches/model.py put the project's root on
+    the import path and imported `model.rrs_model`, but Python runs a script with its own folder
+    first on the path, so `model` was the bench itself (signoff sim model, tt: ImportError, a
+    partially initialised module). Fix: the bench and its tests put model/ itself on the path
+    and import rrs_model.
+70. **A threshold shift was not undone.** The row and SA runs move one device's delvto with
+    `alter` and put it back; the saved value was a vector made by `let`, which belongs to the
+    plot that was current, so after the next `op` it no longer existed and the restore failed
+    (row run, tt: "no such vector base"), leaving the pass gate 10 mV slow for the pull-down's
+    run. Fix: the value is kept in a `set` variable, which outlives plots.
+71. **The SA's .noise at SAE half supply read 101 mV.** With SAE at 0.9 V the isolation devices
+    are nearly off, so the gain from BL to the latch nodes was 0.006 and the input-referred
+    noise, integrated to 10 GHz where the bitline's own pole has cut the input, was meaningless
+    (noise run, tt; 109 mV from inoise_total, 101 mV from the output over the gain). Fix: the
+    operating point is the SA tracking its bitlines (SAE low), the moment before SAE samples
+    them; the output noise on SL - SLB over 1 MHz to 100 GHz over the low-frequency gain (1.0)
+    gives 0.83 mV at tt, near kT/C of the latch nodes and the column.
+72. **The capacitance run held the drawn array through five operating points.** C_BL and C_RBL
+    were taken in one deck with the whole extracted array, and each RBL point solved the array
+    again: 43 s and 2.2 GB for three points (tt). Fix: the array's run gives C_BL alone at one
+    point; C_RBL comes from the replica column and the control without the array.
+73. **A warning was read as a failed run.** The bench's error pattern matched any "failed", and
+    ngspice's operating point of the read-path run at ss and ff prints "Dynamic gmin stepping
+    failed" before it converges by another route (the run's figures were all there). Fix: the
+    pattern matches "Error" lines and a measure's own "meas ... failed!" line, which ngspice
+    prints with every measure that finds nothing.
