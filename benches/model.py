@@ -214,7 +214,9 @@ cwvgnd vgnd 0 20f
 vbl0 bl0 0 {vdd}
 vblb0 blb0 0 {vdd}
 {chr(10).join(cells)}
-.nodeset {' '.join(sets)}
+* the cells' states held through the operating point (a nodeset was lost at ss, where the
+* operating point falls back from gmin stepping)
+.ic {' '.join(sets)}
 {PATH_LOADS}
 .control
 set num_threads=1
@@ -597,6 +599,8 @@ def main():
     q_after = figure(text, "q_untracked", "path")
     q_before = figure(text, "q_tracked", "path")
     i_path = figure(text, "i_bl_trip", "path")
+    if not (q_before > 0 and q_after > 0 and i_path > 0):
+        fail(f"path: column 0's cell does not read a 0 on BL (charge {q_before:.3g} C, current {i_path:.3g} A)")
     # time from the trip to the wordline off, as full-current time: the charge that the read
     # cell draws from its bitline after ENDN falls (with the falling pass gate's channel charge)
     # over the current it drew at the trip
@@ -608,6 +612,8 @@ def main():
     i_cell_top = figure(text, "i_cell", "row")
     if figure(text, "i_cell_other_side", "row") > 0.05 * i_cell_top or figure(text, "v_store", "row") > vdd / 2:
         fail("row: column 0's cell does not read a 0 on BL")
+    if i_path < 0.5 * i_cell_top:
+        fail(f"path: the read cell draws {i_path:.3g} A at the trip against {i_cell_top:.3g} A in the row run")
     s_pg = (figure(text, "i_cell_pg_shift", "row") - i_cell_top) / dvt / i_cell_top
     s_pd = (figure(text, "i_cell_pd_shift", "row") - i_cell_top) / dvt / i_cell_top
     iv = table(folder / "row_iv.txt", 2)

@@ -432,3 +432,10 @@ ramp test of the detector alone (build only).
     failed" before it converges by another route (the run's figures were all there). Fix: the
     pattern matches "Error" lines and a measure's own "meas ... failed!" line, which ngspice
     prints with every measure that finds nothing.
+74. **The read cell of the path run held no state at ss.** Its sixteen cells were set by
+    `.nodeset`; at ss the operating point fell back from gmin stepping and lost the hints, so
+    column 0's cell drew 0.7 nA instead of about 20 uA, the tracked charge read 0 and the
+    untracked time 740 ps (model, ss: a model split of 410 mV against the macro's 278 mV, a
+    47 % error that was the bench's, not the model's). Fix: the path run holds the states by
+    `.ic` through its operating point, and the bench fails when the read cell's charge or its
+    current at the trip is not that of a read (under half the row run's current).
