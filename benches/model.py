@@ -252,9 +252,11 @@ echo "i_bl_trip = $&i_bl_trip"
 def row_deck(vdd, store, other, pg, pd, dvt):
     """Block run 2: a row of cells and the replica's cells reading behind the footer.
 
-    RBL swept from VDD down gives I_rcell_total(V_RBL) and the cell's current beside it; BL0
-    swept gives the cell's current over its own bitline's fall; a 10 mV threshold shift on the
-    cell's pass gate and pull-down gives their sensitivities.
+    A slow transient (the cells' states held by .ic through its operating point): RBL ramps
+    from VDD to 0 in 400 ns, which gives I_rcell_total(V_RBL) and the cell's current beside it;
+    then BL0 ramps down 0.5 V in 100 ns, the cell's current over its own bitline's fall. Short
+    transients with a 10 mV threshold shift on the cell's pass gate and on its pull-down give
+    their sensitivities.
     """
     cells, sets = [], [f"v(xc0.{store})=0 v(xc0.{other})={vdd}"]
     for c in range(16):
@@ -265,53 +267,61 @@ def row_deck(vdd, store, other, pg, pd, dvt):
             sets.append(f"v(xc{c}.{lo})=0 v(xc{c}.{hi})={vdd}")
     pgm = f"@m.xc0.{pg}.msky130_fd_pr__nfet_01v8[delvto]"
     pdm = f"@m.xc0.{pd}.msky130_fd_pr__nfet_01v8[delvto]"
+    rbl = pwl([(0, vdd), (5, vdd), (405, 0), (410, vdd)])
+    bl = pwl([(0, vdd), (410, vdd), (510, vdd - 0.5)])
     return f"""
 vdd vdd 0 {vdd}
 vact act 0 {vdd}
 vwl wl 0 {vdd}
 vrwl rwl 0 {vdd}
-vrbl rbl 0 {vdd}
+vrbl rbl 0 {rbl}
 xfoot vgnd act vdd 0 rrs_footer
 xrc rbl rwl vgnd vdd 0 rrs_rcol
-vbl0 bl0 0 {vdd}
+vbl0 bl0 0 {bl}
 vblb0 blb0 0 {vdd}
 {chr(10).join(cells)}
-.nodeset {' '.join(sets)}
+.ic {' '.join(sets)}
 .control
 set num_threads=1
-option reltol=1e-4
-op
-let i0 = -i(vbl0)
-let ib0 = -i(vblb0)
-let vq = v(xc0.{store})
-let vgread = v(vgnd)
-echo "i_cell = $&i0"
-echo "i_cell_other_side = $&ib0"
+option method=gear reltol=1e-4
+tran 0.1n 5n 0 0.1n
+meas tran i0 find i(vbl0) at=4.9n
+meas tran ib0 find i(vblb0) at=4.9n
+meas tran vq find v(xc0.{store}) at=4.9n
+meas tran vgread find v(vgnd) at=4.9n
+let ic0 = -i0
+let icb = -ib0
+echo "i_cell = $&ic0"
+echo "i_cell_other_side = $&icb"
 echo "v_store = $&vq"
 echo "row_vgnd_v = $&vgread"
+destroy all
 let base = {pgm}
 set basev = $&base
 let shifted = base + {dvt}
 alter {pgm} = $&shifted
-op
-let ipg = -i(vbl0)
-echo "i_cell_pg_shift = $&ipg"
+tran 0.1n 5n 0 0.1n
+meas tran ipg find i(vbl0) at=4.9n
+let ipgv = -ipg
+echo "i_cell_pg_shift = $&ipgv"
 alter {pgm} = $basev
+destroy all
 let base = {pdm}
 set basev = $&base
 let shifted = base + {dvt}
 alter {pdm} = $&shifted
-op
-let ipd = -i(vbl0)
-echo "i_cell_pd_shift = $&ipd"
+tran 0.1n 5n 0 0.1n
+meas tran ipd find i(vbl0) at=4.9n
+let ipdv = -ipd
+echo "i_cell_pd_shift = $&ipdv"
 alter {pdm} = $basev
-dc vrbl {vdd} 0 -0.01
+destroy all
+tran 0.5n 510n 0 0.5n
 let irep = -i(vrbl)
 let icell = -i(vbl0)
-wrdata row_iv.txt irep icell
-dc vbl0 {vdd} {vdd - 0.5:.4f} -0.01
-let icell = -i(vbl0)
-wrdata row_bl.txt icell
+let vr = v(rbl)
+let vb = v(bl0)
+wrdata row_tran.txt vr irep icell vb
 .endc
 """
 
@@ -616,10 +626,14 @@ def main():
         fail(f"path: the read cell draws {i_path:.3g} A at the trip against {i_cell_top:.3g} A in the row run")
     s_pg = (figure(text, "i_cell_pg_shift", "row") - i_cell_top) / dvt / i_cell_top
     s_pd = (figure(text, "i_cell_pd_shift", "row") - i_cell_top) / dvt / i_cell_top
-    iv = table(folder / "row_iv.txt", 2)
-    v_rbl, i_rep, i_cell_rbl = iv[:, 0], iv[:, 1], iv[:, 3]
-    blv = table(folder / "row_bl.txt", 1)
-    v_bl, i_cell_bl = blv[:, 0], blv[:, 1]
+    tr = table(folder / "row_tran.txt", 4)
+    t = tr[:, 0]
+    ramp = (t > 6e-9) & (t < 404e-9)
+    v_rbl, i_rep, i_cell_rbl = tr[ramp, 1], tr[ramp, 3], tr[ramp, 5]
+    fall = t > 411e-9
+    v_bl, i_cell_bl = tr[fall, 7], tr[fall, 5]
+    if v_rbl.size < 50 or v_bl.size < 20:
+        fail("row: too few points on the ramps")
 
     # 3. capacitances: BL0 mid-read, RBL over its swing
     text = run(folder, "model_bitline", bitline_deck(vdd))
@@ -643,7 +657,7 @@ def main():
         tracked = rm.tracked_split(v_trip_drop, c_rbl, c_bl, i_cell, i_rcell_total)
         untracked = rm.untracked_split(t_end, i_cell, c_bl)
         split_model = rm.split(tracked, untracked)
-        scale = float(np.interp(vdd - split_model / 2, v_bl[::-1], i_cell_bl[::-1])) / i_cell_bl[0]
+        scale = float(np.interp(vdd - split_model / 2, v_bl[::-1], i_cell_bl[::-1])) / i_cell_top
 
     # 4. and 5. the sense amplifier's offset and noise
     text = run(folder, "model_sa", sa_deck(vdd, dvt))

@@ -439,3 +439,10 @@ ramp test of the detector alone (build only).
     47 % error that was the bench's, not the model's). Fix: the path run holds the states by
     `.ic` through its operating point, and the bench fails when the read cell's charge or its
     current at the trip is not that of a read (under half the row run's current).
+75. **The cell's current spread read 322 % at slow_n_fast_p.** The row run set its cells by
+    `.nodeset` and took the read current and the two threshold sensitivities from separate
+    operating points; at slow_n_fast_p one of them settled with the read cell flipped, so the
+    shifted current was near zero and the spread absurd (model, slow_n_fast_p: p_fail_macro 1).
+    Fix: the row run is a slow transient from `.ic` states (RBL ramped over 400 ns, BL0 over
+    100 ns, each threshold shift a 5 ns run of its own), so every figure is taken from a cell
+    that holds its state.
