@@ -628,9 +628,9 @@ def main():
     s_pd = (figure(text, "i_cell_pd_shift", "row") - i_cell_top) / dvt / i_cell_top
     tr = table(folder / "row_tran.txt", 4)
     t = tr[:, 0]
-    ramp = (t > 6e-9) & (t < 404e-9)
+    ramp = (t >= 4.999e-9) & (t <= 405.001e-9)
     v_rbl, i_rep, i_cell_rbl = tr[ramp, 1], tr[ramp, 3], tr[ramp, 5]
-    fall = t > 411e-9
+    fall = t >= 409.999e-9
     v_bl, i_cell_bl = tr[fall, 7], tr[fall, 5]
     if v_rbl.size < 50 or v_bl.size < 20:
         fail("row: too few points on the ramps")
