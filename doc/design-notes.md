@@ -429,3 +429,46 @@ ramp test of the detector alone (build only).
     and RDY's return, and an edge that finds RDY low is flagged as a failure. Routed: 0
     violations, setup slack 0.696 ns (slow) and 2.001 ns (fast), hold slack 0.139 ns (fast),
     218 cells (flow/run.py).
+
+## Error model
+
+72. **The model bench could not import the model.** benches/model.py put the project's root on
+    the import path and imported `model.rrs_model`, but Python runs a script with its own folder
+    first on the path, so `model` was the bench itself (signoff sim model, tt: ImportError, a
+    partially initialised module). Fix: the bench and its tests put model/ itself on the path
+    and import rrs_model.
+73. **A threshold shift was not undone.** The row and SA runs move one device's delvto with
+    `alter` and put it back; the saved value was a vector made by `let`, which belongs to the
+    plot that was current, so after the next `op` it no longer existed and the restore failed
+    (row run, tt: "no such vector base"), leaving the pass gate 10 mV slow for the pull-down's
+    run. Fix: the value is kept in a `set` variable, which outlives plots.
+74. **The SA's .noise at SAE half supply read 101 mV.** With SAE at 0.9 V the isolation devices
+    are nearly off, so the gain from BL to the latch nodes was 0.006 and the input-referred
+    noise, integrated to 10 GHz where the bitline's own pole has cut the input, was meaningless
+    (noise run, tt; 109 mV from inoise_total, 101 mV from the output over the gain). Fix: the
+    operating point is the SA tracking its bitlines (SAE low), the moment before SAE samples
+    them; the output noise on SL - SLB over 1 MHz to 100 GHz over the low-frequency gain (1.0)
+    gives 0.83 mV at tt, near kT/C of the latch nodes and the column.
+75. **The capacitance run held the drawn array through five operating points.** C_BL and C_RBL
+    were taken in one deck with the whole extracted array, and each RBL point solved the array
+    again: 43 s and 2.2 GB for three points (tt). Fix: the array's run gives C_BL alone at one
+    point; C_RBL comes from the replica column and the control without the array.
+76. **A warning was read as a failed run.** The bench's error pattern matched any "failed", and
+    ngspice's operating point of the read-path run at ss and ff prints "Dynamic gmin stepping
+    failed" before it converges by another route (the run's figures were all there). Fix: the
+    pattern matches "Error" lines and a measure's own "meas ... failed!" line, which ngspice
+    prints with every measure that finds nothing.
+77. **The read cell of the path run held no state at ss.** Its sixteen cells were set by
+    `.nodeset`; at ss the operating point fell back from gmin stepping and lost the hints, so
+    column 0's cell drew 0.7 nA instead of about 20 uA, the tracked charge read 0 and the
+    untracked time 740 ps (model, ss: a model split of 410 mV against the macro's 278 mV, a
+    47 % error that was the bench's, not the model's). Fix: the path run holds the states by
+    `.ic` through its operating point, and the bench fails when the read cell's charge or its
+    current at the trip is not that of a read (under half the row run's current).
+78. **The cell's current spread read 322 % at slow_n_fast_p.** The row run set its cells by
+    `.nodeset` and took the read current and the two threshold sensitivities from separate
+    operating points; at slow_n_fast_p one of them settled with the read cell flipped, so the
+    shifted current was near zero and the spread absurd (model, slow_n_fast_p: p_fail_macro 1).
+    Fix: the row run is a slow transient from `.ic` states (RBL ramped over 400 ns, BL0 over
+    100 ns, each threshold shift a 5 ns run of its own), so every figure is taken from a cell
+    that holds its state.
