@@ -83,8 +83,11 @@ Design notes are in design-notes.md beside this file.
      - CI time; the failure-probability arithmetic
      - medium
      - accesses are CI's budget; .ci/run prints its wall and CPU minutes and each macro run's
-       time points and iterations; the arithmetic comes with the error model
-     - .ci/run; the README's bench minutes; the model bench (listed: bench.model)
+       time points and iterations; the error model (model/rrs_model.py) counts the failure
+       probability over 512 cell sides and 16 sense amplifiers with the cell, replica and SA
+       spread combined
+     - .ci/run; the README's bench minutes; the model bench (rows model_agreement, sa_offset,
+       fail_probability)
    * - R12
      - the kit's skewed sections are named the other way round
      - low
@@ -93,14 +96,17 @@ Design notes are in design-notes.md beside this file.
    * - R13
      - the self-test launches on the edge on which the macro captures
      - medium
-     - launch on the falling edge, compare at a stated latency (with the logic)
-     - not built (listed: bench.bist, bench.bist_rtl)
+     - rtl/rrs_bist.sv launches at every falling edge; Q and RDY are sampled at the rising edge,
+       a read compared one clock period after its capture, and an edge that finds RDY low
+       fails the run
+     - bist_rtl (the bench asserts the port's setup and hold around every capture edge);
+       bist_flow (setup and hold slack at the slow and fast corners); the co-simulation bist
    * - C1
      - the checkerboard cannot find aliased rows or shorted data inputs
      - medium
      - walking one and its inverse through the whole macro
-     - ``make walk`` (row walk_tt in tools/walk.toml); not yet run at the converged settings
-       (listed: walk.make_target)
+     - ``make walk`` (row walk_tt in tools/walk.toml), converged settings, tt, array extracted:
+       0 wrong bits, 18,326 time points, 32 minutes
    * - C2
      - a self-test on a solid background cannot see swapped test data inputs
      - medium

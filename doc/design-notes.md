@@ -472,3 +472,28 @@ ramp test of the detector alone (build only).
     Fix: the row run is a slow transient from `.ic` states (RBL ramped over 400 ns, BL0 over
     100 ns, each threshold shift a 5 ns run of its own), so every figure is taken from a cell
     that holds its state.
+
+## Retention step and the read waveform
+
+79. **Retention's lost bits at fast_n_slow_p were the solver's, not the cells'** (note 68). A
+    copy of retention with the cells, the wordlines, ACT, CLMP and RBL written out
+    (fast_n_slow_p, array extracted, 2 ms largest step) shows VGND settled at 254 mV 1.5 ms into
+    the hold, every cell holding; then one step of 13 us after a step of 632 us put VGND at
+    541 mV and both nodes of the written cells at 0.93 V (Q and QB equal, the cell's metastable
+    point), with ACT, CLMP, the wordlines and the bitlines unmoved, and they stayed there for
+    the remaining 148 ms. Gear at steps that long damps the cells' regenerative mode instead of
+    growing it, so a Newton solution that lands on the metastable point is kept. Fix: the holds'
+    largest step is 100 us (tools/gen_benches.py, HOLD_TMAX). At fast_n_slow_p the deck then
+    reads every word back, VGND 254.34 mV, standby 11.33 nA, leak_ratio 3.78 (10,362 time
+    points); at a 50 us step 254.34 mV, 11.33 nA, 3.79, no wrong bit (13,374 time points):
+    converged.
+80. **The read waveform** (read_wave, tt, array extracted; doc/ds_read.png), the first of a
+    whole read looked at since the repairs: the edge at 100 ns, WL15 and RWL high from 101.2 to
+    102.4 ns, SAE at 103.0 ns, Q at 103.6 ns, RDY low from 101.0 to 106.3 ns. Two things that
+    no row measures: RBL, coupled by the sixteen replica pass gates, rises to 1.93 V as RWL
+    rises and falls to -0.17 V as RWL falls, and stays there until precharge at 104.5 ns (no
+    junction conducts at that level); and ENDN takes 3 ns to rise again after RBL is restored
+    (104.5 to 107.5 ns), so RDY rises while ENDN is still at about 1.1 V. An edge taken right at
+    RDY would start the next wordline through a half-restored ENDN. The benches' cycles (15 ns;
+    8.5 ns in the self-test's co-simulation) leave ENDN restored; a faster ENDN pull-up, or RDY
+    gated on ENDN, is the fix at the right depth and is not made yet.
