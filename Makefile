@@ -17,7 +17,8 @@ GENERATED = cells/rrs_array.sp cells/rrs_rcol.sp cells/rrs_replica.sp cells/rrs_
             benches/rw.sp benches/retention.sp benches/startup.sp benches/margin.sp \
             benches/converge.sp benches/converge_ref.sp benches/walk.sp benches/race.sp
 
-.PHONY: all build test signoff sim clean r8 r10 race walk converge crossings layout extract layout-png
+.PHONY: all build test signoff sim clean r8 r10 race walk converge crossings layout extract layout-png \
+        bist-checkerboard bist-miscompare
 
 all: build test
 
@@ -114,3 +115,25 @@ crossings:
 	done; \
 	signoff sim tools/crossings.toml hsnm rsnm --corner ff_low_supply --out build/crossings/snm > build/crossings/snm.log 2>&1; wait
 	cat build/crossings/*.log
+
+# The self-test's co-simulation (bench bist, rtl/rrs_bist.sv against the macro) on the
+# checkerboard background, at tt: the same deck with the tester's checker input high.
+bist-checkerboard:
+	mkdir -p build
+	signoff sim signoff/rrs.toml bist --corner tt --at checker=1 --out build/bist-checkerboard \
+	  | tee build/bist-checkerboard.log
+
+# The same co-simulation on a copy of the project with one bitcell broken
+# (tests/faults/bitcell_q_short.patch: word 0, column 9 stuck at 1). The patch is on the
+# schematic array, cells/rrs_array.sp, so the copy runs --schematic: that netlist is then the
+# array the macro simulates (the sign-off's own route takes the array from its extraction, which
+# only a layout can change, and a layout short fails the extraction's match). The bench stops
+# when FAIL rises; the target fails unless it did.
+MISCOMPARE = build/bist-miscompare
+bist-miscompare:
+	rm -rf $(MISCOMPARE) && mkdir -p $(MISCOMPARE)/src
+	rsync -a --exclude=/build --exclude=.git ./ $(MISCOMPARE)/src/
+	cd $(MISCOMPARE)/src && patch -p1 < $(CURDIR)/tests/faults/bitcell_q_short.patch
+	cd $(MISCOMPARE)/src && signoff sim signoff/rrs.toml bist --corner tt --schematic --out build/run \
+	  | tee $(CURDIR)/$(MISCOMPARE).log
+	grep -q "fail=1" $(MISCOMPARE).log

@@ -403,3 +403,33 @@ ramp test of the detector alone (build only).
     milliseconds, or the integrator's millisecond steps there, are what to look at next (the
     150 ms deck with the same nodes saved, and at a 200 us maximum step). The rows retention and
     vgnd_ceiling stand on the pending list with these figures.
+
+## Self-test co-simulation (bench bist)
+
+69. **The Verilog never reached d_cosim.** In a `.control` line ngspice reads `;` as the start
+    of a comment, takes `>` as its own output redirection and drops backslashes, so a
+    `shell rm ...; iverilog ...` line ran only its first command and d_cosim found no compiled
+    model ("Unable to open input file"; its outputs then sit at 0, so the run fails rather than
+    passes). Fix: one command a `shell` line; the clock's edge list is written by a Python line
+    that opens its own file and joins with chr(10). Compiling there works because d_cosim loads
+    the model when the transient starts, after the `.control` lines before it.
+70. **The stand-in's `checker` port did not parse.** `checker` is a keyword from IEEE 1800-2009
+    on, and iverilog -g2012 rejected the port name. Fix: the wrapper connects it by its escaped
+    name (`.\checker (...)`), which is the same identifier under either set of keywords; the
+    self-test's own source declares the 1800-2005 keywords.
+71. **XSPICE doubled the cost of an access.** Any A device makes ngspice lower trtol from 7 to 1
+    ("Reducing trtol to 1 for xspice 'A' devices"). The stand-in deck (ten operations, two idle
+    cycles, tt, array extracted) took 5,355 time points and 11 min 44 s at trtol 1 against 2,433
+    and 6 min 32 s with `set xtrtol=7`, the value every other macro bench runs at and was shown
+    converged at (gear, reltol 1e-3); both passed. Fix: `set xtrtol=7` in the deck.
+72. **The self-test's falling edge cost as much as the access's first nanosecond.** CLK from a
+    PWL source, the self-test's clock taken back through an adc_bridge, and its outputs 100 ps
+    after that: the edges of CLK, of the bridge's event and of the test inputs' ramps fell at
+    unrelated times, and each breakpoint restarted the step at a fraction of a picosecond
+    (about 37 time points from each falling edge to the next rise). Fix: the tester's clock is a
+    digital edge list (d_source) that the self-test takes directly; the macro's CLK is the same
+    clock through a 100 ps buffer and a dac_bridge, so its falling ramp and the test inputs'
+    ramps (self-test clock to output 100 ps) start and end together. With the cycle cut from
+    11.5 to 8.5 ns (RDY rises about 6 ns after CLK at tt) and the first edge moved from 40 to
+    10 ns (the self-test's reset cycles overlap the macro's settling), the stand-in deck took
+    2,114 time points against 2,433, and 14,119 Newton iterations against 15,523.
