@@ -8,11 +8,12 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* the tester's clock, 8.5 ns: high 7 ns (RDY rises about 6 ns after CLK at tt, so the self-test
-* finds it high at the falling edge and launches the next operation there: no cycle is lost),
-* low 1.5 ns (the macro's setup). The first rise at 10 ns: the self-test's reset and start take
-* four cycles with TCE low, which overlap the macro's settling from its operating point.
-* Edge list bist_clock.txt, written in .control: 175 cycles, 160 operations and 15 spare.
+* the tester's clock, 8.5 ns: the self-test launches an operation at every falling edge and
+* samples Q and RDY at the rising edge, where RDY must be high; RDY rises about 6 ns after CLK at
+* tt. High 7 ns, low 1.5 ns (the macro's setup). The first rise at 10 ns: the self-test's reset
+* and start take four cycles with TCE low, which overlap the macro's settling from its operating
+* point, and its last read's Q is sampled at one more rise. Edge list bist_clock.txt, written
+* in .control: 175 cycles, 165 needed and 10 spare.
 aclk [tclk] clksrc
 .model clksrc d_source input_file="bist_clock.txt"
 * the clock reaches the macro's pin 100 ps after the self-test's flops see it, as their outputs

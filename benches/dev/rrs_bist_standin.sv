@@ -1,5 +1,5 @@
-// Stand-in for rrs_bist (same ports and timing contract): the co-simulation's cost of an
-// access, measured before the March C- logic was in
+// Stand-in for rrs_bist (same ports, launching at the falling edge): the co-simulation's cost
+// of an access, measured before the March C- logic was in
 `timescale 1ps/1ps
 module rrs_bist (
     input  logic        clk, rst_n, start, \checker , rdy,
