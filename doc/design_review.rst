@@ -94,7 +94,10 @@ Design notes are in design-notes.md beside this file.
      - the self-test launches on the edge on which the macro captures
      - medium
      - launch on the falling edge, compare at a stated latency (with the logic)
-     - not built (listed: bench.bist, bench.bist_rtl)
+     - bist: rtl/rrs_bist.sv co-simulated against the macro through d_cosim, tt, margin mode,
+       solid background (row bist_cosim); the self-test's clock and the macro's CLK come from
+       one edge list, CLK 100 ps behind it as the test inputs are. The plot of TA and TCE
+       against the flops' clock is not made yet
    * - C1
      - the checkerboard cannot find aliased rows or shorted data inputs
      - medium
@@ -105,7 +108,8 @@ Design notes are in design-notes.md beside this file.
      - a self-test on a solid background cannot see swapped test data inputs
      - medium
      - a checkerboard-background pass in the co-simulation
-     - not built (listed: bench.bist.checkerboard_background)
+     - ``make bist-checkerboard`` (bench bist with checker=1); not run yet (listed:
+       bench.bist.checkerboard_background)
    * - C3
      - a MARGIN pin that does nothing would pass
      - medium

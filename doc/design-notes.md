@@ -432,4 +432,8 @@ ramp test of the detector alone (build only).
     ramps (self-test clock to output 100 ps) start and end together. With the cycle cut from
     11.5 to 8.5 ns (RDY rises about 6 ns after CLK at tt) and the first edge moved from 40 to
     10 ns (the self-test's reset cycles overlap the macro's settling), the stand-in deck took
-    2,114 time points against 2,433, and 14,119 Newton iterations against 15,523.
+    2,114 time points against 2,433, and 14,119 Newton iterations against 15,523. The whole
+    March C- run at these settings (the bist deck with the self-test's source of commit 19fdc2b
+    of its own branch, tt, array extracted, beside two to five other macro runs): pass, 160
+    operations in 165 cycles, 29,243 time points (11,753 more rejected), 195,329 Newton
+    iterations, 68 minutes; 24.6 s a cycle.
