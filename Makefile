@@ -19,7 +19,7 @@ GENERATED = cells/rrs_array.sp cells/rrs_rcol.sp cells/rrs_replica.sp cells/rrs_
             benches/read_wave.sp
 
 .PHONY: all build test signoff sim clean r8 r10 race walk converge crossings layout extract layout-png \
-        datasheet-runs plots bist-rtl bist-flow
+        datasheet-runs plots bist-rtl bist-flow bist-checkerboard bist-miscompare
 
 all: build test
 
@@ -57,7 +57,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run -j 7 signoff/rrs.toml
+	signoff run -j 6 signoff/rrs.toml
 
 sim:
 	signoff sim signoff/rrs.toml $(B) --corner $(C)
@@ -144,3 +144,25 @@ bist-rtl:
 
 bist-flow:
 	$(PYTHON) flow/run.py
+
+# The self-test's co-simulation (bench bist, rtl/rrs_bist.sv against the macro) on the
+# checkerboard background, at tt: the same deck with the tester's checker input high.
+bist-checkerboard:
+	mkdir -p build
+	signoff sim tools/bist.toml bist --corner tt --at checker=1 --out build/bist-checkerboard \
+	  | tee build/bist-checkerboard.log
+
+# The same co-simulation on a copy of the project with one bitcell broken
+# (tests/faults/bitcell_q_short.patch: word 0, column 9 stuck at 1). The patch is on the
+# schematic array, cells/rrs_array.sp, so the copy runs --schematic: that netlist is then the
+# array the macro simulates (the sign-off's own route takes the array from its extraction, which
+# only a layout can change, and a layout short fails the extraction's match). The bench stops
+# when FAIL rises; the target fails unless it did.
+MISCOMPARE = build/bist-miscompare
+bist-miscompare:
+	rm -rf $(MISCOMPARE) && mkdir -p $(MISCOMPARE)/src
+	rsync -a --exclude=/build --exclude=.git ./ $(MISCOMPARE)/src/
+	cd $(MISCOMPARE)/src && patch -p1 < $(CURDIR)/tests/faults/bitcell_q_short.patch
+	cd $(MISCOMPARE)/src && signoff sim tools/bist.toml bist --corner tt --schematic --out build/run \
+	  | tee $(CURDIR)/$(MISCOMPARE).log
+	grep -q "fail=1" $(MISCOMPARE).log

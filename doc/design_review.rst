@@ -100,7 +100,11 @@ Design notes are in design-notes.md beside this file.
        a read compared one clock period after its capture, and an edge that finds RDY low
        fails the run
      - bist_rtl (the bench asserts the port's setup and hold around every capture edge);
-       bist_flow (setup and hold slack at the slow and fast corners); the co-simulation bist
+       bist_flow (setup and hold slack at the slow and fast corners); bist: rtl/rrs_bist.sv
+       co-simulated against the macro through d_cosim, tt, margin mode, solid background (row
+       bist_cosim); the self-test's clock and the macro's CLK come from one edge list, CLK
+       100 ps behind it as the test inputs are. The plot of TA and TCE against the flops'
+       clock is not made yet
    * - C1
      - the checkerboard cannot find aliased rows or shorted data inputs
      - medium
@@ -111,7 +115,8 @@ Design notes are in design-notes.md beside this file.
      - a self-test on a solid background cannot see swapped test data inputs
      - medium
      - a checkerboard-background pass in the co-simulation
-     - not built (listed: bench.bist.checkerboard_background)
+     - ``make bist-checkerboard`` (bench bist with checker=1); not run yet (listed:
+       bench.bist.checkerboard_background)
    * - C3
      - a MARGIN pin that does nothing would pass
      - medium

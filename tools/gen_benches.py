@@ -460,7 +460,7 @@ HOLD_MS = 150.0
 # the holds' largest step. With 2 ms steps the solver once landed every cell on its metastable
 # point in a single step at fast_n_slow_p (both nodes at 0.93 V, VGND 538 mV) and the damping of
 # so long a step kept them there; the cells' regeneration is never resolved at such steps
-# (design note 72). Half this step gives the same figures.
+# (design note 83). Half this step gives the same figures.
 HOLD_TMAX = "100u"
 BRANCHES = ["arr", "rep", "col", "wl", "ctl"]
 

@@ -473,9 +473,43 @@ ramp test of the detector alone (build only).
     100 ns, each threshold shift a 5 ns run of its own), so every figure is taken from a cell
     that holds its state.
 
+## Self-test co-simulation (bench bist)
+
+79. **The Verilog never reached d_cosim.** In a `.control` line ngspice reads `;` as the start
+    of a comment, takes `>` as its own output redirection and drops backslashes, so a
+    `shell rm ...; iverilog ...` line ran only its first command and d_cosim found no compiled
+    model ("Unable to open input file"; its outputs then sit at 0, so the run fails rather than
+    passes). Fix: one command a `shell` line; the clock's edge list is written by a Python line
+    that opens its own file and joins with chr(10). Compiling there works because d_cosim loads
+    the model when the transient starts, after the `.control` lines before it.
+80. **The stand-in's `checker` port did not parse.** `checker` is a keyword from IEEE 1800-2009
+    on, and iverilog -g2012 rejected the port name. Fix: the wrapper connects it by its escaped
+    name (`.\checker (...)`), which is the same identifier under either set of keywords; the
+    self-test's own source declares the 1800-2005 keywords.
+81. **XSPICE doubled the cost of an access.** Any A device makes ngspice lower trtol from 7 to 1
+    ("Reducing trtol to 1 for xspice 'A' devices"). The stand-in deck (ten operations, two idle
+    cycles, tt, array extracted) took 5,355 time points and 11 min 44 s at trtol 1 against 2,433
+    and 6 min 32 s with `set xtrtol=7`, the value every other macro bench runs at and was shown
+    converged at (gear, reltol 1e-3); both passed. Fix: `set xtrtol=7` in the deck.
+82. **The self-test's falling edge cost as much as the access's first nanosecond.** CLK from a
+    PWL source, the self-test's clock taken back through an adc_bridge, and its outputs 100 ps
+    after that: the edges of CLK, of the bridge's event and of the test inputs' ramps fell at
+    unrelated times, and each breakpoint restarted the step at a fraction of a picosecond
+    (about 37 time points from each falling edge to the next rise). Fix: the tester's clock is a
+    digital edge list (d_source) that the self-test takes directly; the macro's CLK is the same
+    clock through a 100 ps buffer and a dac_bridge, so its falling ramp and the test inputs'
+    ramps (self-test clock to output 100 ps) start and end together. With the cycle cut from
+    11.5 to 8.5 ns (RDY rises about 6 ns after CLK at tt) and the first edge moved from 40 to
+    10 ns (the self-test's reset cycles overlap the macro's settling), the stand-in deck took
+    2,114 time points against 2,433, and 14,119 Newton iterations against 15,523. The whole
+    March C- run at these settings (the bist deck with the self-test's source of commit 19fdc2b
+    of its own branch, tt, array extracted, beside two to five other macro runs): pass, 160
+    operations in 165 cycles, 29,243 time points (11,753 more rejected), 195,329 Newton
+    iterations, 68 minutes; 24.6 s a cycle.
+
 ## Retention step and the read waveform
 
-79. **Retention's lost bits at fast_n_slow_p were the solver's, not the cells'** (note 68). A
+83. **Retention's lost bits at fast_n_slow_p were the solver's, not the cells'** (note 68). A
     copy of retention with the cells, the wordlines, ACT, CLMP and RBL written out
     (fast_n_slow_p, array extracted, 2 ms largest step) shows VGND settled at 254 mV 1.5 ms into
     the hold, every cell holding; then one step of 13 us after a step of 632 us put VGND at
@@ -487,7 +521,7 @@ ramp test of the detector alone (build only).
     reads every word back, VGND 254.34 mV, standby 11.33 nA, leak_ratio 3.78 (10,362 time
     points); at a 50 us step 254.34 mV, 11.33 nA, 3.79, no wrong bit (13,374 time points):
     converged.
-80. **The read waveform** (read_wave, tt, array extracted; doc/ds_read.png), the first of a
+84. **The read waveform** (read_wave, tt, array extracted; doc/ds_read.png), the first of a
     whole read looked at since the repairs: the edge at 100 ns, WL15 and RWL high from 101.2 to
     102.4 ns, SAE at 103.0 ns, Q at 103.6 ns, RDY low from 101.0 to 106.3 ns. Two things that
     no row measures: RBL, coupled by the sixteen replica pass gates, rises to 1.93 V as RWL
