@@ -4,8 +4,11 @@ A 16-word by 16-bit always-on SRAM macro on SKY130 (1.8 V domain, 1.62-1.98 V, -
 nfet_01v8 and pfet_01v8 only) that holds a power-management chip's regulator trim words and
 fault log. Plain 6T cells sit behind one shared footer-only SVL (self-controlled voltage level)
 footer that lifts the array's virtual ground in retention; reads are timed by a replica bitline;
-a margin mode fires sense-enable early for production test. Every block is a hand-written
-transistor-level SPICE subcircuit under `cells/`.
+a margin mode fires sense-enable early for production test; a March C- self-test
+(`rtl/rrs_bist.sv`) on its own switched domain drives the array through a test port; an error
+model (`model/`) predicts the bitline split and the read-failure probability from block
+simulations. Every block is a hand-written transistor-level SPICE subcircuit under `cells/`.
+The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -38,7 +41,8 @@ VGND rises on the array's leakage until the clamp bounds it; on wake RDY waits u
 
 ## Results
 
-From the sign-off run of `.ci/run` on a fresh clone (2026-12-25, commit 0f8d2f0), at the
+From the sign-off run of `.ci/run` on a fresh clone (2026-12-25, commit 0f8d2f0; the macro's
+netlists are unchanged since), except the retention rows marked (*), at the
 benches' converged settings (gear, reltol 1e-3, design note 25). The array, the replica
 column's cells and the footer are simulated from their extracted layouts (the array's coupling
 capacitance grounded at both its nets, design note 62); the rest of the macro is schematic with
@@ -49,7 +53,7 @@ The verdict is **SIGNOFF OPEN**: what fails is on `signoff/pending`, with its fi
 |---|---|---|---|---|---|---|
 | function_tt, function: wrong bits of 512 read (0) | rw | 0 | 0 | 0 | 0 | 0 |
 | startup: wrong bits (0) | startup | 0 | 0 | 0 | 0 | 0 |
-| retention: wrong bits (0) | retention | 0 | 0 | 0 | 0 | **148** |
+| retention: wrong bits (0) | retention (*) | 0 | 0 | 0 | 0 | 0 |
 | split at SAE, mV (80-400) | rw | 263.8-276.9 | 276.0-290.4 | 295.7-310.7 | 250.6-263.3 | 241.2-254.0 |
 | access, CLK to Q of the slowest bit, ns (8 at ss, array extracted) | rw | 3.62 | **5.58** | 2.76 | 4.37 | 4.78 |
 | untracked share of the split, % (project, 30) | rw | 24.5 | 21.4 | 25.0 | 23.3 | 23.5 |
@@ -57,19 +61,25 @@ The verdict is **SIGNOFF OPEN**: what fails is on `signoff/pending`, with its fi
 | margin-mode reads: wrong bits (project, 0 at tt) | rw | 0 | 0 | 0 | 0 | 0 |
 | write: flip before WL falls, ns (project, 0.1) | rw | 0.68 | 1.43 | 0.32 | 0.96 | 0.96 |
 | MARGIN held then cleared: wrong bits (project, 0 at tt) | margin | 0 | | | | |
-| standby, nA (20 at tt, 1,500 at ff) | retention | **0.234** | 0.023 | **18.8** | 0.020 | 431 (data lost) |
-| retention VGND, mV (project, 400) | retention | 252.8 | 319.8 | 267.7 | 325.7 | **538.2** |
-| VGND within 2 mV of its level after, ms (drift over the last fifth under 0.8 mV) | retention | 7.7 | 77.1 | 0.34 | 105.7 | 1.6 |
-| leak_ratio, footer bypassed / engaged (stretch, 4 at tt) | retention | **6.25** | 16.3 | 3.91 | 14.5 | 0.015 |
+| standby, nA (20 at tt, 1,500 at ff) | retention (*) | **0.235** | 0.024 | **18.8** | 0.021 | 11.3 |
+| retention VGND, mV (project, 400) | retention (*) | 252.8 | 319.5 | 267.7 | 325.2 | 254.3 |
+| VGND within 2 mV of its level after, ms (drift over the last fifth under 0.81 mV) | retention (*) | 9.5 | 78.0 | 0.37 | 106.5 | 0.35 |
+| leak_ratio, footer bypassed / engaged (stretch, 4 at tt) | retention (*) | **6.09** | 13.3 | 3.90 | 11.5 | 3.78 |
 | hold SNM, mean - 3 sigma of 30, mV (200) | hsnm | 517.7 | 446.3 | 526.4 | 499.4 | **382.3** |
 | read SNM, mean - 3 sigma of 30, mV (90) | rsnm | 475.1 | 439.3 | 462.7 | 448.3 | **368.6** |
 | mean current at 1 MHz, uA (5 at tt) | power | **6.76** | | | | |
 
-Every row of the stage is met but two: retention at fast_n_slow_p, where VGND rises to 538 mV
-(against 254-270 mV from the footer-and-array deck at that corner) and 148 bits are lost, and
-the active current, 6.76 uA (13.25 pJ a write cycle, 11.08 pJ a read cycle; by branch, a cycle:
-control and flops 5.65 pJ, columns 3.66, wordlines 2.18, replica 0.52, array 0.16). Both stand
-on the pending list. The sign-off labels the macro's rows "on the schematic" because its
+(*) The retention rows come from this stage's runs of the retention bench with the holds'
+largest step at 100 us (`signoff sim signoff/rrs.toml retention --corner C`, commit 46b7b4c's
+netlists, unchanged since; array extracted). At the sign-off run's 2 ms step the solver put every
+written cell on its metastable point at fast_n_slow_p in one step and kept it there (148 wrong
+bits, VGND 538 mV; design note 83); at 100 us and at 50 us (fast_n_slow_p) every word reads
+back and the figures agree to 0.01 nA and 0.01 mV.
+
+Every binding row of the stage is met but one: the active current, 6.76 uA (13.25 pJ a write
+cycle, 11.08 pJ a read cycle; by branch, a cycle: control and flops 5.65 pJ, columns 3.66,
+wordlines 2.18, replica 0.52, array 0.16), after three recorded attempts (design note 67); it
+stands on the pending list. The sign-off labels the macro's rows "on the schematic" because its
 periphery is schematic; the array, the replica column and the footer in them are extracted.
 Standby by supply branch at tt: array
 0.043 nA, replica 0.003, columns 0.073, wordline drivers 0.016, control and flops 0.099; at ff:
@@ -79,6 +89,46 @@ extracted, five corners): the cell's read N-curve 602-714 mV, the replica cell's
 bounce in a read 29-42 mV; the cell is 25.6 um2 at pitch (29.2 um2 bounding box), about four
 times the kit's dual-port special-rule OpenRAM cell (6.16 um2), being drawn to logic rules with
 2 um pass gates.
+
+### Error model (bench model)
+
+`benches/model.py` takes the model's parameters from block simulations at each corner (cell
+read current and its threshold sensitivities, bitline and replica-bitline capacitance, the
+replica's pull-down, the detector's trip and the time from trip to wordline off, the sense
+amplifier's offset sensitivities and its `.noise`), and the transistors' split from a short
+macro deck at the same corner (two writes, two reads toggling every bit). Runs:
+`signoff sim signoff/rrs.toml model --corner C` on commit 98159fa (the same netlists as the
+sign-off run; array, replica cells and footer extracted).
+
+| corner | model split, mV | macro split (smallest of 32), mV | split_error_pct (15) | SA offset sigma, mV (project, 15) | SA noise, mV rms | p_fail_macro (stretch, 1e-6 at ss) |
+|---|---|---|---|---|---|---|
+| tt | 285.7 | 264.7 | 7.93 | 9.01 | 0.83 | 2.7e-193 |
+| ss | 275.3 | 278.1 | 1.00 | 7.99 | 0.73 | 4.3e-210 |
+| ff | 327.3 | 295.8 | 10.66 | 9.42 | 0.91 | 3.2e-236 |
+| slow_n_fast_p | 252.7 | 251.0 | 0.68 | 8.29 | 0.73 | 1.2e-169 |
+| fast_n_slow_p | 263.0 | 242.9 | 8.28 | 8.78 | 0.91 | 7.6e-173 |
+
+The offset sigma is each device's simulated sensitivity times the kit's Pelgrom coefficient
+(the command bench's header carries no mismatch); the noise is the sense amplifier's output
+noise over its gain, tracking its bitlines just before SAE; the failure probability is an
+estimate over 512 cell sides and 16 sense amplifiers from these, and is far below the stretch
+goal because the split is 28 sigma of the offset.
+
+### Self-test (bist_rtl, bist_flow, bist)
+
+- bist_rtl (`tb/bist_rtl.py`, Icarus): 14 cases (both backgrounds, three busy patterns, a
+  refused operation, stuck, transition, coupling and address faults, single wrong reads at the
+  first, 40th and last read), 0 failed checks; the reset test: 0 unknown outputs.
+- bist_flow (`flow/run.py`, the stock OpenROAD flow on sky130hd, 15 ns clock, 5% derate):
+  0 violations, setup slack 0.696 ns (ss_n40C_1v60) and 2.001 ns (ff_100C_1v95), hold slack
+  0.526 and 0.139 ns, 218 cells, 84 s.
+- bist, the co-simulation (`benches/bist.sp`, d_cosim with Icarus, tt, margin mode, solid
+  background, array extracted): pass, 160 operations in 165 cycles of 8.5 ns, 29,243 time points
+  and 195,329 Newton iterations, 68 minutes beside two to five other macro runs (the run of the
+  co-simulation's branch on the same netlists and self-test). It runs in `.ci/run` beside the
+  sign-off (tools/bist.toml), since `signoff run` would start it after about an hour of other
+  runs (signoff/pending). `make bist-miscompare` (one bitcell's Q shorted to VDD on the
+  schematic array): FAIL raised after 18 operations. `make bist-checkerboard` not run yet.
 
 ### Convergence (`make converge`)
 
@@ -103,7 +153,10 @@ Equal errors, the split within 2 mV and the access within 0.15 %: converged (lim
   320.6 mV, array and replica 0.0106 against 2.12 nA; 1e-16 gives 301.7 mV and 0.0084 nA.
 - benches/dev/test_port.sp (review R3, ff, 85 C): three self-test inputs swept 0 to 1.98 V with
   TEST low raise the control's current by 0.11 nA.
-- Not run at these settings yet: `make walk`, `make race`, `make crossings` (listed).
+- `make walk` (tt, converged, array extracted): 0 wrong bits, 18,326 time points, 32 minutes.
+- `make race` at ss (converged, array extracted): 40 wrong bits and two wordlines high at once;
+  the cause is not found yet (listed: race.make_target).
+- Not run at these settings yet: `make crossings`.
 
 ### Bench minutes
 
@@ -114,7 +167,11 @@ iterations: rw 16,857-19,366 and 79,060-91,166 (66 accesses, 41-48 minutes a cor
 retention 9,434-10,559 and 43,107-47,563 (32 accesses and two 150 ms holds, about 28 minutes);
 startup 2,529-2,934 and 11,812-14,975 (8 accesses, about 8 minutes); power 4,210 and 15,710;
 margin 2,984 and 12,130. hsnm and rsnm take seconds a sample. A converged access costs about
-270 time points and 1,300 iterations.
+270 time points and 1,300 iterations. That run held neither the model bench nor the self-test:
+`.ci/run` now runs the sign-off at `-j 6` with the co-simulation beside it (about 70 minutes,
+the longest run), the model bench at five corners (2.5 to 5 minutes each, and again under each
+of its two planted faults) and retention at the 100 us step (10,362 to 11,045 time points).
+
 ## Required tools
 
 - `signoff` (on PATH): the project's sign-off. `signoff run signoff/rrs.toml` judges every row
@@ -123,8 +180,10 @@ margin 2,984 and 12,130. hsnm and rsnm take seconds a sample. A converged access
   row on each drawn block, the planted layout fault). Only a last line of **SIGNOFF PASS** is
   signed off; SIGNOFF OPEN means that everything that failed is on the pending list
   `signoff/pending`.
-- ngspice 45, Magic 8.3 and KLayout (the drawn core), the SKY130 kit under `$PDK_ROOT`
-  (sky130A), Python 3 with pytest and NumPy, make.
+- ngspice 45 with XSPICE's d_cosim, Icarus Verilog (iverilog, vvp), Magic 8.3 and KLayout (the
+  drawn core), yosys and OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME`
+  (platform sky130hd), the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with pytest and
+  NumPy (matplotlib for `make plots` only), make.
 
 ## Commands
 
@@ -137,7 +196,9 @@ committed ones; `make sim B=rw C=tt` runs one bench at one corner. `.ci/run` doe
 from a fresh clone, then signs off the drawn core, and prints its wall and CPU minutes and each
 macro run's time points and Newton iterations. Runs too long for CI, with their results above:
 `make converge` (the benches' settings against a reference), `make crossings` (the crossings of
-the operating ranges), `make r8`, `make r10`, `make race`, `make walk`.
+the operating ranges), `make r8`, `make r10`, `make race`, `make walk`, `make bist-checkerboard`,
+`make bist-miscompare`. `make bist-rtl` and `make bist-flow` run the self-test's Icarus bench and
+its flow alone; `make datasheet-runs` and `make plots` make the datasheet's pictures.
 
 ## Layout of the repository
 
@@ -147,13 +208,18 @@ the operating ranges), `make r8`, `make r10`, `make race`, `make walk`.
   its global wiring estimates).
 - `layout/`: one Magic Tcl script a drawn block (rrs_bitcell, rrs_rcell, rrs_array, rrs_rcol,
   rrs_footer) from the kit's device generators, and the script of the layout pictures.
-- `benches/`: the sign-off decks (rw, retention, rsnm, power, startup, the project's margin;
-  hsnm is a command bench, benches/hsnm.py) and the decks of `make converge`, `make walk` and
-  `make race`; those of the macro are generated by `tools/gen_benches.py`, power.sp is written
+- `benches/`: the sign-off decks (rw, retention, rsnm, power, startup, the project's margin,
+  the self-test's co-simulation bist.sp; hsnm and model are command benches, benches/hsnm.py and
+  benches/model.py) and the decks of `make converge`, `make walk`, `make race` and the
+  datasheet's read_wave; those of the macro are generated by `tools/gen_benches.py`, power.sp is written
   by hand. `benches/core/`: the drawn blocks' own benches. `benches/dev/`: the blocks'
   standalone decks.
+- `model/`: the error model (rrs_model.py); its command bench is `benches/model.py`.
+- `rtl/`: the March C- self-test (rrs_bist.sv) and its one-vector wrapper for d_cosim;
+  `tb/`: its Icarus benches; `flow/`: its run through the stock OpenROAD flow.
 - `tools/`: the generators, the convergence comparison, the coupling grounding of the
   extracted array, the configurations of the make targets. `tests/`: the project's tests;
   `tests/faults/`: the planted faults.
-- `doc/`: design notes (design-notes.md), the design review table (design_review.rst), the
-  layout pictures.
+- `doc/`: the datasheet (datasheet.md) and its pictures (drawn by tools/plots.py and
+  layout/render.py), the design notes (design-notes.md), the design review table
+  (design_review.rst).
