@@ -42,8 +42,9 @@ Design notes are in design-notes.md beside this file.
      - RET racing an access drops ACT under a wordline; a CLK soon after wake reads with VGND high
      - high
      - RET arbiter (RET taken only when idle), VGND-low detector holding RDY
-     - ``make race`` at tt, ss and fast_n_slow_p (rows race, one_wordline in tools/race.toml);
-       not yet run at the converged settings (listed: race.make_target)
+     - ``make race`` at tt, ss and fast_n_slow_p (rows race, one_wordline in tools/race.toml),
+       converged, array extracted: 16, 40 and 16 wrong bits, at most 1, 2 and 2 wordlines high
+       at once; both rows unmet, cause not found yet (listed: race.make_target; design note 85)
    * - R5
      - a second CLK edge or a runt during an access corrupts it
      - high

@@ -55,9 +55,12 @@ TEST low raise the control's current by 0.11 nA).
   screening weak cells and sense amplifiers.
 - **Self-test** (TEST=1, VDDB on): rtl/rrs_bist.sv runs March C- {up(w0); up(r0,w1);
   up(r1,w0); down(r0,w1); down(r1,w0); up(r0)} over the 16 words on a solid or a checkerboard
-  background with MARGIN high, launching each operation on the falling CLK edge and comparing Q
-  at the first falling edge after the capture at which RDY is high; FAIL is sticky, DONE ends
-  the run, PASS = DONE and not FAIL.
+  background with MARGIN high. It launches one operation at every falling CLK edge and samples
+  Q and RDY at the rising edge: a read is compared with Q as sampled one clock period after its
+  capture, and a rising edge that finds RDY low (an operation the macro refused) fails the run.
+  The clock period must cover the access and RDY's return. FAIL is sticky, DONE ends the run,
+  PASS = DONE and not FAIL. Its ports: clk (the macro's CLK), rst_n, start, checker, rdy, q[15:0]
+  in; tce, twe, ta[3:0], td[1:0], margin, done, pass, fail out; 218 sky130hd cells.
 
 ## Timing
 
@@ -77,21 +80,42 @@ characterised beyond that. A user waits for RDY before the next edge: in the rea
 
 ## Results
 
-The last sign-off run of the macro (`signoff run signoff/rrs.toml`, in `.ci/run` on a fresh
-clone) gives the README's results table, each row with its bench, corner and whether the run was
-schematic or extracted; that table is the datasheet's. In short, at the converged settings
-(gear, reltol 1e-3):
+The README's results table gives every row with its bench, corner and run, and whether the run
+was schematic or extracted; that table is the datasheet's. In short, from the sign-off run on
+commit 0f8d2f0 (the macro's netlists unchanged since), at the converged settings (gear, reltol
+1e-3):
 
 - function, start-up: no wrong bit at any of the five corners (rw, startup, extracted);
-- retention: no wrong bit at tt, ss, ff and slow_n_fast_p; at fast_n_slow_p (sf, 1.62 V, 85 C)
-  148 wrong bits with VGND at 538 mV: an open row (retention, extracted);
 - standby in retention: 0.234 nA at tt (limit 20) and 18.8 nA at ff, 1.98 V, 85 C (limit 1,500)
-  (retention, extracted);
+  (retention, extracted); retention itself below;
 - hold SNM with the footer engaged, mean - 3 sigma of 30: 382 mV at the worst corner (limit
   200); read SNM 369 mV (limit 90) (hsnm, rsnm, extracted cell, seeded mismatch);
 - mean current at 1 MHz alternating reads and writes: 6.76 uA at tt against 5 uA, an open row
   (power, extracted);
 - footer gain (array leakage, footer bypassed over engaged): 6.25 at tt (stretch 4).
+
+Retention, from this stage's runs of the retention bench with the holds' largest step at 100 us
+(the sign-off run's 2 ms step left the cells on their metastable point at fast_n_slow_p, a
+solver artefact; design note 83): no wrong bit at any corner; standby 0.235 nA at tt, 18.8 nA at
+ff, 11.3 nA at fast_n_slow_p; VGND 252.8-325.2 mV over the five corners (retention, extracted).
+
+![standby over temperature](ds_standby.png)
+
+Self-test and model:
+
+- March C- co-simulated against the macro (d_cosim with Icarus, tt, margin mode, solid
+  background, array extracted): pass, 160 operations in 165 cycles of 8.5 ns; with one bitcell's
+  Q shorted to VDD on the schematic array the self-test raised FAIL after 18 operations
+  (make bist-miscompare). The checkerboard background's run is not made yet.
+- The self-test routed through the stock OpenROAD flow on sky130hd at a 15 ns clock with a 5 %
+  derate: 0 violations, setup slack 0.696 ns at the slow corner, hold slack 0.139 ns at the fast
+  corner (bist_flow).
+- The error model's split agrees with the transistors' within 0.7-10.7 % at the five corners
+  (limit 15 %); the sense amplifier's offset sigma is 8.0-9.4 mV and its noise 0.7-0.9 mV rms;
+  the read-failure probability, an estimate built from .noise and mismatch, is below 1e-160 a
+  macro at every corner (model bench).
+
+![split over the corners](ds_split.png)
 
 ![hold butterfly with the footer engaged](ds_butterfly.png)
 
@@ -106,5 +130,8 @@ array, the replica column and the footer are reported by their analog configurat
 
 ## Pictures
 
-Drawn by tools/plots.py from the runs of `make datasheet-runs` (build/ds/), and by
-layout/render.py (`make layout-png`) for the layout.
+Drawn by tools/plots.py (`make plots`) from the runs of `make datasheet-runs` (build/ds/), and
+by layout/render.py (`make layout-png`) for the layout. The butterfly, read and standby pictures
+come from those runs on this stage's netlists (hsnm nominal at tt and fast_n_slow_p, read_wave at
+tt, retention at tt at -40, 27 and 85 C, all with the array, replica cells and footer extracted);
+the split picture from the model bench's runs at the five corners on the same netlists.
