@@ -55,6 +55,22 @@ class BenchError(SystemExit):
     pass
 
 
+# the control's inputs that a block run holds idle: write enables, RET, TEST and the test port
+CTRL_IDLE = """rweq weq 0 1k
+rwe we 0 1k
+rret ret 0 1k
+rtest test 0 1k
+rtce tce 0 1k
+rtwe twe 0 1k
+rta0 ta0 0 1k
+rta1 ta1 0 1k
+rta2 ta2 0 1k
+rta3 ta3 0 1k
+rtd0 td0 0 1k
+rtd1 td1 0 1k
+"""
+
+
 def fail(msg):
     raise BenchError(f"model: {msg}")
 
@@ -170,19 +186,7 @@ vclk sclk 0 {clk}
 rclk sclk clk 1k
 vceq sceq 0 {vdd}
 rceq sceq ceq 1k
-rweq weq 0 1k
-rwe we 0 1k
-rret ret 0 1k
-rtest test 0 1k
-rtce tce 0 1k
-rtwe twe 0 1k
-rta0 ta0 0 1k
-rta1 ta1 0 1k
-rta2 ta2 0 1k
-rta3 ta3 0 1k
-rtd0 td0 0 1k
-rtd1 td1 0 1k
-xctrl clk ret test tce twe ta0 ta1 ta2 ta3 td0 td1 ceq weq rbln rwl vgnd we
+{CTRL_IDLE}xctrl clk ret test tce twe ta0 ta1 ta2 ta3 td0 td1 ceq weq rbln rwl vgnd we
 + gclk dclk testb tnce tnwe tna0 tna1 tna2 tna3 tnd0 tnd1 pchb wlen endn wen sae lat act clmp rdy vdd 0 rrs_ctrl
 crdy rdy 0 20f
 * row 0 selected: group 0's predecode high, row 0's predecode low, as the predecoder settles them
@@ -384,19 +388,7 @@ xrep rbln rblf rwl pchb ms msb vgnd vdd 0 rrs_replica
 * the control, for its gates on RBL (detector, STOP trip, RBL-restored inverter); idle inputs
 vceq ceq 0 {vdd}
 rclk clk 0 1k
-rweq weq 0 1k
-rwe we 0 1k
-rret ret 0 1k
-rtest test 0 1k
-rtce tce 0 1k
-rtwe twe 0 1k
-rta0 ta0 0 1k
-rta1 ta1 0 1k
-rta2 ta2 0 1k
-rta3 ta3 0 1k
-rtd0 td0 0 1k
-rtd1 td1 0 1k
-xctrl clk ret test tce twe ta0 ta1 ta2 ta3 td0 td1 ceq weq rbln rwl vgnd we
+{CTRL_IDLE}xctrl clk ret test tce twe ta0 ta1 ta2 ta3 td0 td1 ceq weq rbln rwl vgnd we
 + gclk dclk testb tnce tnwe tna0 tna1 tna2 tna3 tnd0 tnd1 cpchb wlen endn cwen csae clat cact clmp rdy vdd 0 rrs_ctrl
 .control
 set num_threads=1
