@@ -156,7 +156,11 @@ Equal errors, the split within 2 mV and the access within 0.15 %: converged (lim
 - `make walk` (tt, converged, array extracted): 0 wrong bits, 18,326 time points, 32 minutes.
 - `make race` at ss (converged, array extracted): 40 wrong bits and two wordlines high at once;
   the cause is not found yet (listed: race.make_target).
-- Not run at these settings yet: `make crossings`.
+- `make crossings` (converged, array extracted): the converge deck reads every bit right at
+  ff_low_supply (ff, 1.62 V, 85 C), ss_low_cap (ss, 1.62 V, -40 C, low MIM and junction
+  capacitance) and ff_high_cap (ff, 1.98 V, 85 C, high): split 230.3-241.8, 314.3-331.2 and
+  262.7-274.0 mV, access 3.91, 5.50 and 2.80 ns, untracked share 25.9, 22.4 and 23.9 %; hold
+  and read SNM at ff_low_supply, mean - 3 sigma of 30: 435.0 and 402.4 mV.
 
 ### Bench minutes
 

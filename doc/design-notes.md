@@ -531,3 +531,15 @@ ramp test of the detector alone (build only).
     RDY would start the next wordline through a half-restored ENDN. The benches' cycles (15 ns;
     8.5 ns in the self-test's co-simulation) leave ENDN restored; a faster ENDN pull-up, or RDY
     gated on ENDN, is the fix at the right depth and is not made yet.
+85. **The race bench fails at the converged settings** (make race, tools/race.toml, array
+    extracted): 16 wrong bits at tt, 40 at ss and 16 at fast_n_slow_p, and two wordlines above
+    half supply at once at ss and fast_n_slow_p (rows race and one_wordline unmet). Its first
+    runs were at the first stage's settings, which did not resolve the sense amplifiers, so this
+    is the first trustworthy reading of reviews R4 and R5. The deck counts wrong bits over all
+    its checks and does not print which race they come from; a copy that wrote the clock, RET,
+    RDY, ACT, VGND, the wordlines and two outputs out (tt) was ended by the machine's memory
+    running out before it finished, so the cause is not found. The macro's function rows (rw,
+    startup, retention, the co-simulation) clock it only while RDY is high and change RET only
+    while it is idle; the races are edges that a user of the macro is told not to make, which
+    the RET arbiter and the RDY clock gate were meant to absorb. Open (signoff/pending,
+    race.make_target); the next step is that copy's run, one race at a time.
