@@ -116,7 +116,7 @@ def split(runs: pathlib.Path):
 
 def standby(runs: pathlib.Path):
     temps, cur = [], []
-    for folder in sorted(runs.glob("retention_t*")):
+    for folder in sorted(p for p in runs.glob("retention_t*") if p.is_dir()):
         temp = float(folder.name[len("retention_t"):].replace("m", "-"))
         logs = list(folder.glob("spec/retention/*/run.log"))
         if len(logs) != 1:

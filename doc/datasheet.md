@@ -99,6 +99,9 @@ Retention, from this stage's runs of the retention bench with the holds' largest
 solver artefact; design note 83): no wrong bit at any corner; standby 0.235 nA at tt, 18.8 nA at
 ff, 11.3 nA at fast_n_slow_p; VGND 252.8-325.2 mV over the five corners (retention, extracted).
 
+At tt and 1.8 V the standby current is 0.082 nA at -40 C, 0.235 nA at 27 C and 5.75 nA at 85 C
+(retention at each temperature, extracted).
+
 ![standby over temperature](ds_standby.png)
 
 Self-test and model:
