@@ -41,8 +41,7 @@ VGND rises on the array's leakage until the clamp bounds it; on wake RDY waits u
 
 ## Results
 
-From the sign-off run of `.ci/run` on a fresh clone (2026-12-25, commit 0f8d2f0; the macro's
-netlists are unchanged since), except the retention rows marked (*), at the
+From the sign-off run of `.ci/run` on a fresh clone (2026-12-25, commit 5cabc41), at the
 benches' converged settings (gear, reltol 1e-3, design note 25). The array, the replica
 column's cells and the footer are simulated from their extracted layouts (the array's coupling
 capacitance grounded at both its nets, design note 62); the rest of the macro is schematic with
@@ -69,12 +68,11 @@ The verdict is **SIGNOFF OPEN**: what fails is on `signoff/pending`, with its fi
 | read SNM, mean - 3 sigma of 30, mV (90) | rsnm | 475.1 | 439.3 | 462.7 | 448.3 | **368.6** |
 | mean current at 1 MHz, uA (5 at tt) | power | **6.76** | | | | |
 
-(*) The retention rows come from this stage's runs of the retention bench with the holds'
-largest step at 100 us (`signoff sim signoff/rrs.toml retention --corner C`, commit 46b7b4c's
-netlists, unchanged since; array extracted). At the sign-off run's 2 ms step the solver put every
-written cell on its metastable point at fast_n_slow_p in one step and kept it there (148 wrong
-bits, VGND 538 mV; design note 83); at 100 us and at 50 us (fast_n_slow_p) every word reads
-back and the figures agree to 0.01 nA and 0.01 mV.
+(*) Retention runs its holds at a largest step of 100 us. At the 2 ms step of the previous
+sign-off run (commit 0f8d2f0) the solver put every written cell on its metastable point at
+fast_n_slow_p in one step and kept it there (148 wrong bits, VGND 538 mV; design note 83); at
+100 us, and at 50 us in a separate run at fast_n_slow_p, every word reads back and the figures
+agree to 0.01 nA and 0.01 mV.
 
 Every binding row of the stage is met but one: the active current, 6.76 uA (13.25 pJ a write
 cycle, 11.08 pJ a read cycle; by branch, a cycle: control and flops 5.65 pJ, columns 3.66,
@@ -96,9 +94,9 @@ times the kit's dual-port special-rule OpenRAM cell (6.16 um2), being drawn to l
 read current and its threshold sensitivities, bitline and replica-bitline capacitance, the
 replica's pull-down, the detector's trip and the time from trip to wordline off, the sense
 amplifier's offset sensitivities and its `.noise`), and the transistors' split from a short
-macro deck at the same corner (two writes, two reads toggling every bit). Runs:
-`signoff sim signoff/rrs.toml model --corner C` on commit 98159fa (the same netlists as the
-sign-off run; array, replica cells and footer extracted).
+macro deck at the same corner (two writes, two reads toggling every bit). Runs: the
+sign-off run of commit 5cabc41 (array, replica cells and footer extracted; the same figures as
+the bench's first runs on commit 98159fa).
 
 | corner | model split, mV | macro split (smallest of 32), mV | split_error_pct (15) | SA offset sigma, mV (project, 15) | SA noise, mV rms | p_fail_macro (stretch, 1e-6 at ss) |
 |---|---|---|---|---|---|---|
@@ -123,9 +121,9 @@ goal because the split is 28 sigma of the offset.
   0 violations, setup slack 0.696 ns (ss_n40C_1v60) and 2.001 ns (ff_100C_1v95), hold slack
   0.526 and 0.139 ns, 218 cells, 84 s.
 - bist, the co-simulation (`benches/bist.sp`, d_cosim with Icarus, tt, margin mode, solid
-  background, array extracted): pass, 160 operations in 165 cycles of 8.5 ns, 29,243 time points
-  and 195,329 Newton iterations, 68 minutes beside two to five other macro runs (the run of the
-  co-simulation's branch on the same netlists and self-test). It runs in `.ci/run` beside the
+  background, array extracted): pass, 160 operations in 165 cycles of 8.5 ns, 29,243 accepted
+  time points (41,141 with the rejected) and 195,329 Newton iterations, 81 minutes beside the
+  sign-off's six runs (`.ci/run` on commit 5cabc41). It runs in `.ci/run` beside the
   sign-off (tools/bist.toml), since `signoff run` would start it after about an hour of other
   runs (signoff/pending). `make bist-miscompare` (one bitcell's Q shorted to VDD on the
   schematic array): FAIL raised after 18 operations. `make bist-checkerboard` not run yet.
@@ -164,17 +162,16 @@ Equal errors, the split within 2 mV and the access within 0.15 %: converged (lim
 
 ### Bench minutes
 
-The sign-off run of this stage on eight cores (`signoff run -j 7`, seven macro runs side by
-side): 59 minutes of wall time and 377 CPU minutes of simulation; the whole `.ci/run` about 63
-minutes, the drawn core's sign-off about one. Each macro run, time points and Newton
-iterations: rw 16,857-19,366 and 79,060-91,166 (66 accesses, 41-48 minutes a corner);
-retention 9,434-10,559 and 43,107-47,563 (32 accesses and two 150 ms holds, about 28 minutes);
-startup 2,529-2,934 and 11,812-14,975 (8 accesses, about 8 minutes); power 4,210 and 15,710;
-margin 2,984 and 12,130. hsnm and rsnm take seconds a sample. A converged access costs about
-270 time points and 1,300 iterations. That run held neither the model bench nor the self-test:
-`.ci/run` now runs the sign-off at `-j 6` with the co-simulation beside it (about 70 minutes,
-the longest run), the model bench at five corners (2.5 to 5 minutes each, and again under each
-of its two planted faults) and retention at the 100 us step (10,362 to 11,045 time points).
+`.ci/run` on a fresh clone of commit 5cabc41, eight cores: 82 minutes in all; the sign-off
+(`signoff run -j 6`, six runs side by side) 72 minutes, with the self-test's co-simulation
+beside it ending at 81 minutes; 476 CPU minutes of simulation; the drawn core's sign-off about
+one minute. Each macro run, time points and Newton iterations: rw 16,857-19,366 and
+79,060-91,166 (66 accesses); retention 12,266-13,399 and 48,682-53,248 (32 accesses and two
+150 ms holds at a 100 us largest step); startup 2,529-2,934 and 11,812-14,975 (8 accesses);
+power 4,210 and 15,710; margin 2,984 and 12,130; the co-simulation 41,141 and 195,329 (165
+cycles). hsnm and rsnm take seconds a sample; the model bench 2.5 to 5 minutes a corner, and
+again at every corner under each of its two planted faults. A converged access costs about 270
+time points and 1,300 iterations.
 
 ## Required tools
 

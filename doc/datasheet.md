@@ -81,23 +81,22 @@ characterised beyond that. A user waits for RDY before the next edge: in the rea
 ## Results
 
 The README's results table gives every row with its bench, corner and run, and whether the run
-was schematic or extracted; that table is the datasheet's. In short, from the sign-off run on
-commit 0f8d2f0 (the macro's netlists unchanged since), at the converged settings (gear, reltol
-1e-3):
+was schematic or extracted; that table is the datasheet's. In short, from the sign-off run of `.ci/run`
+on commit 5cabc41, at the converged settings (gear, reltol 1e-3):
 
 - function, start-up: no wrong bit at any of the five corners (rw, startup, extracted);
-- standby in retention: 0.234 nA at tt (limit 20) and 18.8 nA at ff, 1.98 V, 85 C (limit 1,500)
+- standby in retention: 0.235 nA at tt (limit 20) and 18.8 nA at ff, 1.98 V, 85 C (limit 1,500)
   (retention, extracted); retention itself below;
 - hold SNM with the footer engaged, mean - 3 sigma of 30: 382 mV at the worst corner (limit
   200); read SNM 369 mV (limit 90) (hsnm, rsnm, extracted cell, seeded mismatch);
 - mean current at 1 MHz alternating reads and writes: 6.76 uA at tt against 5 uA, an open row
   (power, extracted);
-- footer gain (array leakage, footer bypassed over engaged): 6.25 at tt (stretch 4).
+- footer gain (array leakage, footer bypassed over engaged): 6.09 at tt (stretch 4).
 
-Retention, from this stage's runs of the retention bench with the holds' largest step at 100 us
-(the sign-off run's 2 ms step left the cells on their metastable point at fast_n_slow_p, a
-solver artefact; design note 83): no wrong bit at any corner; standby 0.235 nA at tt, 18.8 nA at
-ff, 11.3 nA at fast_n_slow_p; VGND 252.8-325.2 mV over the five corners (retention, extracted).
+Retention, with the holds' largest step at 100 us (the previous sign-off run's 2 ms step left
+the cells on their metastable point at fast_n_slow_p, a solver artefact; design note 83): no
+wrong bit at any corner; standby 0.235 nA at tt, 18.8 nA at ff, 11.3 nA at fast_n_slow_p; VGND
+252.8-325.2 mV over the five corners (retention, extracted).
 
 At tt and 1.8 V the standby current is 0.082 nA at -40 C, 0.235 nA at 27 C and 5.75 nA at 85 C
 (retention at each temperature, extracted).
