@@ -253,6 +253,13 @@ echo "i_bl_trip = $&i_bl_trip"
 """
 
 
+def shifted(ref, dvt, lines):
+    """Control lines run with one device's threshold moved by dvt, then put back. The old value
+    is kept in a `set` variable, which outlives the plots that the runs make (design note 73)."""
+    return [f"let base = {ref}", "set basev = $&base", f"let shifted = base + {dvt}",
+            f"alter {ref} = $&shifted", *lines, f"alter {ref} = $basev"]
+
+
 def row_deck(vdd, store, other, pg, pd, dvt):
     """Block run 2: a row of cells and the replica's cells reading behind the footer.
 
@@ -269,8 +276,13 @@ def row_deck(vdd, store, other, pg, pd, dvt):
             cells.append(f"vbl{c} bl{c} 0 {vdd}\nvblb{c} blb{c} 0 {vdd}")
             lo, hi = (store, other) if c % 2 == 0 else (other, store)
             sets.append(f"v(xc{c}.{lo})=0 v(xc{c}.{hi})={vdd}")
-    pgm = f"@m.xc0.{pg}.msky130_fd_pr__nfet_01v8[delvto]"
-    pdm = f"@m.xc0.{pd}.msky130_fd_pr__nfet_01v8[delvto]"
+    shifts = "\ndestroy all\n".join(
+        "\n".join(shifted(f"@m.xc0.{dev}.msky130_fd_pr__nfet_01v8[delvto]", dvt, [
+            "tran 0.1n 5n 0 0.1n",
+            f"meas tran i{tag} find i(vbl0) at=4.9n",
+            f"let i{tag}v = -i{tag}",
+            f'echo "i_cell_{tag}_shift = $&i{tag}v"']))
+        for dev, tag in ((pg, "pg"), (pd, "pd")))
     rbl = pwl([(0, vdd), (5, vdd), (405, 0), (410, vdd)])
     bl = pwl([(0, vdd), (410, vdd), (510, vdd - 0.5)])
     return f"""
@@ -300,25 +312,7 @@ echo "i_cell_other_side = $&icb"
 echo "v_store = $&vq"
 echo "row_vgnd_v = $&vgread"
 destroy all
-let base = {pgm}
-set basev = $&base
-let shifted = base + {dvt}
-alter {pgm} = $&shifted
-tran 0.1n 5n 0 0.1n
-meas tran ipg find i(vbl0) at=4.9n
-let ipgv = -ipg
-echo "i_cell_pg_shift = $&ipgv"
-alter {pgm} = $basev
-destroy all
-let base = {pdm}
-set basev = $&base
-let shifted = base + {dvt}
-alter {pdm} = $&shifted
-tran 0.1n 5n 0 0.1n
-meas tran ipd find i(vbl0) at=4.9n
-let ipdv = -ipd
-echo "i_cell_pd_shift = $&ipdv"
-alter {pdm} = $basev
+{shifts}
 destroy all
 tran 0.5n 510n 0 0.5n
 let irep = -i(vrbl)
@@ -417,10 +411,7 @@ def sa_deck(vdd, dvt):
         model = "pfet" if dev and dev[1] in "pi" else "nfet"
         ref = f"@m.xsa.{dev}.msky130_fd_pr__{model}_01v8[delvto]" if dev else None
         tag = dev or "nominal"
-        lines = []
-        if ref:
-            lines += [f"let base = {ref}", "set basev = $&base", f"let shifted = base + {dvt}", f"alter {ref} = $&shifted"]
-        lines += [
+        lines = [
             "let lo = -0.1", "let hi = 0.1", "let n = 0",
             "while n < 16",
             "  let mid = (lo + hi)/2",
@@ -441,9 +432,7 @@ def sa_deck(vdd, dvt):
             "let bal = (lo + hi)/2",
             f"echo \"balance_{tag} = $&bal\"",
         ]
-        if ref:
-            lines.append(f"alter {ref} = $basev")
-        loops.append("\n".join(lines))
+        loops.append("\n".join(shifted(ref, dvt, lines) if ref else lines))
     sae = pwl([(0, 0), (2.0, 0), (2.2, vdd)])
     return f"""
 vdd vdd 0 {vdd}
