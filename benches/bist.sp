@@ -153,7 +153,8 @@ echo "clock_rises = $&cyc"
 let dn = v(done)[n-1] gt vh
 let ps = v(pass)[n-1] gt vh
 let fl = v(fail)[n-1] gt vh
-let ok = dn * ps * (1 - fl)
+* a pass counts only with every one of March C-'s 160 operations offered (10 a word)
+let ok = dn * ps * (1 - fl) * (ops eq 160)
 echo "done = $&dn"
 echo "fail = $&fl"
 echo "pass = $&ok"
