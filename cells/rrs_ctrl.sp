@@ -78,8 +78,12 @@ xg7 TD1 TEST TND1 VDD VSS c_nand2 wn=1.68 wp=1.68
 
 * clock gate (R5)
 xcki CLK CLKB VDD VSS c_inv
-* RDY is latched while CLK is low (enable = CLKB) and held while CLK is high
-xcgl RDYI CLKB CLK ENL VDD VSS c_lat
+* GEN = RDY and not BUSY: BUSY rises four gates after an accepted edge, so the gate shuts for a
+* second edge 1 ns later even at ss; RDY alone falls about 0.9 ns after the edge at tt, and a
+* second edge at 1 ns got through at ss
+xcge RDYNB BUSY GEN VDD VSS c_nor2
+* GEN is latched while CLK is low (enable = CLKB) and held while CLK is high
+xcgl GEN CLKB CLK ENL VDD VSS c_lat
 xcgn CLK ENL GCLKB VDD VSS c_nand2 wn=2.5 wp=2.5
 * GCLK drives the seven control-side flops (CE, WE, A, MARGIN; about 6 fF each), the control's
 * own gates and about 10 fF of wire: about 80 fF
@@ -87,17 +91,22 @@ xcgd GCLKB GCLK VDD VSS c_inv wn=4 wp=8
 * data clock: the sixteen data flops are clocked in writes only. WEX is WE as the flops' test mux
 * picks it, NAND(NAND(TESTB, WE), TNWE), with the flop's mux sizes; a latch clocked like a flop
 * (GCLK and a local inverter) samples it when the WE flop does, into a lighter node, so any WE
-* that the WE flop takes as a write is taken here too. The AND waits for the latch's output
-* (GCLKD, a delay stage after the local inverter), so DCLK is one whole pulse or none; GCLK
-* itself ends it before the latch reopens, and holds it off in retention and while an access runs
+* that the WE flop takes as a write is taken here too. DCLK = GCLK and WEL: WEL is settled
+* before GCLK rises (WE meets the flops' setup), so DCLK follows GCLK by two gates. GCLK ends it
+* before the latch reopens, and holds it off in retention and while an access runs. Waiting for
+* the latch through a delay stage put DCLK 0.72 ns after CLK at tt and 0.93 ns at
+* fast_n_slow_p: D had to be held that long, and a 0.5 ns CLK pulse left DCLK a runt
 xdw1 TESTB WE WEX1 VDD VSS c_nand2 wn=1.26 wp=1.26
 xdw2 WEX1 TNWE WEX VDD VSS c_nand2 wn=2 wp=3
 xdcn GCLK GCLKN VDD VSS c_inv
 xdwl WEX GCLKN GCLK WEL VDD VSS c_lat
-xdcd GCLKN GCLKD VDD VSS c_dly
-xdca GCLKD GCLK WEL DCLKB VDD VSS c_nand3 wn=3 wp=2
-* DCLK drives 16 flop clocks (about 6 fF each) and about 30 fF of wire along the columns
-xdcb DCLKB DCLK VDD VSS c_inv wn=4 wp=8
+* GCLK nearest the output, as it comes last; 8 um stack into the 32 um DCLK driver
+xdca GCLK WEL DCLKB VDD VSS c_nand2 wn=8 wp=4
+* DCLK drives 16 flop clocks (about 6 fF each) and about 30 fF of wire along the columns. The
+* flops' hold on D is DCLK's delay: at 4/8 um DCLK came 0.47 ns after CLK at tt and a D that
+* fell 0.3 ns after the edge was taken; at 8/24 um it comes 0.37 ns after at tt, 0.54 ns at ss,
+* and D held 0.3 ns is taken right at tt, ss and fast_n_slow_p (benches/dev/hold_edge.sp)
+xdcb DCLKB DCLK VDD VSS c_inv wn=8 wp=24
 
 * start pulse and BUSY
 * START: a pulse (three long-L stages, about 0.25 ns at tt) on each accepted GCLK rise; it sets

@@ -79,11 +79,15 @@ def pwl(points):
     """points: list of (t_ns, level 0/1), first at t=0. Returns a PWL in units of vdd."""
     out = []
     last = None
+    t_end = None
     for t, lv in points:
         if last is None:
             out.append(f"0 {{{lv}*vdd}}")
         elif lv != last:
-            out.append(f"{t:.3f}n {{{last}*vdd}} {t + EDGE:.3f}n {{{lv}*vdd}}")
+            # an edge that starts where the previous one ended (a runt) turns at that point
+            start = "" if t_end is not None and abs(t - t_end) < 1e-6 else f"{t:.3f}n {{{last}*vdd}} "
+            out.append(f"{start}{t + EDGE:.3f}n {{{lv}*vdd}}")
+            t_end = t + EDGE
         last = lv
     return "pwl(" + " ".join(out) + ")"
 

@@ -12,6 +12,8 @@
 .include ../../cells/rrs_ctrl.sp
 .include ../../cells/rrs_dff.sp
 .include ../../cells/rrs_rcell.sp
+.include ../../cells/rrs_rcol.sp
+.include ../../cells/rrs_wlgrp.sp
 .include ../../cells/rrs_rpch.sp
 .include ../../cells/rrs_replica.sp
 .include ../../cells/rrs_wldrv.sp
@@ -94,25 +96,16 @@ cdq12 dq12 0 10f
 cdq13 dq13 0 10f
 cdq14 dq14 0 10f
 cdq15 dq15 0 10f
-* the replica wordline driver, and 16 more drivers' WLEN load (row 15 selected)
-xrwl vdd vdd wlen kill clmp rwl vdd vss rrs_wldrv
-xo0 0 vdd wlen kill clmp wo0 vdd vss rrs_wldrv
-xo1 0 vdd wlen kill clmp wo1 vdd vss rrs_wldrv
-xo2 0 vdd wlen kill clmp wo2 vdd vss rrs_wldrv
-xo3 0 vdd wlen kill clmp wo3 vdd vss rrs_wldrv
-xo4 0 vdd wlen kill clmp wo4 vdd vss rrs_wldrv
-xo5 0 vdd wlen kill clmp wo5 vdd vss rrs_wldrv
-xo6 0 vdd wlen kill clmp wo6 vdd vss rrs_wldrv
-xo7 0 vdd wlen kill clmp wo7 vdd vss rrs_wldrv
-xo8 0 vdd wlen kill clmp wo8 vdd vss rrs_wldrv
-xo9 0 vdd wlen kill clmp wo9 vdd vss rrs_wldrv
-xo10 0 vdd wlen kill clmp wo10 vdd vss rrs_wldrv
-xo11 0 vdd wlen kill clmp wo11 vdd vss rrs_wldrv
-xo12 0 vdd wlen kill clmp wo12 vdd vss rrs_wldrv
-xo13 0 vdd wlen kill clmp wo13 vdd vss rrs_wldrv
-xo14 0 vdd wlen kill clmp wo14 vdd vss rrs_wldrv
-xo15 vdd vdd wlen kill clmp wo15 vdd vss rrs_wldrv
+* the replica row's group and driver, the selected group (3, row 15) and the other three groups'
+* WLEN and ENDN loads
+xwgr vdd wlen kill gbr vgr vdd vss rrs_wlgrp
+xwlr 0 vgr gbr clmp rwl vdd vss rrs_wldrv
+xwg3 vdd wlen kill gb3 vg3 vdd vss rrs_wlgrp
+xwl15 0 vg3 gb3 clmp wo15 vdd vss rrs_wldrv
 cwo15 wo15 0 250f
+xwg0 0 wlen kill gb0 vg0 vdd vss rrs_wlgrp
+xwg1 0 wlen kill gb1 vg1 vdd vss rrs_wlgrp
+xwg2 0 wlen kill gb2 vg2 vdd vss rrs_wlgrp
 xrep rbln rblf rwl pchb ms msb vgnd vdd vss rrs_replica
 * fan-out loads of the lines whose blocks are left out, with the macro's wire estimates
 cg gclk 0 10f
