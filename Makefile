@@ -16,9 +16,9 @@ C ?= tt
 GENERATED = cells/rrs_array.sp cells/rrs_rcol.sp cells/rrs_replica.sp cells/rrs_macro.sp \
             benches/rw.sp benches/retention.sp benches/startup.sp benches/margin.sp \
             benches/converge.sp benches/converge_ref.sp benches/walk.sp benches/race.sp \
-            benches/read_wave.sp
+            benches/read_wave.sp benches/cycle.sp
 
-.PHONY: all build test signoff sim clean r8 r10 race walk converge crossings layout extract layout-png \
+.PHONY: all build test signoff sim clean r8 r10 race cycle walk converge crossings layout extract layout-png \
         datasheet-runs plots bist-rtl bist-flow bist-checkerboard bist-miscompare
 
 all: build test
@@ -89,6 +89,15 @@ race:
 	  signoff sim tools/race.toml race --corner $$c --out build/race/$$c > build/race/$$c.log 2>&1 & \
 	done; wait
 	cat build/race/tt.log build/race/ss.log build/race/fast_n_slow_p.log
+
+# Review R5: read after inverse write at a shrinking cycle (tools/cycle.toml), at tt, ss and
+# fast_n_slow_p side by side (three macro runs, about 2.8 GB each).
+cycle:
+	mkdir -p build/cycle
+	for c in tt ss fast_n_slow_p; do \
+	  signoff sim tools/cycle.toml cycle --corner $$c --out build/cycle/$$c > build/cycle/$$c.log 2>&1 & \
+	done; wait
+	cat build/cycle/tt.log build/cycle/ss.log build/cycle/fast_n_slow_p.log
 
 # Walking one and its inverse through the whole macro, at tt (tools/walk.toml).
 walk:

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Write the macro benches: benches/rw.sp, retention.sp, startup.sp, margin.sp, converge.sp,
-and the decks of make targets (walk.sp, race.sp, read_wave.sp).
+and the decks of make targets (walk.sp, race.sp, read_wave.sp, cycle.sp).
 
 Each is a plain ngspice deck: the macro (.include of the levels), every pin driven from a PWL
 source through 1 kOhm with 100 ps edges, Q loaded with 20 fF, and a .control block that runs one
@@ -797,6 +797,190 @@ def bench_race():
     return "\n".join(lines + c) + "\n", checks
 
 
+CYCLE_T = (15.0, 12.0, 10.0, 9.0, 8.0, 7.0, 6.5, 6.0, 5.0)   # ns, the pairs' cycles, shrinking
+CYCLE_D = 0x5555
+# X holds D and Y its inverse for the whole bench; W is written with D and ~D in turn. One word
+# on each of three predecode line pairs (PA0/PB0, PA1/PB1, PA3/PB3).
+CYCLE_X, CYCLE_Y, CYCLE_W = 0, 15, 5
+
+
+def bench_cycle():
+    """cycle: read after inverse write at a shrinking cycle (review R5).
+    A write leaves one bitline of every column near 0 V; a read of a word holding the written
+    word's inverse right after it reads the written word wherever precharge has not restored that
+    bitline. X holds D, Y ~D; word W holds the inverse of what each pair writes into it. Pair k
+    (cycle T, shrinking): a write of P into W (P = D, ~D, D, ...: W's cells flip every time), then
+    T later a read of the word holding ~P (Y, X, Y, ...), whose previous read left Q at P. The two
+    CLK edges are T apart and CLK is high for T/2 after each; inputs change at CLK's falling edge.
+    Pairs are 15 ns apart, and so are the three writes and the read of X before them and the
+    read-back of X, Y and W after them.
+    Whether an edge was taken is read from GCLK, the clock gate's output, during CLK's high time.
+    A taken read must return its word, a refused one must leave Q as it was; a mix is counted as
+    wrong bits, and so are W's sixteen cells (read at the pair's end) against the last taken write.
+    An edge 15 ns after the last one that is refused counts as 16 wrong bits. t_cycle_min is the
+    shortest T (ns) down to which every pair ran both accesses and read right (1000: none did)."""
+    D, ND = CYCLE_D, CYCLE_D ^ 0xFFFF
+    X, Y, W = CYCLE_X, CYCLE_Y, CYCLE_W
+    T0 = 15.0
+    edges = []   # (t_ns, high_ns, levels)
+
+    def lv(kind, addr, word=None):
+        d = {"CE": 1, "WE": 1 if kind == "w" else 0}
+        d.update({f"A{i}": (addr >> i) & 1 for i in range(4)})
+        if word is not None:
+            d.update({f"D{i}": (word >> i) & 1 for i in range(N)})
+        return d
+
+    t = START_NS
+    must = []       # edges that come 15 ns after the last: must be taken
+    reads = []      # (edge ns, word) of 15 ns reads with a fixed word
+    for a, w in ((X, D), (Y, ND), (W, ND)):
+        edges.append((t, T0 / 2, lv("w", a, w)))
+        must.append((t, T0 / 2))
+        t += T0
+    edges.append((t, T0 / 2, lv("r", X)))
+    must.append((t, T0 / 2))
+    reads.append((t, D))
+    pairs = []      # (T, write edge, read edge, P, read word)
+    for k, T in enumerate(CYCLE_T):
+        p = D if k % 2 == 0 else ND
+        ra = Y if k % 2 == 0 else X
+        t += T0
+        edges.append((t, T / 2, lv("w", W, p)))
+        must.append((t, T / 2))
+        edges.append((t + T, T / 2, lv("r", ra)))
+        pairs.append((T, t, t + T, p, p ^ 0xFFFF))
+        t += T
+    for a, w in ((X, D), (Y, ND)):
+        t += T0
+        edges.append((t, T0 / 2, lv("r", a)))
+        must.append((t, T0 / 2))
+        reads.append((t, w))
+    t += T0
+    edges.append((t, T0 / 2, lv("r", W)))
+    must.append((t, T0 / 2))
+    t_wback = t
+    t_end = t + T0
+
+    # inputs change at the previous edge's CLK fall (the first half a cycle before its edge)
+    state = {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0}
+    extra = {p: [] for p in INPUTS}
+    clk_ev = []
+    t_fall = START_NS - T0 / 2
+    for te, hi, levels in edges:
+        for p, v in levels.items():
+            if state.get(p, 0) != v:
+                extra[p].append((t_fall, v))
+                state[p] = v
+        clk_ev += [(te, 1), (te + hi, 0)]
+        t_fall = te + hi
+    extra["CE"].append((t_fall, 0))
+    seq = Seq(period_ns=T0, t0_ns=START_NS)
+
+    lines = [HEADER.format(title="cycle: read after inverse write at a shrinking cycle (review R5), every word read back")]
+    lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0}, clk_extra=clk_ev, extra=extra)
+    lines += dut_lines()
+    save = ["v(clk)", "v(rdy)", "v(vdd)", "v(xm.gclk)"] + [f"v(q{i})" for i in range(N)]
+    save += [f"v(xm.wl{r})" for r in range(N)]
+    # W's cells: the extraction's flat netlist names a cell's node xr<row>c<col>_q
+    save += [f"v(xm.xarr.xr{W}c{c}_q)" for c in range(N)]
+    c = control_common(t_end, save)
+    sample = T0 - 0.3   # Q and W's cells are read 0.3 ns before the next edge
+
+    def bits_wrong(var, word_expr, node):
+        """lines adding to `var` the bits of `node` (with $b) that differ from word_expr; a
+        measure that fails leaves -1, counted wrong"""
+        return [
+            f"  let {var} = 0",
+            f"  foreach b {BITS}",
+            f"    let bit = floor(({word_expr})/2^$b) - 2*floor(({word_expr})/2^($b+1))",
+            "    let bv = -1",
+            f"    meas tran bv find {node} at=$&ts",
+            f"    let {var} = {var} + 1 - ((bv gt vh) eq bit) + (bv lt -0.5)",
+            "  end",
+        ]
+
+    taken = [
+        "  let g = -1",
+        "  meas tran g max v(xm.gclk) from=$&t0 to=$&t1",
+        "  let runts = runts + (g gt 0.4*vh)*(g lt 1.6*vh)",
+    ]
+    c += [
+        "let runts = 0",
+        "* edges 15 ns after the last: each refused one counts 16 wrong bits",
+        vec("mu_t", [m[0] * 1e-9 for m in must]),
+        vec("mu_h", [m[1] * 1e-9 for m in must]),
+        "let k = 0",
+        "while k < length(mu_t)",
+        "  let t0 = mu_t[k]",
+        "  let t1 = mu_t[k] + mu_h[k]",
+    ] + taken + [
+        "  let err = err + 16*(1 - (g gt vh))",
+        "  let k = k + 1",
+        "end",
+        "* 15 ns reads of X and Y",
+        vec("rd_t", [r[0] * 1e-9 for r in reads]),
+        vec("rd_w", [r[1] for r in reads]),
+        "let k = 0",
+        "while k < length(rd_t)",
+        f"  let ts = rd_t[k] + {sample:.3f}e-9",
+        "  let w = rd_w[k]",
+    ] + bits_wrong("m", "w", "v(q$b)") + [
+        "  let err = err + m",
+        "  let k = k + 1",
+        "end",
+        "* the pairs: taken or refused by GCLK; Q and W's cells against what the taken edges make",
+        vec("pr_T", [p[0] for p in pairs]),
+        vec("pr_tw", [p[1] * 1e-9 for p in pairs]),
+        vec("pr_tr", [p[2] * 1e-9 for p in pairs]),
+        vec("pr_p", [p[3] for p in pairs]),
+        vec("pr_r", [p[4] for p in pairs]),
+        f"let qprev = {D}",
+        f"let wexp = {ND}",
+        "let run = 1",
+        "let tmin = 1000",
+        "let k = 0",
+        "while k < length(pr_T)",
+        "  let hi = pr_T[k]*0.5e-9",
+        "  let t0 = pr_tw[k]",
+        "  let t1 = t0 + hi",
+    ] + taken + [
+        "  let accw = g gt vh",
+        "  let t0 = pr_tr[k]",
+        "  let t1 = t0 + hi",
+    ] + taken + [
+        "  let accr = g gt vh",
+        "  let rdyv = -1",
+        "  meas tran rdyv find v(rdy) at=$&t0",
+        "  let qexp = accr*pr_r[k] + (1 - accr)*qprev",
+        "  let wexp = accw*pr_p[k] + (1 - accw)*wexp",
+        f"  let ts = t0 + {sample:.3f}e-9",
+    ] + bits_wrong("m", "qexp", "v(q$b)") + bits_wrong("mw", "wexp", f"v(xm.xarr.xr{W}c{{$b}}_q)") + [
+        "  let err = err + m + mw",
+        "  let qprev = qexp",
+        "  let run = run*accw*accr*(m eq 0)*(mw eq 0)",
+        "  let tmin = run*pr_T[k] + (1 - run)*tmin",
+        "  let tn = pr_T[k]",
+        '  echo "cycle $&tn ns: write taken $&accw, read taken $&accr, RDY $&rdyv V at the read edge, wrong bits on Q $&m, in word W $&mw"',
+        "  let k = k + 1",
+        "end",
+        "* W read back against the last taken write",
+        f"let ts = {(t_wback + sample) * 1e-9:.12g}",
+    ] + [l[2:] for l in bits_wrong("m", "wexp", "v(q$b)")] + [
+        "let err = err + m",
+        "let nwl = 0",
+        "let nwl = " + " + ".join(f"(v(xm.wl{r}) gt vh)" for r in range(N)),
+        "let wl_most = vecmax(nwl)",
+        'echo "errors = $&err"',
+        'echo "wordlines_high_at_once = $&wl_most"',
+        'echo "t_cycle_min = $&tmin"',
+        'echo "gclk_runts = $&runts"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines + c) + "\n"
+
+
 def main():
     out = {
         "rw": bench_rw(),
@@ -808,6 +992,7 @@ def main():
         "walk": bench_walk(),
         "race": bench_race()[0],
         "read_wave": bench_read_wave(),
+        "cycle": bench_cycle(),
     }
     for name, text in out.items():
         pathlib.Path(f"benches/{name}.sp").write_text(text)
