@@ -804,6 +804,55 @@ CYCLE_D = 0x5555
 CYCLE_X, CYCLE_Y, CYCLE_W = 0, 15, 5
 
 
+def cycle_schedule():
+    """The cycle bench's CLK edges: (t ns, CLK high ns, input levels, (kind, addr, word)); the
+    edges that must be taken (t, high), the 15 ns reads of X and Y (t, word), the pairs
+    (T, write edge, read edge, P, read word), the read-back of W and the end (ns)."""
+    D, ND = CYCLE_D, CYCLE_D ^ 0xFFFF
+    X, Y, W = CYCLE_X, CYCLE_Y, CYCLE_W
+    T0 = 15.0
+    edges = []
+
+    def lv(kind, addr, word=None):
+        d = {"CE": 1, "WE": 1 if kind == "w" else 0}
+        d.update({f"A{i}": (addr >> i) & 1 for i in range(4)})
+        if word is not None:
+            d.update({f"D{i}": (word >> i) & 1 for i in range(N)})
+        return d
+
+    t = START_NS
+    must = []       # edges that come 15 ns after the last: must be taken
+    reads = []      # (edge ns, word) of 15 ns reads with a fixed word
+    for a, w in ((X, D), (Y, ND), (W, ND)):
+        edges.append((t, T0 / 2, lv("w", a, w), ("w", a, w)))
+        must.append((t, T0 / 2))
+        t += T0
+    edges.append((t, T0 / 2, lv("r", X), ("r", X, D)))
+    must.append((t, T0 / 2))
+    reads.append((t, D))
+    pairs = []      # (T, write edge, read edge, P, read word)
+    for k, T in enumerate(CYCLE_T):
+        p = D if k % 2 == 0 else ND
+        ra = Y if k % 2 == 0 else X
+        t += T0
+        edges.append((t, T / 2, lv("w", W, p), ("w", W, p)))
+        must.append((t, T / 2))
+        edges.append((t + T, T / 2, lv("r", ra), ("r", ra, p ^ 0xFFFF)))
+        pairs.append((T, t, t + T, p, p ^ 0xFFFF))
+        t += T
+    for a, w in ((X, D), (Y, ND)):
+        t += T0
+        edges.append((t, T0 / 2, lv("r", a), ("r", a, w)))
+        must.append((t, T0 / 2))
+        reads.append((t, w))
+    t += T0
+    edges.append((t, T0 / 2, lv("r", W), ("r", W, None)))
+    must.append((t, T0 / 2))
+    t_wback = t
+    t_end = t + T0
+    return edges, must, reads, pairs, t_wback, t_end
+
+
 def bench_cycle():
     """cycle: read after inverse write at a shrinking cycle (review R5).
     A write leaves one bitline of every column near 0 V; a read of a word holding the written
@@ -820,54 +869,16 @@ def bench_cycle():
     An edge 15 ns after the last one that is refused counts as 16 wrong bits. t_cycle_min is the
     shortest T (ns) down to which every pair ran both accesses and read right (1000: none did)."""
     D, ND = CYCLE_D, CYCLE_D ^ 0xFFFF
-    X, Y, W = CYCLE_X, CYCLE_Y, CYCLE_W
+    W = CYCLE_W
     T0 = 15.0
-    edges = []   # (t_ns, high_ns, levels)
-
-    def lv(kind, addr, word=None):
-        d = {"CE": 1, "WE": 1 if kind == "w" else 0}
-        d.update({f"A{i}": (addr >> i) & 1 for i in range(4)})
-        if word is not None:
-            d.update({f"D{i}": (word >> i) & 1 for i in range(N)})
-        return d
-
-    t = START_NS
-    must = []       # edges that come 15 ns after the last: must be taken
-    reads = []      # (edge ns, word) of 15 ns reads with a fixed word
-    for a, w in ((X, D), (Y, ND), (W, ND)):
-        edges.append((t, T0 / 2, lv("w", a, w)))
-        must.append((t, T0 / 2))
-        t += T0
-    edges.append((t, T0 / 2, lv("r", X)))
-    must.append((t, T0 / 2))
-    reads.append((t, D))
-    pairs = []      # (T, write edge, read edge, P, read word)
-    for k, T in enumerate(CYCLE_T):
-        p = D if k % 2 == 0 else ND
-        ra = Y if k % 2 == 0 else X
-        t += T0
-        edges.append((t, T / 2, lv("w", W, p)))
-        must.append((t, T / 2))
-        edges.append((t + T, T / 2, lv("r", ra)))
-        pairs.append((T, t, t + T, p, p ^ 0xFFFF))
-        t += T
-    for a, w in ((X, D), (Y, ND)):
-        t += T0
-        edges.append((t, T0 / 2, lv("r", a)))
-        must.append((t, T0 / 2))
-        reads.append((t, w))
-    t += T0
-    edges.append((t, T0 / 2, lv("r", W)))
-    must.append((t, T0 / 2))
-    t_wback = t
-    t_end = t + T0
+    edges, must, reads, pairs, t_wback, t_end = cycle_schedule()
 
     # inputs change at the previous edge's CLK fall (the first half a cycle before its edge)
     state = {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0}
     extra = {p: [] for p in INPUTS}
     clk_ev = []
     t_fall = START_NS - T0 / 2
-    for te, hi, levels in edges:
+    for te, hi, levels, op in edges:
         for p, v in levels.items():
             if state.get(p, 0) != v:
                 extra[p].append((t_fall, v))
