@@ -49,8 +49,10 @@ Design notes are in design-notes.md beside this file.
      - a second CLK edge or a runt during an access corrupts it
      - high
      - the flops and the sequencer clocked through a latch gate enabled by RDY
-     - ``make race`` (as R4); read after an inverse write at a shrinking cycle is not built
-       (listed: finding.R5_cycle)
+     - ``make race`` (as R4); ``make cycle`` (rows cycle_errors, cycle_one_wordline in
+       tools/cycle.toml), read after an inverse write at cycles of 15 down to 5 ns, array
+       extracted: no wrong bit and one wordline at a time at tt, ss and fast_n_slow_p; both
+       accesses ran down to 6.5, 10 and 8 ns, every shorter read edge refused whole
    * - R6
      - MARGIN changing mid-access; the cut far segment never precharged
      - medium

@@ -68,6 +68,7 @@ TEST low raise the control's current by 0.11 nA).
 |---|---|---|---|
 | CLK to Q, slowest bit of a toggling read | 3.62 ns | 5.58 ns (limit 8) | rw, extracted |
 | cycle the benches run | 15 ns | 15 ns | rw |
+| shortest cycle, read after inverse write | 6.5 ns (6 ns refused) | 10 ns (9 ns refused) | cycle, extracted |
 | bitline split at sense-enable | 264-277 mV | 276-290 mV (limits 80-400) | rw, extracted |
 | written nodes cross before the wordline falls | 0.68 ns | 1.43 ns (limit 0.1) | rw, extracted |
 
@@ -75,6 +76,14 @@ Inputs are sampled at the accepted CLK rise. The benches change every input at t
 edge, 7.5 ns before the capture and 7.5 ns after the previous one; setup and hold times are not
 characterised beyond that. A user waits for RDY before the next edge: in the read waveform below
 (read_wave, tt, extracted) RDY is low from 1.0 ns to 6.3 ns after the edge.
+
+The cycle bench (`make cycle`, extracted) writes a word and, T later, reads a word holding its
+inverse, for T from 15 down to 5 ns (CLK high for T/2, inputs changed at its fall): no bit is read wrong and no two wordlines are high at once
+at tt, ss and fast_n_slow_p. Both accesses ran down to 6.5 ns at tt, 10 ns at ss and 8 ns at
+fast_n_slow_p, and every shorter read edge was refused whole (no clock pulse inside, Q kept).
+The bench's cycles are 15, 12, 10, 9, 8, 7, 6.5, 6 and 5 ns, so the edge lies between each
+figure and the next shorter cycle. At fast_n_slow_p the 8 ns edge came with RDY at 0.78 V, half
+way up, and was taken and read right: one sample of that window, not a margin.
 
 ![a read at tt](ds_read.png)
 
