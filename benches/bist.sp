@@ -9,18 +9,18 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * the tester's clock, 8.5 ns: the self-test launches an operation at every falling edge and
-* samples Q and RDY at the rising edge, where RDY must be high; RDY rises about 6 ns after CLK at
-* tt. High 7 ns, low 1.5 ns (the macro's setup). The first rise at 10 ns: the self-test's reset
+* samples Q and RDY at the rising edge, 1 ns before the macro's own, where RDY must be high; RDY
+* rises about 6 ns after the macro's edge at tt. High 7 ns, low 1.5 ns (the macro's setup). The first rise at 10 ns: the self-test's reset
 * and start take four cycles with TCE low, which overlap the macro's settling from its operating
 * point, and its last read's Q is sampled at one more rise. Edge list bist_clock.txt, written
 * in .control: 175 cycles, 165 needed and 10 spare.
 aclk [tclk] clksrc
 .model clksrc d_source input_file="bist_clock.txt"
-* the clock reaches the macro's pin 100 ps after the self-test's flops see it, as their outputs
-* do (clock to output 100 ps): CLK's falling edge and the test inputs' edges coincide, so
-* the solver meets one pair of breakpoints a cycle there, not two
+* the clock reaches the macro's pin 1 ns after the self-test's flops see it, as their outputs
+* do (clock to output 1 ns, the d_cosim delay below): CLK's falling edge and the test inputs'
+* edges coincide, so the solver meets one pair of breakpoints a cycle there, not two
 abuf tclk mclk clktree
-.model clktree d_buffer rise_delay=100p fall_delay=100p
+.model clktree d_buffer rise_delay=1n fall_delay=1n
 aclkd [mclk] [sclk] brg_out
 rclk sclk clk 1k
 
@@ -92,7 +92,12 @@ abin [srst sstart schk rdy q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 abist [tclk d_rst_n d_start d_chk d_rdy d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9
 + d_q10 d_q11 d_q12 d_q13 d_q14 d_q15]
 + [d_tce d_twe d_ta0 d_ta1 d_ta2 d_ta3 d_td0 d_td1 d_margin d_done d_pass d_fail] bist
-.model bist d_cosim simulation="ivlng" sim_args=["rrs_bist.vvp"] delay=100p
+* delay 1 ns, above the 500 ps largest step: d_cosim then sends every output change the
+* simulation makes within an accepted step straight out, 1 ns after it. With a delay shorter
+* than a step it cuts the step back to the change instead, and when the solver then rejects
+* the shortened step too, Icarus is asked to go back in time, which it cannot ("time reversal"
+* at 1,088 ns in a checkerboard run with delay 100p, design note 88)
+.model bist d_cosim simulation="ivlng" sim_args=["rrs_bist.vvp"] delay=1n
 
 * out of the self-test at its domain's level with the macro's own 100 ps edges, each through
 * 1 kOhm into the macro (MARGIN too: the self-test holds it high while it runs)

@@ -171,9 +171,11 @@ xrda WLEN RDE RDAB VDD VSS c_nand2
 xta RBL TRIPA VDD VSS c_inv wn=0.42 wp=1 lenn=0.15
 * ENDN = NOR(TRIPR, STOP): reads end at the trip, writes at STOP (R2). It drives five rrs_wlgrp
 * ENDN inputs and their wire (about 0.4 pF), one gate after the detector; its fall ends the
-* wordline and marks the trip for the split's tracked part. Its rise comes between accesses
-* and is not timed (small series PMOS)
-xkl2 TRIPR STOP ENDN VDD VSS c_nor2 wn=16 wp=3
+* wordline and marks the trip for the split's tracked part. Its rise must be done by the time
+* RDY rises, or an edge taken at RDY starts the next wordline through a half-high ENDN: with
+* 3 um series PMOS it reached 94 % of VDD 1.6 ns after RDY at tt and 2.3 ns after at ss; with
+* 10 um, as RDY rises at tt and before it at ss (benches/dev/hold_edge.sp, writes)
+xkl2 TRIPR STOP ENDN VDD VSS c_nor2 wn=16 wp=10
 * WLEN = GO and CE and BUSY: starts the selected group's wordline; it drives five rrs_wlgrp
 * WLEN inputs and its wire (about 75 fF)
 xwl GOB WLEN VDD VSS c_inv wn=2 wp=4
@@ -193,7 +195,9 @@ xeo WEQ MINWDB ENDOK VDD VSS c_nand2
 xss TRIPA ENDOK SETSB VDD VSS c_nand2
 * STOP latch: set by SETSB, cleared once GO is low (so it outlives BUSY and the wordline cannot
 * rise again while the lines are being restored)
-xsl1 SETSB STOPN STOP VDD VSS c_nand2
+* STOP drives the 16 um ENDN pull-down and its 10 um series PMOS, and SAE's and DONE's gates
+* (about 40 fF): 2/2.5 um, so a write ends 0.2 ns sooner than at the minimum gate
+xsl1 SETSB STOPN STOP VDD VSS c_nand2 wn=2 wp=2.5
 xsl2 STOP GO STOPN VDD VSS c_nand2
 
 * write enable

@@ -13,7 +13,6 @@ import importlib.util
 import math
 import pathlib
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -23,7 +22,6 @@ _spec = importlib.util.spec_from_file_location("gen_benches", ROOT / "tools" / "
 gb = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(gb)
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 
 N = gb.N
 VDD = 1.8

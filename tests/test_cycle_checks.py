@@ -11,7 +11,6 @@ Run from the project root: python3 -m pytest tests/test_cycle_checks.py
 import importlib.util
 import pathlib
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -21,7 +20,6 @@ _spec = importlib.util.spec_from_file_location("gen_benches", ROOT / "tools" / "
 gb = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(gb)
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 
 N = gb.N
 VDD = 1.8

@@ -143,7 +143,6 @@ def test_offset_sigma_known_answer():
         rm.sa_offset_sigma([1.0], [])
 
 
-@pytest.mark.skipif(not KIT.is_dir(), reason="the kit's models are not installed here")
 def test_kit_mismatch_read_from_the_kit():
     kit = rm.kit_mismatch(KIT)
     # the kit's nfet_01v8: 3.356 mV um with its small-device factor; pfet_01v8: 5.856 mV um

@@ -543,3 +543,30 @@ ramp test of the detector alone (build only).
     while it is idle; the races are edges that a user of the macro is told not to make, which
     the RET arbiter and the RDY clock gate were meant to absorb. Open (signoff/pending,
     race.make_target); the next step is that copy's run, one race at a time.
+86. **The race bench's wrong word was a data hold of 0.72 ns, and its two wordlines a clock gate
+    that shut late** (reviews R4, R5). A copy of race.sp that wrote the clock gate, BUSY, RDY,
+    GCLK, DCLK, the flops' outputs and the wordlines out (tt, array extracted, commit 39b94bc's
+    netlists) read every race read as the new word or the old one, never a mix; the 16 wrong
+    bits were word 4, the write with a second CLK edge 1 ns after its own (CLK high 0.5 ns) and
+    A and D moved to another word 0.3 ns after the edge. GCLK rose 0.19 ns after CLK and the
+    address flops took word 4, but DCLK, which waited for its write latch through a delay stage,
+    rose 0.72 ns after CLK and only to 1.25 V, after D had moved: word 4 was written with the
+    moved data. The second edge was refused at tt by a few tens of picoseconds: the gate's latch
+    took RDY, which falls about 0.9 ns after an accepted edge. The block deck
+    benches/dev/hold_edge.sp (the control and the 23 flops with their loads) shows, with that
+    control, GCLK pulsing again at the 1 ns second edge at ss and fast_n_slow_p (1.56 and
+    1.59 V), which is the two wordlines of those corners, and D taken wrong when moved 0.15,
+    0.3 or 0.45 ns after the edge. Fix in rrs_ctrl: the gate's latch takes GEN = RDY and not
+    BUSY (a NOR of RDYNB and BUSY), so it shuts four gates after an accepted edge; DCLK = GCLK and
+    WEL in one NAND and a 8/24 um driver, 0.36, 0.54 and 0.47 ns after CLK at tt, ss and
+    fast_n_slow_p. hold_edge then takes every flop right and refuses every second edge and
+    runt at the three corners (GCLK under 15 mV there); D moved 0.15 ns after the edge is still
+    taken as the moved value, so D's hold lies between 0.15 and 0.3 ns, and the address's is
+    under 0.15 ns. benches/dev/clkgate.sp (WE moved 400 to 60 ps before the edge) gives no
+    DCLK runt and no wrong data flop with the new gate at tt and ss.
+87. **ENDN's slow rise** (note 84) is mended: its NOR's series PMOS are 10 um (from 3) and the
+    STOP latch's NAND 2/2.5 um (from minimum), as STOP now drives the wider PMOS. In
+    hold_edge (writes), ENDN reaches 94 % of VDD 5.5 ns after CLK at tt, as RDY rises (7.4 ns
+    with the former sizes, 1.6 ns after RDY), and 8.3 ns after CLK at ss, before RDY (11.2 ns
+    with the former sizes); RDY itself rises 0.3 ns sooner at tt and 0.5 ns at ss, and a
+    write's ENDN falls 0.2 ns sooner (2.3 ns after CLK at tt).
