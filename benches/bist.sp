@@ -10,10 +10,10 @@ vss vss 0 0
 
 * the tester's clock, 8.5 ns: the self-test launches an operation at every falling edge and
 * samples Q and RDY at the rising edge, 1 ns before the macro's own, where RDY must be high; RDY
-* rises about 6 ns after the macro's edge at tt. High 7 ns, low 1.5 ns (the macro's setup). The first rise at 10 ns: the self-test's reset
-* and start take four cycles with TCE low, which overlap the macro's settling from its operating
-* point, and its last read's Q is sampled at one more rise. Edge list bist_clock.txt, written
-* in .control: 175 cycles, 165 needed and 10 spare.
+* rises about 6 ns after the macro's edge at tt. High 7 ns, low 1.5 ns (the macro's setup). The
+* first rise at 10 ns: the self-test's reset and start take four cycles with TCE low, which
+* overlap the macro's settling from its operating point, and its last read's Q is sampled at one
+* more rise. Edge list bist_clock.txt, written in .control: 175 cycles, 165 needed and 10 spare.
 aclk [tclk] clksrc
 .model clksrc d_source input_file="bist_clock.txt"
 * the clock reaches the macro's pin 1 ns after the self-test's flops see it, as their outputs

@@ -570,3 +570,18 @@ ramp test of the detector alone (build only).
     with the former sizes, 1.6 ns after RDY), and 8.3 ns after CLK at ss, before RDY (11.2 ns
     with the former sizes); RDY itself rises 0.3 ns sooner at tt and 0.5 ns at ss, and a
     write's ENDN falls 0.2 ns sooner (2.3 ns after CLK at tt).
+88. **The checkerboard co-simulation stopped on a time reversal in Icarus** (make
+    bist-checkerboard, tt, array extracted, commit 39b94bc's netlists, d_cosim delay 100 ps):
+    the self-test ran all 160 operations and ended with DONE and PASS, but at 1,088 ns, a
+    falling edge of the tester's clock, ngspice printed "XSPICE time is behind vtime" (XSPICE
+    1.08798 us, Icarus 1.088 us) and Icarus's "time reversal", so the run has no value. d_cosim
+    cannot take a step back in the HDL simulator: when the simulation changes an output more
+    than its delay before the accepted time point, d_cosim cuts the step back to just after the
+    change (ngspice's src/xspice/icm/digital/d_cosim/cfunc.mod, advance()), and if the solver
+    then rejects that shortened step as well and retries a smaller one, the next accepted time
+    is behind the HDL's. Fix: delay 1 ns, longer than the deck's 500 ps largest step, so every
+    change is sent out directly 1 ns later and no step is cut back; the macro's CLK pin follows
+    the tester's clock by the same 1 ns, so the test inputs still have the 1.5 ns low phase as
+    setup, and the self-test samples RDY 1 ns before the macro's edge (RDY is high about 6 ns
+    after it at tt). The solid run of the last CI (delay 100 ps) did not meet a rejected cut
+    step; nothing in the deck made that certain.
