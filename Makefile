@@ -16,9 +16,9 @@ C ?= tt
 GENERATED = cells/rrs_array.sp cells/rrs_rcol.sp cells/rrs_replica.sp cells/rrs_macro.sp \
             benches/rw.sp benches/retention.sp benches/startup.sp benches/margin.sp \
             benches/converge.sp benches/converge_ref.sp benches/walk.sp benches/race.sp \
-            benches/read_wave.sp benches/cycle.sp
+            benches/read_wave.sp benches/cycle.sp benches/retention_inv.sp
 
-.PHONY: all build test signoff sim clean r8 r10 race cycle walk converge crossings layout extract layout-png \
+.PHONY: all build test signoff sim clean r8 r10 race cycle retention-inverse walk converge crossings layout extract layout-png \
         datasheet-runs plots bist-rtl bist-flow bist-checkerboard bist-miscompare
 
 all: build test
@@ -98,6 +98,15 @@ cycle:
 	  signoff sim tools/cycle.toml cycle --corner $$c --out build/cycle/$$c > build/cycle/$$c.log 2>&1 & \
 	done; wait
 	cat build/cycle/tt.log build/cycle/ss.log build/cycle/fast_n_slow_p.log
+
+# Retention's inverse pass (tools/retention_inv.toml) at the retention row's five corners side by
+# side (five macro runs, about 2.8 GB each).
+retention-inverse:
+	mkdir -p build/retention_inv
+	for c in tt ss ff slow_n_fast_p fast_n_slow_p; do \
+	  signoff sim tools/retention_inv.toml retention_inv --corner $$c --out build/retention_inv/$$c > build/retention_inv/$$c.log 2>&1 & \
+	done; wait
+	cat build/retention_inv/*.log
 
 # Walking one and its inverse through the whole macro, at tt (tools/walk.toml).
 walk:

@@ -43,16 +43,21 @@ Design notes are in design-notes.md beside this file.
      - high
      - RET arbiter (RET taken only when idle), VGND-low detector holding RDY
      - ``make race`` at tt, ss and fast_n_slow_p (rows race, one_wordline in tools/race.toml),
-       converged, array extracted: 16, 40 and 16 wrong bits, at most 1, 2 and 2 wordlines high
-       at once; both rows unmet, cause not found yet (listed: race.make_target; design note 85)
+       converged, array extracted: 0 wrong bits and one wordline at a time at all three, once
+       the clock gate shut on BUSY and DCLK followed GCLK (design note 86; before: 16, 40 and
+       16 wrong bits, two wordlines at once at ss and fast_n_slow_p, note 85); out of CI for
+       time (listed: race.make_target)
    * - R5
      - a second CLK edge or a runt during an access corrupts it
      - high
-     - the flops and the sequencer clocked through a latch gate enabled by RDY
-     - ``make race`` (as R4); ``make cycle`` (rows cycle_errors, cycle_one_wordline in
-       tools/cycle.toml), read after an inverse write at cycles of 15 down to 5 ns, array
-       extracted: no wrong bit and one wordline at a time at tt, ss and fast_n_slow_p; both
-       accesses ran down to 6.5, 10 and 8 ns, every shorter read edge refused whole
+     - the flops and the sequencer clocked through a latch gate enabled by RDY and not BUSY,
+       so it shuts four gates after an accepted edge; DCLK two gates after GCLK (design note 86)
+     - ``make race`` (as R4); benches/dev/hold_edge.sp (schematic, tt, ss, fast_n_slow_p): second
+       edges at 1, 2 and 4 ns and a runt refused, no flop wrong with inputs moved 0.3 ns after
+       the edge; ``make cycle`` (rows cycle_errors, cycle_one_wordline in tools/cycle.toml),
+       read after an inverse write at cycles of 15 down to 5 ns, array extracted: no wrong bit
+       and one wordline at a time at tt, ss and fast_n_slow_p; both accesses ran down to 6, 9
+       and 8 ns, every shorter read edge refused whole
    * - R6
      - MARGIN changing mid-access; the cut far segment never precharged
      - medium

@@ -469,28 +469,28 @@ HOLD_TMAX = "100u"
 BRANCHES = ["arr", "rep", "col", "wl", "ctl"]
 
 
-def retention_seq(hold_ms=HOLD_MS):
+def retention_seq(hold_ms=HOLD_MS, inverse=False):
     seq = Seq(period_ns=15.0, t0_ns=START_NS)
     for a in range(N):
-        access(seq, "w", a, checkerboard(a, False))
+        access(seq, "w", a, checkerboard(a, inverse))
     k_idle = len(seq.cycles)
     seq.add(None, clk=False, length=hold_ms * 1e6, CE=0)
     k_ret = len(seq.cycles)
     seq.add(None, clk=False, length=hold_ms * 1e6, RET=1)
     seq.add(None, clk=False, length=60.0, RET=0)
     for a in range(N):
-        access(seq, "r", a, checkerboard(a, False))
+        access(seq, "r", a, checkerboard(a, inverse))
     seq.add(None, clk=False, CE=0)
     return seq, k_idle, k_ret
 
 
-def bench_retention(hold_ms=HOLD_MS):
+def bench_retention(hold_ms=HOLD_MS, inverse=False):
     """retention: checkerboard written, an idle hold with the footer on, then RET=1 with no clock
     edge until VGND has settled, then read back. The figures are averaged over the last fifth of
     each hold; each window ends before RET's next edge, so it holds no wake transient. The
-    inverse pass (every cell holding the other value through retention) is left out for time,
-    and is listed as open."""
-    seq, k_idle, k_ret = retention_seq(hold_ms)
+    inverse pass (every cell holding the other value through retention, inverse=True) is the
+    deck retention_inv.sp of make retention-inverse, out of CI for time."""
+    seq, k_idle, k_ret = retention_seq(hold_ms, inverse)
     # RET changes half a cycle before the start of the cycle that sets it
     t_ret0 = seq.clk_time(k_ret) - seq.T / 2
     t_ret1 = seq.clk_time(k_ret + 1) - seq.T / 2 - 1.0
@@ -498,7 +498,10 @@ def bench_retention(hold_ms=HOLD_MS):
     t_idle1 = seq.clk_time(k_idle + 1) - seq.T / 2 - 1.0
     fifth_r = 0.2 * (t_ret1 - t_ret0)
     fifth_i = 0.2 * (t_idle1 - t_idle0)
-    lines = [HEADER.format(title="retention: pattern written, footer engaged with no clock edge until VGND settles, standby current, read back")]
+    title = "retention: pattern written, footer engaged with no clock edge until VGND settles, standby current, read back"
+    if inverse:
+        title = title.replace("pattern written", "inverse checkerboard written")
+    lines = [HEADER.format(title=title)]
     lines.append("* leakage is measured: the simulator's junction conductance floor is set far below it (review R10)")
     lines.append(".option gmin=1e-15")
     lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0})
@@ -1008,6 +1011,7 @@ def main():
         "race": bench_race()[0],
         "read_wave": bench_read_wave(),
         "cycle": bench_cycle(),
+        "retention_inv": bench_retention(inverse=True),
     }
     for name, text in out.items():
         pathlib.Path(f"benches/{name}.sp").write_text(text)

@@ -68,22 +68,30 @@ TEST low raise the control's current by 0.11 nA).
 |---|---|---|---|
 | CLK to Q, slowest bit of a toggling read | 3.62 ns | 5.58 ns (limit 8) | rw, extracted |
 | cycle the benches run | 15 ns | 15 ns | rw |
-| shortest cycle, read after inverse write | 6.5 ns (6 ns refused) | 10 ns (9 ns refused) | cycle, extracted |
-| bitline split at sense-enable | 264-277 mV | 276-290 mV (limits 80-400) | rw, extracted |
-| written nodes cross before the wordline falls | 0.68 ns | 1.43 ns (limit 0.1) | rw, extracted |
+| shortest cycle, read after inverse write | 6 ns (5 ns refused) | 9 ns (8 ns refused) | cycle, extracted |
+| D held after the CLK rise | 0.3 ns taken right, 0.15 ns not | 0.3 ns taken right, 0.15 ns not | dev/hold_edge, schematic |
+| A, CE, WE held after the CLK rise | 0.15 ns taken right | 0.15 ns taken right | dev/hold_edge, schematic |
+| CLK high, shortest shown | 0.5 ns | 0.5 ns | dev/hold_edge, race |
 
-Inputs are sampled at the accepted CLK rise. The benches change every input at the falling
-edge, 7.5 ns before the capture and 7.5 ns after the previous one; setup and hold times are not
-characterised beyond that. A user waits for RDY before the next edge: in the read waveform below
-(read_wave, tt, extracted) RDY is low from 1.0 ns to 6.3 ns after the edge.
+Inputs are sampled at the accepted CLK rise; the macro's own benches change every input at the
+falling edge, 7.5 ns before the capture and 7.5 ns after the previous one. Hold: the control,
+the 23 flops and their loads (benches/dev/hold_edge.sp, schematic, tt, ss and fast_n_slow_p)
+take A and D right when they move 0.3 ns after the CLK rise and A when it moves 0.15 ns after;
+D moved 0.15 ns after the rise is taken as the moved value, so hold D for 0.3 ns. Setup is not
+characterised beyond the half cycle. An edge that comes while RDY is low, a second edge 1, 2 or
+4 ns into an access and a runt are dropped whole (hold_edge; the race bench, below). A user
+waits for RDY before the next edge: in the read waveform below (read_wave, tt, extracted) RDY
+is low from 1.1 ns to 6.0 ns after the edge, and ENDN, which ends the wordline, is back at
+94 % of VDD just before RDY rises; Q moves 3.35 ns after the edge.
 
 The cycle bench (`make cycle`, extracted) writes a word and, T later, reads a word holding its
-inverse, for T from 15 down to 5 ns (CLK high for T/2, inputs changed at its fall): no bit is read wrong and no two wordlines are high at once
-at tt, ss and fast_n_slow_p. Both accesses ran down to 6.5 ns at tt, 10 ns at ss and 8 ns at
-fast_n_slow_p, and every shorter read edge was refused whole (no clock pulse inside, Q kept).
-The bench's cycles are 15, 12, 10, 9, 8, 7, 6.5, 6 and 5 ns, so the edge lies between each
-figure and the next shorter cycle. At fast_n_slow_p the 8 ns edge came with RDY at 0.78 V, half
-way up, and was taken and read right: one sample of that window, not a margin.
+inverse, for T from 15 down to 5 ns (CLK high for T/2, inputs changed at its fall): no bit is
+read wrong and no two wordlines are high at once at tt, ss and fast_n_slow_p. Both accesses ran
+down to 6 ns at tt, 9 ns at ss and 8 ns at fast_n_slow_p, and every shorter read edge was
+refused whole (no clock pulse inside, Q kept). The bench's cycles are 15, 12, 10, 9, 8, 7, 6.5,
+6 and 5 ns, so the edge lies between each figure and the next shorter cycle. The last taken
+read edge came with RDY rising, at 1.55 V at tt and 1.16 V at ss, and read right: one sample
+of that window each, not a margin.
 
 ![a read at tt](ds_read.png)
 

@@ -563,13 +563,18 @@ ramp test of the detector alone (build only).
     runt at the three corners (GCLK under 15 mV there); D moved 0.15 ns after the edge is still
     taken as the moved value, so D's hold lies between 0.15 and 0.3 ns, and the address's is
     under 0.15 ns. benches/dev/clkgate.sp (WE moved 400 to 60 ps before the edge) gives no
-    DCLK runt and no wrong data flop with the new gate at tt and ss.
+    DCLK runt and no wrong data flop with the new gate at tt and ss. make race with the new
+    control (with note 87's ENDN sizes too; converged, array extracted): no wrong bit and one
+    wordline at a time at tt, ss and fast_n_slow_p (11,792, 11,921 and 11,090 time points;
+    28 minutes for the three side by side). Note 85's open item is closed by this.
 87. **ENDN's slow rise** (note 84) is mended: its NOR's series PMOS are 10 um (from 3) and the
     STOP latch's NAND 2/2.5 um (from minimum), as STOP now drives the wider PMOS. In
     hold_edge (writes), ENDN reaches 94 % of VDD 5.5 ns after CLK at tt, as RDY rises (7.4 ns
     with the former sizes, 1.6 ns after RDY), and 8.3 ns after CLK at ss, before RDY (11.2 ns
     with the former sizes); RDY itself rises 0.3 ns sooner at tt and 0.5 ns at ss, and a
-    write's ENDN falls 0.2 ns sooner (2.3 ns after CLK at tt).
+    write's ENDN falls 0.2 ns sooner (2.3 ns after CLK at tt). In a read (read_wave, tt, array
+    extracted) ENDN now rises from 105.1 to 106.0 ns and reaches 94 % of VDD 0.05 ns before RDY
+    rises (6.0 ns after the edge); the access is 3.35 ns and the split 272-284 mV.
 88. **The checkerboard co-simulation stopped on a time reversal in Icarus** (make
     bist-checkerboard, tt, array extracted, commit 39b94bc's netlists, d_cosim delay 100 ps):
     the self-test ran all 160 operations and ended with DONE and PASS, but at 1,088 ns, a
