@@ -81,32 +81,27 @@ r10:
 r8:
 	signoff sim signoff/rrs.toml hsnm --corner ff --at vdd=1.62 --out build/r8 | tee build/r8.log
 
-# Reviews R4 and R5: RET and CLK edges racing accesses (tools/race.toml), at tt, ss and
-# fast_n_slow_p side by side.
+# One bench of a project toml at several corners side by side (a macro run holds about 2.8 GB),
+# then their logs: $(call corners,TOML,BENCH,FOLDER,CORNERS)
+define corners
+	mkdir -p $(3)
+	for c in $(4); do \
+	  signoff sim $(1) $(2) --corner $$c --out $(3)/$$c > $(3)/$$c.log 2>&1 & \
+	done; wait
+	cat $(foreach c,$(4),$(3)/$(c).log)
+endef
+
+# Reviews R4 and R5: RET and CLK edges racing accesses (tools/race.toml).
 race:
-	mkdir -p build/race
-	for c in tt ss fast_n_slow_p; do \
-	  signoff sim tools/race.toml race --corner $$c --out build/race/$$c > build/race/$$c.log 2>&1 & \
-	done; wait
-	cat build/race/tt.log build/race/ss.log build/race/fast_n_slow_p.log
+	$(call corners,tools/race.toml,race,build/race,tt ss fast_n_slow_p)
 
-# Review R5: read after inverse write at a shrinking cycle (tools/cycle.toml), at tt, ss and
-# fast_n_slow_p side by side (three macro runs, about 2.8 GB each).
+# Review R5: read after inverse write at a shrinking cycle (tools/cycle.toml).
 cycle:
-	mkdir -p build/cycle
-	for c in tt ss fast_n_slow_p; do \
-	  signoff sim tools/cycle.toml cycle --corner $$c --out build/cycle/$$c > build/cycle/$$c.log 2>&1 & \
-	done; wait
-	cat build/cycle/tt.log build/cycle/ss.log build/cycle/fast_n_slow_p.log
+	$(call corners,tools/cycle.toml,cycle,build/cycle,tt ss fast_n_slow_p)
 
-# Retention's inverse pass (tools/retention_inv.toml) at the retention row's five corners side by
-# side (five macro runs, about 2.8 GB each).
+# Retention's inverse pass (tools/retention_inv.toml) at the retention row's five corners.
 retention-inverse:
-	mkdir -p build/retention_inv
-	for c in tt ss ff slow_n_fast_p fast_n_slow_p; do \
-	  signoff sim tools/retention_inv.toml retention_inv --corner $$c --out build/retention_inv/$$c > build/retention_inv/$$c.log 2>&1 & \
-	done; wait
-	cat build/retention_inv/*.log
+	$(call corners,tools/retention_inv.toml,retention_inv,build/retention_inv,tt ss ff slow_n_fast_p fast_n_slow_p)
 
 # Walking one and its inverse through the whole macro, at tt (tools/walk.toml).
 walk:

@@ -8,17 +8,12 @@ model and check the figures. No PDK models are used.
 
 Run from the project root: python3 -m pytest tests/test_cycle_checks.py
 """
-import importlib.util
-import pathlib
 import re
 import subprocess
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-_spec = importlib.util.spec_from_file_location("gen_benches", ROOT / "tools" / "gen_benches.py")
-gb = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(gb)
+from generator import ROOT, gb
 
 
 N = gb.N
