@@ -168,6 +168,10 @@ Equal errors, the split within 2 mV and the access within 0.15 %: converged (lim
   bit wrong, with one wordline at a time, at tt, ss and fast_n_slow_p; both accesses of a pair
   ran down to 6, 9 and 8 ns (t_cycle_min), and every shorter read edge was refused whole
   (5,064, 4,490 and 4,277 time points).
+- `make retention-inverse` (benches/retention_inv.sp, the inverse checkerboard through
+  retention; converged, array extracted, the five corners side by side): no wrong bit at any
+  corner; standby 0.218, 0.024, 17.1, 0.021 and 11.4 nA and VGND 252.8, 319.5, 267.7, 325.2 and
+  254.3 mV at tt, ss, ff, slow_n_fast_p and fast_n_slow_p (10,545-11,351 time points).
 - `make crossings` (converged, array extracted): the converge deck reads every bit right at
   ff_low_supply (ff, 1.62 V, 85 C), ss_low_cap (ss, 1.62 V, -40 C, low MIM and junction
   capacitance) and ff_high_cap (ff, 1.98 V, 85 C, high): split 230.3-241.8, 314.3-331.2 and

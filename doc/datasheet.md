@@ -113,7 +113,9 @@ on commit 5cabc41, at the converged settings (gear, reltol 1e-3):
 Retention, with the holds' largest step at 100 us (the previous sign-off run's 2 ms step left
 the cells on their metastable point at fast_n_slow_p, a solver artefact; design note 83): no
 wrong bit at any corner; standby 0.235 nA at tt, 18.8 nA at ff, 11.3 nA at fast_n_slow_p; VGND
-252.8-325.2 mV over the five corners (retention, extracted).
+252.8-325.2 mV over the five corners (retention, extracted). The inverse checkerboard held
+through retention reads back without a wrong bit at the five corners too, with the present
+control (make retention-inverse, extracted; standby 0.218 nA at tt, 17.1 nA at ff).
 
 At tt and 1.8 V the standby current is 0.082 nA at -40 C, 0.235 nA at 27 C and 5.75 nA at 85 C
 (retention at each temperature, extracted).
