@@ -104,7 +104,7 @@ xdwl WEX GCLKN GCLK WEL VDD VSS c_lat
 xdca GCLK WEL DCLKB VDD VSS c_nand2 wn=8 wp=4
 * DCLK drives 16 flop clocks (about 6 fF each) and about 30 fF of wire along the columns. The
 * flops' hold on D is DCLK's delay: at 4/8 um DCLK came 0.47 ns after CLK at tt and a D that
-* fell 0.3 ns after the edge was taken; at 8/24 um it comes 0.37 ns after at tt, 0.54 ns at ss,
+* fell 0.3 ns after the edge was taken; at 8/24 um it comes 0.36 ns after at tt, 0.54 ns at ss,
 * and D held 0.3 ns is taken right at tt, ss and fast_n_slow_p (benches/dev/hold_edge.sp)
 xdcb DCLKB DCLK VDD VSS c_inv wn=8 wp=24
 
