@@ -574,7 +574,11 @@ ramp test of the detector alone (build only).
     with the former sizes); RDY itself rises 0.3 ns sooner at tt and 0.5 ns at ss, and a
     write's ENDN falls 0.2 ns sooner (2.3 ns after CLK at tt). In a read (read_wave, tt, array
     extracted) ENDN now rises from 105.1 to 106.0 ns and reaches 94 % of VDD 0.05 ns before RDY
-    rises (6.0 ns after the edge); the access is 3.35 ns and the split 272-284 mV.
+    rises (6.0 ns after the edge); the access is 3.35 ns and the split 272-284 mV. The sooner
+    write end costs write margin where it was least: rw at ff (array extracted) gives the
+    written nodes crossing 0.216 ns before the wordline falls (0.32 ns in the sign-off run of
+    commit 5cabc41; row write_width at least 0.1), with no wrong bit, access 2.61 ns and the
+    split 303-319 mV.
 88. **The checkerboard co-simulation stopped on a time reversal in Icarus** (make
     bist-checkerboard, tt, array extracted, commit 39b94bc's netlists, d_cosim delay 100 ps):
     the self-test ran all 160 operations and ended with DONE and PASS, but at 1,088 ns, a
