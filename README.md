@@ -128,8 +128,12 @@ goal because the split is 28 sigma of the offset.
   time points (41,141 with the rejected) and 195,329 Newton iterations, 81 minutes beside the
   sign-off's six runs (`.ci/run` on commit 5cabc41). It runs in `.ci/run` beside the
   sign-off (tools/bist.toml), since `signoff run` would start it after about an hour of other
-  runs (signoff/pending). `make bist-miscompare` (one bitcell's Q shorted to VDD on the
-  schematic array): FAIL raised after 18 operations. `make bist-checkerboard` not run yet.
+  runs (signoff/pending). On the present control and with the d_cosim delay at 1 ns (design
+  note 88), the same deck run alone by `signoff sim tools/bist.toml bist --corner tt`: pass,
+  160 operations, 30,087 accepted time points and 199,274 Newton iterations; `make
+  bist-checkerboard`: pass, 160 operations, 30,585 time points. `make bist-miscompare` (one
+  bitcell's Q shorted to VDD on the schematic array; run on the former control and the 100 ps
+  delay): FAIL raised after 18 operations.
 
 ### Convergence (`make converge`)
 

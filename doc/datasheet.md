@@ -127,7 +127,8 @@ Self-test and model:
 - March C- co-simulated against the macro (d_cosim with Icarus, tt, margin mode, solid
   background, array extracted): pass, 160 operations in 165 cycles of 8.5 ns; with one bitcell's
   Q shorted to VDD on the schematic array the self-test raised FAIL after 18 operations
-  (make bist-miscompare). The checkerboard background's run is not made yet.
+  (make bist-miscompare). On the present control the solid and the checkerboard backgrounds
+  both pass, 160 operations each (bist and make bist-checkerboard, tt, extracted).
 - The self-test routed through the stock OpenROAD flow on sky130hd at a 15 ns clock with a 5 %
   derate: 0 violations, setup slack 0.696 ns at the slow corner, hold slack 0.139 ns at the fast
   corner (bist_flow).
