@@ -129,7 +129,7 @@ goal because the split is 28 sigma of the offset.
   sign-off's six runs (`.ci/run` on commit 5cabc41). It runs in `.ci/run` beside the
   sign-off (tools/bist.toml), since `signoff run` would start it after about an hour of other
   runs (signoff/pending). On the present control and with the d_cosim delay at 1 ns (design
-  note 88), the same deck run alone by `signoff sim tools/bist.toml bist --corner tt`: pass,
+  note 88), the same deck run by `signoff sim tools/bist.toml bist --corner tt`: pass,
   160 operations, 30,087 accepted time points and 199,274 Newton iterations; `make
   bist-checkerboard`: pass, 160 operations, 30,585 time points. `make bist-miscompare` (one
   bitcell's Q shorted to VDD on the schematic array; run on the former control and the 100 ps
