@@ -41,35 +41,32 @@ VGND rises on the array's leakage until the clamp bounds it; on wake RDY waits u
 
 ## Results
 
-From the sign-off run of `.ci/run` on a fresh clone (2026-12-25, commit 5cabc41), at the
+From the sign-off run of `.ci/run` on a fresh clone (2026-12-26, commit f55785a), at the
 benches' converged settings (gear, reltol 1e-3, design note 25). The array, the replica
 column's cells and the footer are simulated from their extracted layouts (the array's coupling
 capacitance grounded at both its nets, design note 62); the rest of the macro is schematic with
 estimated wire loads. hsnm and rsnm run the extracted cell and footer with seeded mismatch.
-The verdict is **SIGNOFF OPEN**: what fails is on `signoff/pending`, with its figure. The
-control changed after that run (design notes 86-87: the clock gate shuts on BUSY, DCLK follows
-GCLK by two gates, ENDN's pull-up is wider) and so did the co-simulation's d_cosim delay (note
-88); the figures of the present netlists are those that `.ci/run` prints.
+The verdict is **SIGNOFF OPEN**: what fails is on `signoff/pending`, with its figure.
 
 | row (limit) | bench | tt | ss | ff | slow_n_fast_p | fast_n_slow_p |
 |---|---|---|---|---|---|---|
 | function_tt, function: wrong bits of 512 read (0) | rw | 0 | 0 | 0 | 0 | 0 |
 | startup: wrong bits (0) | startup | 0 | 0 | 0 | 0 | 0 |
 | retention: wrong bits (0) | retention (*) | 0 | 0 | 0 | 0 | 0 |
-| split at SAE, mV (80-400) | rw | 263.8-276.9 | 276.0-290.4 | 295.7-310.7 | 250.6-263.3 | 241.2-254.0 |
-| access, CLK to Q of the slowest bit, ns (8 at ss, array extracted) | rw | 3.62 | **5.58** | 2.76 | 4.37 | 4.78 |
-| untracked share of the split, % (project, 30) | rw | 24.5 | 21.4 | 25.0 | 23.3 | 23.5 |
-| margin split / normal split, % (project, 70 at tt) | rw | **67.6** | 66.3 | 65.5 | 70.4 | 66.4 |
+| split at SAE, mV (80-400) | rw | 271.4-284.1 | 284.3-298.6 | 303.4-318.8 | 257.5-271.3 | 247.9-260.9 |
+| access, CLK to Q of the slowest bit, ns (8 at ss, array extracted) | rw | 3.35 | **5.03** | 2.61 | 4.03 | 4.40 |
+| untracked share of the split, % (project, 30) | rw | 23.6 | 20.9 | 24.6 | 22.5 | 23.2 |
+| margin split / normal split, % (project, 70 at tt) | rw | **68.1** | 67.2 | 66.4 | 71.4 | 67.3 |
 | margin-mode reads: wrong bits (project, 0 at tt) | rw | 0 | 0 | 0 | 0 | 0 |
-| write: flip before WL falls, ns (project, 0.1) | rw | 0.68 | 1.43 | 0.32 | 0.96 | 0.96 |
+| write: flip before WL falls, ns (project, 0.1) | rw | 0.48 | 0.96 | 0.22 | 0.67 | 0.68 |
 | MARGIN held then cleared: wrong bits (project, 0 at tt) | margin | 0 | | | | |
-| standby, nA (20 at tt, 1,500 at ff) | retention (*) | **0.235** | 0.024 | **18.8** | 0.021 | 11.3 |
+| standby, nA (20 at tt, 1,500 at ff) | retention (*) | **0.218** | 0.024 | **17.1** | 0.021 | 11.4 |
 | retention VGND, mV (project, 400) | retention (*) | 252.8 | 319.5 | 267.7 | 325.2 | 254.3 |
-| VGND within 2 mV of its level after, ms (drift over the last fifth under 0.81 mV) | retention (*) | 9.5 | 78.0 | 0.37 | 106.5 | 0.35 |
+| VGND within 2 mV of its level after, ms (drift over the last fifth under 0.81 mV) | retention (*) | 9.5 | 78.0 | 0.36 | 106.5 | 0.35 |
 | leak_ratio, footer bypassed / engaged (stretch, 4 at tt) | retention (*) | **6.09** | 13.3 | 3.90 | 11.5 | 3.78 |
 | hold SNM, mean - 3 sigma of 30, mV (200) | hsnm | 517.7 | 446.3 | 526.4 | 499.4 | **382.3** |
 | read SNM, mean - 3 sigma of 30, mV (90) | rsnm | 475.1 | 439.3 | 462.7 | 448.3 | **368.6** |
-| mean current at 1 MHz, uA (5 at tt) | power | **6.76** | | | | |
+| mean current at 1 MHz, uA (5 at tt) | power | **6.89** | | | | |
 
 (*) Retention runs its holds at a largest step of 100 us. At the 2 ms step of the previous
 sign-off run (commit 0f8d2f0) the solver put every written cell on its metastable point at
@@ -77,14 +74,15 @@ fast_n_slow_p in one step and kept it there (148 wrong bits, VGND 538 mV; design
 100 us, and at 50 us in a separate run at fast_n_slow_p, every word reads back and the figures
 agree to 0.01 nA and 0.01 mV.
 
-Every binding row of the stage is met but one: the active current, 6.76 uA (13.25 pJ a write
-cycle, 11.08 pJ a read cycle; by branch, a cycle: control and flops 5.65 pJ, columns 3.66,
-wordlines 2.18, replica 0.52, array 0.16), after three recorded attempts (design note 67); it
-stands on the pending list. The sign-off labels the macro's rows "on the schematic" because its
-periphery is schematic; the array, the replica column and the footer in them are extracted.
-Standby by supply branch at tt: array
-0.043 nA, replica 0.003, columns 0.073, wordline drivers 0.016, control and flops 0.099; at ff:
-1.45, 0.18, 8.01, 1.32, 7.87 nA (retention). The drawn blocks' own rows (signoff/core.toml,
+Every binding row of the stage is met but one: the active current, 6.89 uA (13.51 pJ a write
+cycle, 11.32 pJ a read cycle; by branch, a cycle: control and flops 5.90 pJ, columns 3.66,
+wordlines 2.18, replica 0.51, array 0.16), after three recorded attempts (design note 67); it
+stands on the pending list. The control's repairs of design notes 86-87 added 0.13 uA to it
+(6.76 uA in the run of commit 5cabc41). The sign-off labels the macro's rows "on the
+schematic" because its periphery is schematic; the array, the replica column and the footer in
+them are extracted. Standby by supply branch at tt: array
+0.044 nA, replica 0.003, columns 0.055, wordline drivers 0.016, control and flops 0.100; at ff:
+1.45, 0.18, 6.28, 1.32, 7.88 nA (retention). The drawn blocks' own rows (signoff/core.toml,
 extracted, five corners): the cell's read N-curve 602-714 mV, the replica cell's current within
 0.0003 % of the cell's, bitline 13.5-18.0 fF, the replica column's discharge 0.22-0.30 ns, VGND
 bounce in a read 29-42 mV; the cell is 25.6 um2 at pitch (29.2 um2 bounding box), about four
@@ -98,16 +96,15 @@ read current and its threshold sensitivities, bitline and replica-bitline capaci
 replica's pull-down, the detector's trip and the time from trip to wordline off, the sense
 amplifier's offset sensitivities and its `.noise`), and the transistors' split from a short
 macro deck at the same corner (two writes, two reads toggling every bit). Runs: the
-sign-off run of commit 5cabc41 (array, replica cells and footer extracted; the same figures as
-the bench's first runs on commit 98159fa).
+sign-off run of commit f55785a (array, replica cells and footer extracted).
 
 | corner | model split, mV | macro split (smallest of 32), mV | split_error_pct (15) | SA offset sigma, mV (project, 15) | SA noise, mV rms | p_fail_macro (stretch, 1e-6 at ss) |
 |---|---|---|---|---|---|---|
-| tt | 285.7 | 264.7 | 7.93 | 9.01 | 0.83 | 2.7e-193 |
-| ss | 275.3 | 278.1 | 1.00 | 7.99 | 0.73 | 4.3e-210 |
-| ff | 327.3 | 295.8 | 10.66 | 9.42 | 0.91 | 3.2e-236 |
-| slow_n_fast_p | 252.7 | 251.0 | 0.68 | 8.29 | 0.73 | 1.2e-169 |
-| fast_n_slow_p | 263.0 | 242.9 | 8.28 | 8.78 | 0.91 | 7.6e-173 |
+| tt | 292.8 | 272.3 | 7.56 | 9.01 | 0.83 | 5.2e-202 |
+| ss | 287.3 | 286.3 | 0.33 | 7.99 | 0.73 | 3.3e-225 |
+| ff | 336.0 | 304.1 | 10.50 | 9.42 | 0.91 | 1.1e-247 |
+| slow_n_fast_p | 259.8 | 258.8 | 0.38 | 8.29 | 0.73 | 1.0e-177 |
+| fast_n_slow_p | 270.2 | 249.2 | 8.40 | 8.78 | 0.91 | 2.4e-181 |
 
 The offset sigma is each device's simulated sensitivity times the kit's Pelgrom coefficient
 (the command bench's header carries no mismatch); the noise is the sense amplifier's output
@@ -124,16 +121,14 @@ goal because the split is 28 sigma of the offset.
   0 violations, setup slack 0.696 ns (ss_n40C_1v60) and 2.001 ns (ff_100C_1v95), hold slack
   0.526 and 0.139 ns, 218 cells, 84 s.
 - bist, the co-simulation (`benches/bist.sp`, d_cosim with Icarus, tt, margin mode, solid
-  background, array extracted): pass, 160 operations in 165 cycles of 8.5 ns, 29,243 accepted
-  time points (41,141 with the rejected) and 195,329 Newton iterations, 81 minutes beside the
-  sign-off's six runs (`.ci/run` on commit 5cabc41). It runs in `.ci/run` beside the
-  sign-off (tools/bist.toml), since `signoff run` would start it after about an hour of other
-  runs (signoff/pending). On the present control and with the d_cosim delay at 1 ns (design
-  note 88), the same deck run by `signoff sim tools/bist.toml bist --corner tt`: pass,
-  160 operations, 30,087 accepted time points and 199,274 Newton iterations; `make
-  bist-checkerboard`: pass, 160 operations, 30,585 time points. `make bist-miscompare` (one
-  bitcell's Q shorted to VDD on the schematic array; run on the former control and the 100 ps
-  delay): FAIL raised after 18 operations.
+  background, array extracted, d_cosim delay 1 ns, design note 88): pass, 160 operations in 165
+  cycles of 8.5 ns, 30,087 accepted time points (42,117 with the rejected) and 199,274 Newton
+  iterations, 89 minutes beside the sign-off's six runs (`.ci/run` on commit f55785a). It runs
+  in `.ci/run` beside the sign-off (tools/bist.toml), since `signoff run` would start it after
+  about an hour of other runs (signoff/pending). `make bist-checkerboard` (same control and
+  delay): pass, 160 operations, 30,585 time points. `make bist-miscompare` (one bitcell's Q
+  shorted to VDD on the schematic array; run on the former control and the 100 ps delay): FAIL
+  raised after 18 operations.
 
 ### Convergence (`make converge`)
 
@@ -184,13 +179,13 @@ Equal errors, the split within 2 mV and the access within 0.15 %: converged (lim
 
 ### Bench minutes
 
-`.ci/run` on a fresh clone of commit 5cabc41, eight cores: 82 minutes in all; the sign-off
-(`signoff run -j 6`, six runs side by side) 72 minutes, with the self-test's co-simulation
-beside it ending at 81 minutes; 476 CPU minutes of simulation; the drawn core's sign-off about
-one minute. Each macro run, time points and Newton iterations: rw 16,857-19,366 and
-79,060-91,166 (66 accesses); retention 12,266-13,399 and 48,682-53,248 (32 accesses and two
-150 ms holds at a 100 us largest step); startup 2,529-2,934 and 11,812-14,975 (8 accesses);
-power 4,210 and 15,710; margin 2,984 and 12,130; the co-simulation 41,141 and 195,329 (165
+`.ci/run` on a fresh clone of commit f55785a, eight cores: 90 minutes in all; the sign-off
+(`signoff run -j 6`, six runs side by side) 78 minutes, with the self-test's co-simulation
+beside it ending at 89 minutes; 526 CPU minutes of simulation; the drawn core's sign-off about
+one minute. Each macro run, time points and Newton iterations: rw 17,888-20,342 and
+80,469-93,865 (66 accesses); retention 12,606-13,835 and 48,086-54,388 (32 accesses and two
+150 ms holds at a 100 us largest step); startup 2,617-3,043 and 11,971-15,051 (8 accesses);
+power 4,260 and 15,348; margin 3,086 and 12,399; the co-simulation 42,117 and 199,274 (165
 cycles). hsnm and rsnm take seconds a sample; the model bench 2.5 to 5 minutes a corner, and
 again at every corner under each of its two planted faults. A converged access costs about 270
 time points and 1,300 iterations.

@@ -66,7 +66,9 @@ TEST low raise the control's current by 0.11 nA).
 
 | figure | tt, 1.8 V, 27 C | ss, 1.62 V, -40 C | run |
 |---|---|---|---|
-| CLK to Q, slowest bit of a toggling read | 3.62 ns | 5.58 ns (limit 8) | rw, extracted |
+| CLK to Q, slowest bit of a toggling read | 3.35 ns | 5.03 ns (limit 8) | rw, extracted |
+| bitline split at sense-enable | 271-284 mV | 284-299 mV (limits 80-400) | rw, extracted |
+| written nodes cross before the wordline falls | 0.48 ns | 0.96 ns (limit 0.1) | rw, extracted |
 | cycle the benches run | 15 ns | 15 ns | rw |
 | shortest cycle, read after inverse write | 6 ns (5 ns refused) | 9 ns (8 ns refused) | cycle, extracted |
 | D held after the CLK rise | 0.3 ns taken right, 0.15 ns not | 0.3 ns taken right, 0.15 ns not | dev/hold_edge, schematic |
@@ -98,27 +100,28 @@ of that window each, not a margin.
 ## Results
 
 The README's results table gives every row with its bench, corner and run, and whether the run
-was schematic or extracted; that table is the datasheet's. In short, from the sign-off run of `.ci/run`
-on commit 5cabc41, at the converged settings (gear, reltol 1e-3):
+was schematic or extracted; that table is the datasheet's. In short, from the sign-off run of
+`.ci/run` on commit f55785a, at the converged settings (gear, reltol 1e-3):
 
 - function, start-up: no wrong bit at any of the five corners (rw, startup, extracted);
-- standby in retention: 0.235 nA at tt (limit 20) and 18.8 nA at ff, 1.98 V, 85 C (limit 1,500)
+- standby in retention: 0.218 nA at tt (limit 20) and 17.1 nA at ff, 1.98 V, 85 C (limit 1,500)
   (retention, extracted); retention itself below;
 - hold SNM with the footer engaged, mean - 3 sigma of 30: 382 mV at the worst corner (limit
   200); read SNM 369 mV (limit 90) (hsnm, rsnm, extracted cell, seeded mismatch);
-- mean current at 1 MHz alternating reads and writes: 6.76 uA at tt against 5 uA, an open row
+- mean current at 1 MHz alternating reads and writes: 6.89 uA at tt against 5 uA, an open row
   (power, extracted);
 - footer gain (array leakage, footer bypassed over engaged): 6.09 at tt (stretch 4).
 
 Retention, with the holds' largest step at 100 us (the previous sign-off run's 2 ms step left
 the cells on their metastable point at fast_n_slow_p, a solver artefact; design note 83): no
-wrong bit at any corner; standby 0.235 nA at tt, 18.8 nA at ff, 11.3 nA at fast_n_slow_p; VGND
+wrong bit at any corner; standby 0.218 nA at tt, 17.1 nA at ff, 11.4 nA at fast_n_slow_p; VGND
 252.8-325.2 mV over the five corners (retention, extracted). The inverse checkerboard held
 through retention reads back without a wrong bit at the five corners too, with the present
 control (make retention-inverse, extracted; standby 0.218 nA at tt, 17.1 nA at ff).
 
 At tt and 1.8 V the standby current is 0.082 nA at -40 C, 0.235 nA at 27 C and 5.75 nA at 85 C
-(retention at each temperature, extracted).
+(retention at each temperature, extracted, on commit 5cabc41's control, whose standby at
+27 C was 0.235 nA against 0.218 nA now).
 
 ![standby over temperature](ds_standby.png)
 
@@ -132,10 +135,11 @@ Self-test and model:
 - The self-test routed through the stock OpenROAD flow on sky130hd at a 15 ns clock with a 5 %
   derate: 0 violations, setup slack 0.696 ns at the slow corner, hold slack 0.139 ns at the fast
   corner (bist_flow).
-- The error model's split agrees with the transistors' within 0.7-10.7 % at the five corners
+- The error model's split agrees with the transistors' within 0.3-10.5 % at the five corners
   (limit 15 %); the sense amplifier's offset sigma is 8.0-9.4 mV and its noise 0.7-0.9 mV rms;
-  the read-failure probability, an estimate built from .noise and mismatch, is below 1e-160 a
-  macro at every corner (model bench).
+  the read-failure probability, an estimate built from .noise and mismatch, is below 1e-170 a
+  macro at every corner (model bench, sign-off run of commit f55785a; the picture below is
+  from the model runs on commit 5cabc41's control).
 
 ![split over the corners](ds_split.png)
 

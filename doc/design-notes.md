@@ -578,7 +578,9 @@ ramp test of the detector alone (build only).
     write end costs write margin where it was least: rw at ff (array extracted) gives the
     written nodes crossing 0.216 ns before the wordline falls (0.32 ns in the sign-off run of
     commit 5cabc41; row write_width at least 0.1), with no wrong bit, access 2.61 ns and the
-    split 303-319 mV.
+    split 303-319 mV. In the sign-off run of commit f55785a the active current is 6.89 uA at
+    tt (6.76 before these repairs): the 8/24 um DCLK driver, the 10 um ENDN pull-up and the
+    larger STOP gate cost 0.25 pJ a cycle in the control.
 88. **The checkerboard co-simulation stopped on a time reversal in Icarus** (make
     bist-checkerboard, tt, array extracted, commit 39b94bc's netlists, d_cosim delay 100 ps):
     the self-test ran all 160 operations and ended with DONE and PASS, but at 1,088 ns, a
