@@ -127,8 +127,8 @@ goal because the split is 28 sigma of the offset.
   in `.ci/run` beside the sign-off (tools/bist.toml), since `signoff run` would start it after
   about an hour of other runs (signoff/pending). `make bist-checkerboard` (same control and
   delay): pass, 160 operations, 30,585 time points. `make bist-miscompare` (one bitcell's Q
-  shorted to VDD on the schematic array; run on the former control and the 100 ps delay): FAIL
-  raised after 18 operations.
+  shorted to VDD on the schematic array, present control and delay): FAIL raised after 18
+  operations, at 196.6 ns.
 
 ### Convergence (`make converge`)
 

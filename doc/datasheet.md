@@ -127,11 +127,11 @@ At tt and 1.8 V the standby current is 0.082 nA at -40 C, 0.235 nA at 27 C and 5
 
 Self-test and model:
 
-- March C- co-simulated against the macro (d_cosim with Icarus, tt, margin mode, solid
-  background, array extracted): pass, 160 operations in 165 cycles of 8.5 ns; with one bitcell's
-  Q shorted to VDD on the schematic array the self-test raised FAIL after 18 operations
-  (make bist-miscompare). On the present control the solid and the checkerboard backgrounds
-  both pass, 160 operations each (bist and make bist-checkerboard, tt, extracted).
+- March C- co-simulated against the macro (d_cosim with Icarus, tt, margin mode, array
+  extracted): the solid background passes, 160 operations in 165 cycles of 8.5 ns (bist, in the
+  .ci/run of commit f55785a), and so does the checkerboard (make bist-checkerboard); with one
+  bitcell's Q shorted to VDD on the schematic array the self-test raised FAIL after 18
+  operations (make bist-miscompare).
 - The self-test routed through the stock OpenROAD flow on sky130hd at a 15 ns clock with a 5 %
   derate: 0 violations, setup slack 0.696 ns at the slow corner, hold slack 0.139 ns at the fast
   corner (bist_flow).
