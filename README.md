@@ -133,17 +133,18 @@ goal because the split is 28 sigma of the offset.
 ### Convergence (`make converge`)
 
 The converge deck (two writes, four reads that toggle every bit) at the benches' settings
-against reltol 1e-4 at half the maximum step, on the same netlists (commit 5cf5d93 with the
-array extracted; the deck's first edge then at 10 ns):
+against reltol 1e-4 at half the maximum step, on the same netlists (commit 3ae635b's, with the
+array extracted; `make converge`, 2026-12-26):
 
 | corner | wrong bits | split, mV | access, ns | time points |
 |---|---|---|---|---|
-| tt, benches' settings | 0 | 265.5-277.2 | 3.6186 | 1,383 |
-| tt, reference | 0 | 266.6-279.2 | 3.6155 | 3,731 |
-| ss, benches' settings | 0 | 277.9-292.6 | 5.5773 | 1,391 |
-| ss, reference | 0 | 279.5-292.3 | 5.5856 | 3,698 |
+| tt, benches' settings | 0 | 272.3-284.4 | 3.3522 | 1,512 |
+| tt, reference | 0 | 274.0-287.1 | 3.3414 | 3,895 |
+| ss, benches' settings | 0 | 286.4-300.0 | 5.0373 | 1,475 |
+| ss, reference | 0 | 287.7-301.5 | 5.0294 | 3,858 |
 
-Equal errors, the split within 2 mV and the access within 0.15 %: converged (limits 5 mV, 1 %).
+Equal errors, the split within 2.7 mV and the access within 0.33 %: converged (limits 5 mV,
+1 %). On commit 5cf5d93's netlists it was within 2 mV and 0.15 %.
 
 ### Other runs
 
