@@ -57,7 +57,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run -j 6 signoff/rrs.toml
+	signoff run -j 7 signoff/rrs.toml
 
 sim:
 	signoff sim signoff/rrs.toml $(B) --corner $(C)
@@ -162,7 +162,7 @@ bist-flow:
 # checkerboard background, at tt: the same deck with the tester's checker input high.
 bist-checkerboard:
 	mkdir -p build
-	signoff sim tools/bist.toml bist --corner tt --at checker=1 --out build/bist-checkerboard \
+	signoff sim signoff/rrs.toml bist --corner tt --at checker=1 --out build/bist-checkerboard \
 	  | tee build/bist-checkerboard.log
 
 # The same co-simulation on a copy of the project with one bitcell broken
@@ -176,6 +176,6 @@ bist-miscompare:
 	rm -rf $(MISCOMPARE) && mkdir -p $(MISCOMPARE)/src
 	rsync -a --exclude=/build --exclude=.git ./ $(MISCOMPARE)/src/
 	cd $(MISCOMPARE)/src && patch -p1 < $(CURDIR)/tests/faults/bitcell_q_short.patch
-	cd $(MISCOMPARE)/src && signoff sim tools/bist.toml bist --corner tt --schematic --out build/run \
+	cd $(MISCOMPARE)/src && signoff sim signoff/rrs.toml bist --corner tt --schematic --out build/run \
 	  | tee $(CURDIR)/$(MISCOMPARE).log
 	grep -q "fail=1" $(MISCOMPARE).log

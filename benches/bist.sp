@@ -119,6 +119,7 @@ aflags [d_done d_pass d_fail] [done pass fail] brg_out
 
 .control
 set num_threads=1
+option klu
 * XSPICE lowers trtol to 1 when an A device is present; 7, its default, is what the other macro
 * benches run and were shown converged at
 set xtrtol=7

@@ -91,6 +91,7 @@ vstep sstep 0 pwl(0 0
 
 .control
 set num_threads=1
+option klu
 option reltol=1e-3 method=gear
 save v(vdd) v(rdy) v(xm.wen) v(xm.pchb) i(vdd)
 save i(v.xm.vparr) i(v.xm.vprep) i(v.xm.vpcol) i(v.xm.vpwl) i(v.xm.vpctl)

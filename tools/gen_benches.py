@@ -260,6 +260,7 @@ def control_common(tstop_ns, save, tmax=TMAX, reltol=RELTOL, method=METHOD):
     return [
         ".control",
         "set num_threads=1",
+        "option klu",
         f"option method={method} reltol={reltol}",
         "save " + " ".join(save),
         f"tran 50p {tstop_ns:.1f}n 0 {tmax}",
