@@ -459,6 +459,20 @@ option method=gear reltol=1e-4
 """
 
 
+def sa_offset(folder, vdd, netlist_text, kit, dvt):
+    """The sense amplifier's input offset sigma from its simulated sensitivities (block run 4)."""
+    text = run(folder, "model_sa", sa_deck(vdd, dvt))
+    nominal = figure(text, "balance_nominal", "sa")
+    sens, sig = [], []
+    for dev in SA_DEVICES:
+        s = (figure(text, f"balance_{dev}", "sa") - nominal) / dvt
+        kind, w, l = device_size(netlist_text, "rrs_sa", dev)
+        sens += [s, s]
+        sig += [rm.sigma_vt(kit, kind, w, l)] * 2
+        print(f"sa_sensitivity_{dev} = {s:.4f}")
+    return rm.sa_offset_sigma(sens, sig)
+
+
 def noise_deck(vdd):
     """Block run 5: .noise of the SA at its tracking operating point, the moment before SAE.
 
@@ -641,16 +655,7 @@ def main():
         scale = float(np.interp(vdd - split_model / 2, v_bl[::-1], i_cell_bl[::-1])) / i_cell_top
 
     # 4. and 5. the sense amplifier's offset and noise
-    text = run(folder, "model_sa", sa_deck(vdd, dvt))
-    nominal = figure(text, "balance_nominal", "sa")
-    sens, sig = [], []
-    for dev in SA_DEVICES:
-        s = (figure(text, f"balance_{dev}", "sa") - nominal) / dvt
-        kind, w, l = device_size(netlist_text, "rrs_sa", dev)
-        sens += [s, s]
-        sig += [rm.sigma_vt(kit, kind, w, l)] * 2
-        print(f"sa_sensitivity_{dev} = {s:.4f}")
-    sigma_os = rm.sa_offset_sigma(sens, sig)
+    sigma_os = sa_offset(folder, vdd, netlist_text, kit, dvt)
     text = run(folder, "model_noise", noise_deck(vdd))
     sigma_noise = figure(text, "sa_noise_in_vrms", "noise")
 
@@ -671,9 +676,11 @@ def main():
 
     s_cell, s_rep = rm.split_sigma(tracked, untracked, sigma_cell_rel, 16)
     # each cell side (a stored 0 and a stored 1) read by its column's sense amplifier
+    margin = rm.read_margin_sigma(split_model, s_cell, s_rep, sigma_os, sigma_noise)
     p_pair = rm.pair_fail_probability(split_model, s_cell, s_rep, sigma_os, sigma_noise)
     n_pairs = 2 * 256
-    p_macro = rm.macro_fail_probability(p_pair, n_pairs)
+    p_gauss = rm.macro_fail_probability(p_pair, n_pairs)
+    p_macro = rm.stated_fail_probability(margin, n_pairs)
 
     print(f"t_wl_rise_to_trip_ns = {t_endn - t_wl:.4f}")
     print(f"t_trip_to_wl_off_ns = {t_wlf - t_endn:.4f}")
@@ -698,6 +705,8 @@ def main():
     print(f"split_macro_mv = {1e3 * split_macro:.2f}")
     print(f"split_error_pct = {err_pct:.3f}")
     print(f"sa_offset_sigma_mv = {1e3 * sigma_os:.3f}")
+    print(f"read_margin_sigma = {margin:.2f}")
+    print(f"p_fail_macro_gaussian = {p_gauss:.4g}")
     print(f"p_fail_macro = {p_macro:.4g}")
     return 0
 

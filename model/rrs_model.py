@@ -234,14 +234,33 @@ def split_sigma(tracked, untracked, sigma_cell_rel, k):
     return cell, replica
 
 
+def read_margin_sigma(split_mean, sigma_cell, sigma_replica, sigma_offset, sigma_noise):
+    """The read's margin in sigma: m = split / sqrt(sigma_cell^2 + sigma_replica^2 + sigma_offset^2 + sigma_noise^2)."""
+    total = math.sqrt(sigma_cell ** 2 + sigma_replica ** 2 + sigma_offset ** 2 + sigma_noise ** 2)
+    _finite_positive("total sigma", total)
+    return split_mean / total
+
+
 def pair_fail_probability(split_mean, sigma_cell, sigma_replica, sigma_offset, sigma_noise):
     """One cell read by one sense amplifier fails when its split is under the SA's offset plus noise.
 
-    P = Q(split / sqrt(sigma_cell^2 + sigma_replica^2 + sigma_offset^2 + sigma_noise^2))
+    P = Q(m), m the read's margin in sigma
     """
-    total = math.sqrt(sigma_cell ** 2 + sigma_replica ** 2 + sigma_offset ** 2 + sigma_noise ** 2)
-    _finite_positive("total sigma", total)
-    return gaussian_tail(split_mean / total)
+    return gaussian_tail(read_margin_sigma(split_mean, sigma_cell, sigma_replica, sigma_offset, sigma_noise))
+
+
+# the distributions' shape past about 7 sigma is not known from the kit's mismatch data, so the
+# model stands behind no probability smaller than the Gaussian tail at 7 sigma
+TRUSTED_SIGMA = 7.0
+
+
+def stated_fail_probability(margin_sigma, n_pairs):
+    """The macro's failure probability the model stands behind: the tail at min(m, 7 sigma).
+
+    P_stated = 1 - (1 - Q(min(m, 7)))^n: equal to the estimate while m <= 7, a floor of about
+    1.3e-12 a pair beyond it.
+    """
+    return macro_fail_probability(gaussian_tail(min(margin_sigma, TRUSTED_SIGMA)), n_pairs)
 
 
 def macro_fail_probability(p_pair, n_pairs):

@@ -3,7 +3,7 @@
 The generated deck's .control block is run by ngspice on a stand-in macro whose probed nodes
 (GCLK, Q, the wordlines, word W's cells) are ideal PWL sources driven by a model of the macro:
 an edge is taken when it comes at least RDY_NS after the last taken one, a taken read puts its
-word on Q, a taken write puts its word into the addressed cells. Tests break one thing in that
+word on Q, a taken write puts its word into the addressed cells (words W and V are probed). Tests break one thing in that
 model and check the figures. No PDK models are used.
 
 Run from the project root: python3 -m pytest tests/test_cycle_checks.py
@@ -52,7 +52,7 @@ class Model:
         gclk = Pwl(0.0)
         q = [Pwl(0.0) for _ in range(N)]
         wl = [Pwl(0.0) for _ in range(N)]
-        cell = [Pwl(0.0) for _ in range(N)]   # word W, column c
+        cell = {a: [Pwl(0.0) for _ in range(N)] for a in (gb.CYCLE_W, gb.CYCLE_V)}   # word, column
         last = -1e9
         for i, (t, hi, levels, (kind, addr, word)) in enumerate(self.edges):
             taken = self.force.get(i, t - last >= RDY_NS)
@@ -67,14 +67,14 @@ class Model:
                 for a in [addr] + ([self.extra_wl[i]] if i in self.extra_wl else []):
                     wl[a].to(t + 1.0, VDD)
                     wl[a].to(t + 2.5, 0.0)
-                if kind == "w" and addr == gb.CYCLE_W:
+                if kind == "w" and addr in cell:
                     for c in range(N):
                         if (i, c) not in self.stuck:
-                            cell[c].to(t + 2.0, ((word >> c) & 1) * VDD)
+                            cell[addr][c].to(t + 2.0, ((word >> c) & 1) * VDD)
             if kind == "r" and (taken or i in self.q_word):
                 w = self.q_word.get(i, word)
                 if w is None:   # W's read-back: what the cells hold
-                    w = sum(1 << c for c in range(N) if cell[c].pts[-1][1] > VDD / 2)
+                    w = sum(1 << c for c in range(N) if cell[gb.CYCLE_W][c].pts[-1][1] > VDD / 2)
                 for b in range(N):
                     q[b].to(t + 3.0, ((w >> b) & 1) * VDD)
         pins = " ".join(p.lower() for p in gb.PIN_ORDER)
@@ -83,12 +83,13 @@ class Model:
         out += [f"vq{b} q{b} vss {q[b].spice()}" for b in range(N)]
         out += [f"vwl{r} wl{r} vss {wl[r].spice()}" for r in range(N)]
         out += ["rrdy rdy vss 1k", "xarr vss stub_arr", ".ends", ".subckt stub_arr vss"]
-        out += [f"vc{c} xr{gb.CYCLE_W}c{c}_q vss {cell[c].spice()}" for c in range(N)]
+        out += [f"vc{a}_{c} xr{a}c{c}_q vss {cell[a][c].spice()}" for a in cell for c in range(N)]
         out.append(".ends")
         return out
 
     def index(self, kind, T=None, read_back=None):
-        """The edge index of a pair's write or read (by its T), or of a 15 ns read-back."""
+        """The edge index of a write then read pair's write or read (by its T), or of a 15 ns
+        read-back (0: X, 1: Y, 2: W)."""
         pairs = gb.cycle_schedule()[3]
         if read_back is not None:
             return len(self.edges) - 3 + read_back
@@ -111,37 +112,41 @@ def run(model, tmp_path):
 
 
 def test_healthy_macro(tmp_path):
-    """Pairs at 6 and 5 ns refused, every other edge taken, every word right."""
+    """Pairs at 6 and 5 ns refused, every other edge taken, every word right, for each of the
+    four pair kinds."""
     rc, figs, out = run(Model(), tmp_path)
     assert rc == 0, out
     assert figs["errors"] == 0, out
-    assert figs["t_cycle_min"] == 6.5
+    for kind, _, _ in gb.CYCLE_KINDS:
+        assert figs[f"t_cycle_min_{kind}"] == 6.5
+    assert figs["t_cycle_any"] == 6.5
     assert figs["wordlines_high_at_once"] == 1
     assert figs["gclk_runts"] == 0
-    assert out.count("read taken 0") == 2
+    assert out.count("second taken 0") == 2 * len(gb.CYCLE_KINDS)
 
 
 def test_taken_read_with_written_bits(tmp_path):
     """The 8 ns pair's read returns three bits of the word just written: 3 wrong bits, and
-    the cycle stops at 9 ns."""
+    the write then read pairs' cycle stops at 9 ns."""
     m = Model()
     i = m.index("r", 8.0)
     word = m.edges[i][3][2]
     m.q_word[i] = word ^ 0x0007
     rc, figs, out = run(m, tmp_path)
     assert figs["errors"] == 3, out
-    assert figs["t_cycle_min"] == 9.0
+    assert figs["t_cycle_min_write_read"] == 9.0
+    assert figs["t_cycle_any"] == 9.0
 
 
 def test_refused_read_that_moves_q(tmp_path):
     """The 6 ns pair's read is refused but Q takes its word anyway: Q is wrong at that pair
-    and at the 5 ns pair's refused read (16 bits each); X's read-back puts Q right again."""
+    and at the 5 ns pair's refused read (16 bits each); the next pair's reads put Q right again."""
     m = Model()
     i = m.index("r", 6.0)
     m.q_word[i] = m.edges[i][3][2]
     rc, figs, out = run(m, tmp_path)
     assert figs["errors"] == 32, out
-    assert figs["t_cycle_min"] == 6.5
+    assert figs["t_cycle_min_write_read"] == 6.5
 
 
 def test_refused_15ns_edge(tmp_path):
@@ -155,22 +160,23 @@ def test_refused_15ns_edge(tmp_path):
 
 def test_write_that_leaves_a_cell(tmp_path):
     """The 10 ns pair's write leaves W's bit 3 as it was: one wrong bit there (the next write
-    puts that value back), and the cycle stops at 12 ns."""
+    puts that value back), and the write then read pairs' cycle stops at 12 ns."""
     m = Model()
     m.stuck.add((m.index("w", 10.0), 3))
     rc, figs, out = run(m, tmp_path)
     assert figs["errors"] == 1, out
-    assert figs["t_cycle_min"] == 12.0
+    assert figs["t_cycle_min_write_read"] == 12.0
 
 
 def test_refused_write_is_followed(tmp_path):
     """The 7 ns pair's write is refused: 16 for the edge (it comes 15 ns after the last); W
-    keeps its word and the checks of W follow it (no other wrong bit); the cycle stops at 8 ns."""
+    keeps its word and the checks of W follow it (no other wrong bit); the write then read
+    pairs' cycle stops at 8 ns."""
     m = Model()
     m.force[m.index("w", 7.0)] = False
     rc, figs, out = run(m, tmp_path)
     assert figs["errors"] == 16, out
-    assert figs["t_cycle_min"] == 8.0
+    assert figs["t_cycle_min_write_read"] == 8.0
 
 
 def test_two_wordlines(tmp_path):
@@ -187,3 +193,29 @@ def test_gclk_runt(tmp_path):
     rc, figs, out = run(m, tmp_path)
     assert figs["gclk_runts"] == 1, out
     assert figs["errors"] == 0
+
+
+def test_read_read_with_a_slow_read(tmp_path):
+    """The read then read pair at 8 ns: its second read returns the first's word (a slow read
+    chain): 16 wrong bits, and that kind's cycle stops at 9 ns while the others stay at 6.5."""
+    m = Model()
+    p = [x for x in gb.cycle_schedule()[3] if x[0] == 8.0 and gb.CYCLE_KINDS[x[3]][0] == "read_read"][0]
+    i = [j for j, e in enumerate(m.edges) if e[0] == p[2]][0]
+    m.q_word[i] = p[4][2]
+    rc, figs, out = run(m, tmp_path)
+    assert figs["errors"] == 16, out
+    assert figs["t_cycle_min_read_read"] == 9.0
+    assert figs["t_cycle_min_write_read"] == 6.5
+    assert figs["t_cycle_any"] == 9.0
+
+
+def test_write_write_second_write_lost(tmp_path):
+    """The write then write pair at 10 ns: V's bit 0 keeps its value in the second write: one
+    wrong bit, and that kind's cycle stops at 12 ns."""
+    m = Model()
+    p = [x for x in gb.cycle_schedule()[3] if x[0] == 10.0 and gb.CYCLE_KINDS[x[3]][0] == "write_write"][0]
+    i = [j for j, e in enumerate(m.edges) if e[0] == p[2]][0]
+    m.stuck.add((i, 0))
+    rc, figs, out = run(m, tmp_path)
+    assert figs["errors"] == 1, out
+    assert figs["t_cycle_min_write_write"] == 12.0

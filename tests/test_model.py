@@ -212,3 +212,15 @@ def test_failed_simulation_exits_non_zero(tmp_path):
     with pytest.raises(SystemExit):
         mb.run(tmp_path, "broken", "v1 a 0 1\nx1 a 0 no_such_cell\n.control\nop\n.endc\n",
                header=str(header), netlist=str(header))
+
+
+def test_stated_fail_probability_floor():
+    # a margin under 7 sigma is stated as the estimate; beyond it, at the 7-sigma floor
+    m = rm.read_margin_sigma(0.18, 0.030, 0.0, 0.010, 0.005)
+    p = rm.pair_fail_probability(0.18, 0.030, 0.0, 0.010, 0.005)
+    assert m < rm.TRUSTED_SIGMA
+    assert rm.stated_fail_probability(m, 512) == pytest.approx(rm.macro_fail_probability(p, 512))
+    floor = rm.stated_fail_probability(rm.TRUSTED_SIGMA, 512)
+    assert floor == pytest.approx(512 * rm.gaussian_tail(7.0), rel=1e-6)
+    assert rm.stated_fail_probability(28.0, 512) == floor
+    assert rm.stated_fail_probability(28.0, 512) > rm.macro_fail_probability(rm.gaussian_tail(28.0), 512)

@@ -304,6 +304,31 @@ def read_prints():
     ]
 
 
+def rbl_checks(seq: Seq):
+    """The replica bitline's lowest and highest level from each normal read's CLK edge to its
+    end: the replica pass gates' charge drives it past the rails as RWL moves."""
+    reads = reads_of(seq)
+    times = " ".join(f"{r[1] * 1e9:.4f}n" for r in reads)
+    return [
+        vec("rb_t", [r[0] for r in reads]),
+        "let rblmin = 10",
+        "let rblmax = -10",
+        "let kr = 0",
+        f"foreach te {times}",
+        "  let t0 = rb_t[kr]",
+        "  meas tran rlo min v(xm.rbln) from=$&t0 to=$te",
+        "  meas tran rhi max v(xm.rbln) from=$&t0 to=$te",
+        "  let rblmin = min(rblmin, rlo)",
+        "  let rblmax = max(rblmax, rhi)",
+        "  let kr = kr + 1",
+        "end",
+        "let rbl_min_mv = rblmin*1000",
+        "let rbl_over_mv = (rblmax - vecmax(v(vdd)))*1000",
+        'echo "rbl_min_mv = $&rbl_min_mv"',
+        'echo "rbl_over_vdd_mv = $&rbl_over_mv"',
+    ]
+
+
 def access(seq: Seq, kind, addr, word=None, margin=0):
     lv = {"CE": 1, "WE": 1 if kind == "w" else 0, "MARGIN": margin}
     lv.update({f"A{i}": (addr >> i) & 1 for i in range(4)})
@@ -418,7 +443,7 @@ def bench_rw():
     lines = [HEADER.format(title="rw: whole macro, checkerboard and its inverse written to every word and read back")]
     lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0})
     lines += dut_lines()
-    save = save_reads() + ["v(xm.rwl)"] + [f"v(xm.wl{r})" for r in range(N)]
+    save = save_reads() + ["v(xm.rwl)", "v(xm.rbln)"] + [f"v(xm.wl{r})" for r in range(N)]
     # the array is simulated from its extraction, whose flat netlist names a cell's node
     # xr<row>c<col>_q (the schematic's xr<row>c<col>.q)
     save += [f"v(xm.xarr.xr{r}c{c}_{n})" for r in range(N) for c in (0, N - 1) for n in ("q", "qb")]
@@ -426,6 +451,7 @@ def bench_rw():
     c += bl_diffs()
     c += read_checks(seq)
     c += read_prints()
+    c += rbl_checks(seq)
     c += margin_checks(seq, n_normal)
     c += write_width_checks(seq, range(2 * N, 3 * N))
     c += [".endc", ".end"]
@@ -807,17 +833,22 @@ def bench_race():
 
 CYCLE_T = (15.0, 12.0, 10.0, 9.0, 8.0, 7.0, 6.5, 6.0, 5.0)   # ns, the pairs' cycles, shrinking
 CYCLE_D = 0x5555
-# X holds D and Y its inverse for the whole bench; W is written with D and ~D in turn. One word
-# on each of three predecode line pairs (PA0/PB0, PA1/PB1, PA3/PB3).
-CYCLE_X, CYCLE_Y, CYCLE_W = 0, 15, 5
+# X holds D and Y its inverse for the whole bench; W and V are written with their inverse at
+# every write. One word on each of four predecode line pairs (PA0/PB0, PA1/PB1, PA2/PB2, PA3/PB3).
+CYCLE_X, CYCLE_Y, CYCLE_W, CYCLE_V = 0, 15, 5, 10
+# the four pairs of operations, in the bench's order: (name, first, second); "r" reads the word
+# holding the inverse of what Q shows, "w" writes W, "v" writes V
+CYCLE_KINDS = (("write_read", "w", "r"), ("read_read", "r", "r"), ("read_write", "r", "w"),
+               ("write_write", "w", "v"))
 
 
 def cycle_schedule():
     """The cycle bench's CLK edges: (t ns, CLK high ns, input levels, (kind, addr, word)); the
     edges that must be taken (t, high), the 15 ns reads of X and Y (t, word), the pairs
-    (T, write edge, read edge, P, read word), the read-back of W and the end (ns)."""
+    (T, first edge, second edge, kind index, first op, second op) with each op (kind, addr,
+    word), the read-back of W and the end (ns)."""
     D, ND = CYCLE_D, CYCLE_D ^ 0xFFFF
-    X, Y, W = CYCLE_X, CYCLE_Y, CYCLE_W
+    X, Y, W, V = CYCLE_X, CYCLE_Y, CYCLE_W, CYCLE_V
     T0 = 15.0
     edges = []
 
@@ -831,23 +862,36 @@ def cycle_schedule():
     t = START_NS
     must = []       # edges that come 15 ns after the last: must be taken
     reads = []      # (edge ns, word) of 15 ns reads with a fixed word
-    for a, w in ((X, D), (Y, ND), (W, ND)):
+    for a, w in ((X, D), (Y, ND), (W, ND), (V, ND)):
         edges.append((t, T0 / 2, lv("w", a, w), ("w", a, w)))
         must.append((t, T0 / 2))
         t += T0
     edges.append((t, T0 / 2, lv("r", X), ("r", X, D)))
     must.append((t, T0 / 2))
     reads.append((t, D))
-    pairs = []      # (T, write edge, read edge, P, read word)
-    for k, T in enumerate(CYCLE_T):
-        p = D if k % 2 == 0 else ND
-        ra = Y if k % 2 == 0 else X
-        t += T0
-        edges.append((t, T / 2, lv("w", W, p), ("w", W, p)))
-        must.append((t, T / 2))
-        edges.append((t + T, T / 2, lv("r", ra), ("r", ra, p ^ 0xFFFF)))
-        pairs.append((T, t, t + T, p, p ^ 0xFFFF))
-        t += T
+    # what a run in which every edge is taken leaves: Q's word and W's and V's
+    state = {"q": D, W: ND, V: ND}
+
+    def op(kind):
+        if kind == "r":
+            word = state["q"] ^ 0xFFFF
+            state["q"] = word
+            return ("r", X if word == D else Y, word)
+        addr = W if kind == "w" else V
+        state[addr] ^= 0xFFFF
+        return ("w", addr, state[addr])
+
+    pairs = []      # (T, first edge, second edge, kind index, first op, second op)
+    for s, (_, k1, k2) in enumerate(CYCLE_KINDS):
+        for T in CYCLE_T:
+            t += T0
+            o1 = op(k1)
+            o2 = op(k2)
+            edges.append((t, T / 2, lv(*o1), o1))
+            must.append((t, T / 2))
+            edges.append((t + T, T / 2, lv(*o2), o2))
+            pairs.append((T, t, t + T, s, o1, o2))
+            t += T
     for a, w in ((X, D), (Y, ND)):
         t += T0
         edges.append((t, T0 / 2, lv("r", a), ("r", a, w)))
@@ -862,22 +906,24 @@ def cycle_schedule():
 
 
 def bench_cycle():
-    """cycle: read after inverse write at a shrinking cycle (review R5).
-    A write leaves one bitline of every column near 0 V; a read of a word holding the written
-    word's inverse right after it reads the written word wherever precharge has not restored that
-    bitline. X holds D, Y ~D; word W holds the inverse of what each pair writes into it. Pair k
-    (cycle T, shrinking): a write of P into W (P = D, ~D, D, ...: W's cells flip every time), then
-    T later a read of the word holding ~P (Y, X, Y, ...), whose previous read left Q at P. The two
-    CLK edges are T apart and CLK is high for T/2 after each; inputs change at CLK's falling edge.
-    Pairs are 15 ns apart, and so are the three writes and the read of X before them and the
+    """cycle: every pair of operations at a shrinking cycle (reviews R5 and D7).
+    A write leaves one bitline of every column near 0 V, a read both near VDD less the split;
+    the next access meets what precharge has not restored, and the clock gate refuses an edge
+    that comes while RDY is low. X holds D, Y ~D; W and V take their inverse at every write. For
+    each pair kind (write then read, read then read, read then write, write then write) and each
+    cycle T (shrinking), the two CLK edges are T apart and CLK is high for T/2 after each; inputs
+    change at CLK's falling edge. A read reads the word holding the inverse of what Q shows, so
+    every Q bit must move; the write then read pair reads the inverse of the word just written.
+    Pairs are 15 ns apart, and so are the writes and the read of X before them and the
     read-back of X, Y and W after them.
     Whether an edge was taken is read from GCLK, the clock gate's output, during CLK's high time.
     A taken read must return its word, a refused one must leave Q as it was; a mix is counted as
-    wrong bits, and so are W's sixteen cells (read at the pair's end) against the last taken write.
-    An edge 15 ns after the last one that is refused counts as 16 wrong bits. t_cycle_min is the
-    shortest T (ns) down to which every pair ran both accesses and read right (1000: none did)."""
+    wrong bits, and so are W's and V's cells (read at the pair's end) against the last taken
+    writes. An edge 15 ns after the last one that is refused counts as 16 wrong bits. For each
+    pair kind, t_cycle_min_<kind> is the shortest T (ns) down to which every pair of that kind
+    ran both accesses and read right (1000: none did); t_cycle_any is the largest of the four."""
     D, ND = CYCLE_D, CYCLE_D ^ 0xFFFF
-    W = CYCLE_W
+    W, V = CYCLE_W, CYCLE_V
     T0 = 15.0
     edges, must, reads, pairs, t_wback, t_end = cycle_schedule()
 
@@ -896,15 +942,15 @@ def bench_cycle():
     extra["CE"].append((t_fall, 0))
     seq = Seq(period_ns=T0, t0_ns=START_NS)
 
-    lines = [HEADER.format(title="cycle: read after inverse write at a shrinking cycle (review R5), every word read back")]
+    lines = [HEADER.format(title="cycle: every pair of operations at a shrinking cycle (reviews R5, D7), every word read back")]
     lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0}, clk_extra=clk_ev, extra=extra)
     lines += dut_lines()
     save = ["v(clk)", "v(rdy)", "v(vdd)", "v(xm.gclk)"] + [f"v(q{i})" for i in range(N)]
     save += [f"v(xm.wl{r})" for r in range(N)]
-    # W's cells: the extraction's flat netlist names a cell's node xr<row>c<col>_q
-    save += [f"v(xm.xarr.xr{W}c{c}_q)" for c in range(N)]
+    # W's and V's cells: the extraction's flat netlist names a cell's node xr<row>c<col>_q
+    save += [f"v(xm.xarr.xr{a}c{c}_q)" for a in (W, V) for c in range(N)]
     c = control_common(t_end, save)
-    sample = T0 - 0.3   # Q and W's cells are read 0.3 ns before the next edge
+    sample = T0 - 0.3   # Q and the cells are read 0.3 ns before the next edge
 
     def bits_wrong(var, word_expr, node):
         """lines adding to `var` the bits of `node` (with $b) that differ from word_expr; a
@@ -920,10 +966,18 @@ def bench_cycle():
         ]
 
     taken = [
-        "  let g = -1",
-        "  meas tran g max v(xm.gclk) from=$&t0 to=$&t1",
-        "  let runts = runts + (g gt 0.4*vh)*(g lt 1.6*vh)",
+        "    let g = -1",
+        "    meas tran g max v(xm.gclk) from=$&t0 to=$&t1",
+        "    let runts = runts + (g gt 0.4*vh)*(g lt 1.6*vh)",
     ]
+
+    def flags(o):
+        """(reads, writes W, writes V, word) of one op"""
+        kind, addr, word = o
+        return int(kind == "r"), int(kind == "w" and addr == W), int(kind == "w" and addr == V), word
+
+    f1 = [flags(p[4]) for p in pairs]
+    f2 = [flags(p[5]) for p in pairs]
     c += [
         "let runts = 0",
         "* edges 15 ns after the last: each refused one counts 16 wrong bits",
@@ -933,7 +987,7 @@ def bench_cycle():
         "while k < length(mu_t)",
         "  let t0 = mu_t[k]",
         "  let t1 = mu_t[k] + mu_h[k]",
-    ] + taken + [
+    ] + [l[2:] for l in taken] + [
         "  let err = err + 16*(1 - (g gt vh))",
         "  let k = k + 1",
         "end",
@@ -948,40 +1002,59 @@ def bench_cycle():
         "  let err = err + m",
         "  let k = k + 1",
         "end",
-        "* the pairs: taken or refused by GCLK; Q and W's cells against what the taken edges make",
+        "* the pairs, kind by kind: each edge taken or refused by GCLK; what a taken edge does (rd:",
+        "* puts its word on Q, ww: writes W, wv: writes V); Q and W's and V's cells against it",
         vec("pr_T", [p[0] for p in pairs]),
-        vec("pr_tw", [p[1] * 1e-9 for p in pairs]),
-        vec("pr_tr", [p[2] * 1e-9 for p in pairs]),
-        vec("pr_p", [p[3] for p in pairs]),
-        vec("pr_r", [p[4] for p in pairs]),
-        f"let qprev = {D}",
+        vec("pr_t1", [p[1] * 1e-9 for p in pairs]),
+        vec("pr_t2", [p[2] * 1e-9 for p in pairs]),
+    ]
+    for j, f in ((1, f1), (2, f2)):
+        c += [vec(f"pr_rd{j}", [x[0] for x in f]), vec(f"pr_ww{j}", [x[1] for x in f]),
+              vec(f"pr_wv{j}", [x[2] for x in f]), vec(f"pr_w{j}", [x[3] for x in f])]
+    step = [
+        "    let t1 = t0 + hi",
+    ] + taken + [
+        "    let acc{j} = g gt vh",
+        "    let qexp = qexp + pr_rd{j}[k]*acc{j}*(pr_w{j}[k] - qexp)",
+        "    let wexp = wexp + pr_ww{j}[k]*acc{j}*(pr_w{j}[k] - wexp)",
+        "    let vexp = vexp + pr_wv{j}[k]*acc{j}*(pr_w{j}[k] - vexp)",
+    ]
+    checks = bits_wrong("m", "qexp", "v(q$b)") + bits_wrong("mw", "wexp", f"v(xm.xarr.xr{W}c{{$b}}_q)") \
+        + bits_wrong("mv", "vexp", f"v(xm.xarr.xr{V}c{{$b}}_q)")
+    c += [
+        f"let qexp = {D}",
         f"let wexp = {ND}",
-        "let run = 1",
-        "let tmin = 1000",
-        "let k = 0",
-        "while k < length(pr_T)",
-        "  let hi = pr_T[k]*0.5e-9",
-        "  let t0 = pr_tw[k]",
-        "  let t1 = t0 + hi",
-    ] + taken + [
-        "  let accw = g gt vh",
-        "  let t0 = pr_tr[k]",
-        "  let t1 = t0 + hi",
-    ] + taken + [
-        "  let accr = g gt vh",
-        "  let rdyv = -1",
-        "  meas tran rdyv find v(rdy) at=$&t0",
-        "  let qexp = accr*pr_r[k] + (1 - accr)*qprev",
-        "  let wexp = accw*pr_p[k] + (1 - accw)*wexp",
-        f"  let ts = t0 + {sample:.3f}e-9",
-    ] + bits_wrong("m", "qexp", "v(q$b)") + bits_wrong("mw", "wexp", f"v(xm.xarr.xr{W}c{{$b}}_q)") + [
-        "  let err = err + m + mw",
-        "  let qprev = qexp",
-        "  let run = run*accw*accr*(m eq 0)*(mw eq 0)",
-        "  let tmin = run*pr_T[k] + (1 - run)*tmin",
-        "  let tn = pr_T[k]",
-        '  echo "cycle $&tn ns: write taken $&accw, read taken $&accr, RDY $&rdyv V at the read edge, wrong bits on Q $&m, in word W $&mw"',
-        "  let k = k + 1",
+        f"let vexp = {ND}",
+        "let tany = 0",
+        "let s = 0",
+        f"while s < {len(CYCLE_KINDS)}",
+        "  let run = 1",
+        "  let tmin = 1000",
+        "  let j = 0",
+        f"  while j < {len(CYCLE_T)}",
+        f"    let k = s*{len(CYCLE_T)} + j",
+        "    let hi = pr_T[k]*0.5e-9",
+        "    let t0 = pr_t1[k]",
+    ] + [l.format(j=1) for l in step] + [
+        "    let t0 = pr_t2[k]",
+        "    let rdyv = -1",
+        "    meas tran rdyv find v(rdy) at=$&t0",
+    ] + [l.format(j=2) for l in step] + [
+        f"    let ts = t0 + {sample:.3f}e-9",
+    ] + ["  " + l for l in checks] + [
+        "    let err = err + m + mw + mv",
+        "    let run = run*acc1*acc2*(m eq 0)*(mw eq 0)*(mv eq 0)",
+        "    let tmin = run*pr_T[k] + (1 - run)*tmin",
+        "    let tn = pr_T[k]",
+        '    echo "pair $&s, cycle $&tn ns: first taken $&acc1, second taken $&acc2, RDY $&rdyv V at the second edge, wrong bits on Q $&m, in W $&mw, in V $&mv"',
+        "    let j = j + 1",
+        "  end",
+    ]
+    for s_i, (name, _, _) in enumerate(CYCLE_KINDS):
+        c.append(f'  if s eq {s_i}\n    echo "t_cycle_min_{name} = $&tmin"\n  end')
+    c += [
+        "  let tany = max(tany, tmin)",
+        "  let s = s + 1",
         "end",
         "* W read back against the last taken write",
         f"let ts = {(t_wback + sample) * 1e-9:.12g}",
@@ -992,7 +1065,7 @@ def bench_cycle():
         "let wl_most = vecmax(nwl)",
         'echo "errors = $&err"',
         'echo "wordlines_high_at_once = $&wl_most"',
-        'echo "t_cycle_min = $&tmin"',
+        'echo "t_cycle_any = $&tany"',
         'echo "gclk_runts = $&runts"',
         ".endc",
         ".end",
