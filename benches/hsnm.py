@@ -2,10 +2,11 @@
 """hsnm: hold static noise margin of one cell with the footer engaged (command bench).
 
 Two ngspice runs for one corner and one mismatch sample, each with the sign-off header (models,
-this sample's seed) and netlist (the cells):
- 1. benches/hsnm_vgnd.sp: the 256-cell array and the replica column in retention behind
-    rrs_footer; VGND settled by a transient after ACT falls. Prints vg_ret_mv, its drift over
-    the last fifth of the hold, i_array_na.
+this sample's seed) and netlist (the blocks listed in the bench's cell: the drawn array and
+replica column as extracted, rrs_rpch and the footer, as the macro simulates them):
+ 1. benches/hsnm_vgnd.sp: the 256-cell array and the replica column (the generated level
+    cells/rrs_replica.sp) in retention behind rrs_footer; VGND settled by a transient after ACT
+    falls. Prints vg_ret_mv, its drift over the last fifth of the hold, i_array_na.
  2. benches/hsnm_butterfly.sp: the cell's two half-cells (the bitcell's own devices) with their
     sources held at that VGND; one DC sweep writes both transfer curves to hsnm_vtc.txt.
 Then benches/snm.py's largest-square routine gives hsnm_mv. The butterfly runs apart from the
@@ -26,11 +27,13 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too sm
                    r"Undefined parameter|Unable to open", re.I | re.M)
 
 
-def run(folder: pathlib.Path, name: str, body: str) -> str:
+def run(folder: pathlib.Path, name: str, body: str, levels=()) -> str:
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* {name}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n.end\n")
+    lines = [f"* {name}", f".include \"{header}\"", f".include \"{netlist}\""]
+    lines += [f".include \"{ROOT / 'cells' / level}\"" for level in levels]
+    deck.write_text("\n".join(lines) + f"\n{body}\n.end\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
@@ -53,9 +56,8 @@ def figure(text: str, name: str) -> float:
 def main() -> int:
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    array = (ROOT / "cells" / "rrs_array.sp").read_text()
     first = (ROOT / "benches" / "hsnm_vgnd.sp").read_text()
-    text = run(folder, "hsnm_vgnd", array + first)
+    text = run(folder, "hsnm_vgnd", first, levels=("rrs_replica.sp",))
     vg = figure(text, "vg_ret_v")
     vg_mv = figure(text, "vg_ret_mv")
     drift = figure(text, "vg_drift_last_fifth_mv")

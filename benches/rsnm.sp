@@ -1,10 +1,11 @@
 * rsnm: read static noise margin of one cell, wordline and both bitlines at VDD.
 * 1. Read-state VGND: one row of 16 rrs_bitcell with its wordline and all bitlines at VDD, and
-*    four rrs_rcell reading onto the replica bitline (at VDD), on VGND behind rrs_footer with
-*    ACT=VDD. Holding the bitlines at VDD takes the cells' read current at its largest, at the
-*    start of the read. The other 15 rows and the idle replica cells are left out: they leak nA
-*    against about 0.4 mA. VGND is this operating point: the footer switch's drop at one row's
-*    read current (about 30 mV).
+*    the replica column as the macro wires it (rrs_replica: rrs_rcol, every cell driving, and
+*    rrs_rpch with its segments joined and precharge off) with RWL at VDD and RBL held at VDD,
+*    on VGND behind rrs_footer with ACT=VDD. Holding the lines at VDD takes the read current at
+*    its largest, at the start of the read. The other 15 rows are left out: they leak nA
+*    against about 0.8 mA. VGND is the settled read state: the footer switch's drop at one
+*    row's and the replica column's read current (about 35 mV).
 * 2. Butterfly: the cell's two half-cells with the loop broken, built with exactly the
 *    devices of rrs_bitcell (tests/test_snm.py holds the lines equal), WL, BL and BLB at VDD,
 *    NMOS sources on VHS, a source set to the found VGND. One sweep of the shared input VIN
@@ -12,6 +13,7 @@
 *    benches/snm.py rsnm (run as post) reads rsnm_vtc.txt and prints rsnm_mv (max square).
 * Figures: vg_read_mv (VGND in the read), i_read_ua (the footer's current).
 * rsnm_mv is printed by the post script.
+.include ../cells/rrs_replica.sp
 vdd vdd 0 {vdd}
 vss vss 0 0
 vbl bl 0 {vdd}
@@ -35,14 +37,12 @@ xc12 bl bl wl vgnd vdd vss rrs_bitcell
 xc13 bl bl wl vgnd vdd vss rrs_bitcell
 xc14 bl bl wl vgnd vdd vss rrs_bitcell
 xc15 bl bl wl vgnd vdd vss rrs_bitcell
-* replica cells reading
-xr0 bl wl wl vgnd vdd vss rrs_rcell
-xr1 bl wl wl vgnd vdd vss rrs_rcell
-xr2 bl wl wl vgnd vdd vss rrs_rcell
-xr3 bl wl wl vgnd vdd vss rrs_rcell
+* the replica column reading: precharge off (PCHB high), margin mode off (MS low, MSB high)
+xrep bl rblf wl vdd vss vdd vgnd vdd vss rrs_replica
 xf vgnd act vdd vssf rrs_footer
-* stored data: alternating (a guess for the operating point only; every cell reads either way)
-.nodeset v(xc0.q)=1.6 v(xc0.qb)=0.05 v(xc1.q)=0.05 v(xc1.qb)=1.6 v(xc2.q)=1.6 v(xc2.qb)=0.05 v(xc3.q)=0.05 v(xc3.qb)=1.6 v(xc4.q)=1.6 v(xc4.qb)=0.05 v(xc5.q)=0.05 v(xc5.qb)=1.6 v(xc6.q)=1.6 v(xc6.qb)=0.05 v(xc7.q)=0.05 v(xc7.qb)=1.6 v(xc8.q)=1.6 v(xc8.qb)=0.05 v(xc9.q)=0.05 v(xc9.qb)=1.6 v(xc10.q)=1.6 v(xc10.qb)=0.05 v(xc11.q)=0.05 v(xc11.qb)=1.6 v(xc12.q)=1.6 v(xc12.qb)=0.05 v(xc13.q)=0.05 v(xc13.qb)=1.6 v(xc14.q)=1.6 v(xc14.qb)=0.05 v(xc15.q)=0.05 v(xc15.qb)=1.6
+* stored data: alternating, held through the first operating point and then released (every
+* cell reads either way)
+.ic v(xc0.q)=1.6 v(xc0.qb)=0.05 v(xc1.q)=0.05 v(xc1.qb)=1.6 v(xc2.q)=1.6 v(xc2.qb)=0.05 v(xc3.q)=0.05 v(xc3.qb)=1.6 v(xc4.q)=1.6 v(xc4.qb)=0.05 v(xc5.q)=0.05 v(xc5.qb)=1.6 v(xc6.q)=1.6 v(xc6.qb)=0.05 v(xc7.q)=0.05 v(xc7.qb)=1.6 v(xc8.q)=1.6 v(xc8.qb)=0.05 v(xc9.q)=0.05 v(xc9.qb)=1.6 v(xc10.q)=1.6 v(xc10.qb)=0.05 v(xc11.q)=0.05 v(xc11.qb)=1.6 v(xc12.q)=1.6 v(xc12.qb)=0.05 v(xc13.q)=0.05 v(xc13.qb)=1.6 v(xc14.q)=1.6 v(xc14.qb)=0.05 v(xc15.q)=0.05 v(xc15.qb)=1.6
 * half-cells: the devices of rrs_bitcell, line for line
 .subckt snm_half_l BL WL Q QB VGND VDD VSS
 xpg1 BL WL Q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0 pd=1.42 ps=0
@@ -63,17 +63,40 @@ xhr vdh vdh vin qb2 vhs vdh vss snm_half_r
 .control
 set num_threads=1
 option klu
-* 1. VGND in the read
-op
-let vsup = v(vdd)
+* 1. VGND in the read: the data held by .ic through the first operating point, then a settling
+* transient (an operating point alone can fall onto the cells' metastable point when gmin
+* stepping drops the node guesses)
+option method=gear reltol=1e-3
+save v(vdd) v(vgnd) i(vmf) v(xc0.q) v(xc0.qb) v(xc1.q) v(xc1.qb) v(xc2.q) v(xc2.qb) v(xc3.q)
++ v(xc3.qb) v(xc4.q) v(xc4.qb) v(xc5.q) v(xc5.qb) v(xc6.q) v(xc6.qb) v(xc7.q) v(xc7.qb) v(xc8.q)
++ v(xc8.qb) v(xc9.q) v(xc9.qb) v(xc10.q) v(xc10.qb) v(xc11.q) v(xc11.qb) v(xc12.q) v(xc12.qb)
++ v(xc13.q) v(xc13.qb) v(xc14.q) v(xc14.qb) v(xc15.q) v(xc15.qb)
+tran 10p 10n
+let n = length(v(vgnd)) - 1
+let vsup = v(vdd)[n]
 set vs = "$&vsup"
-let vg = v(vgnd)
+let vg = v(vgnd)[n]
 let vgm = vg*1000
-let ir = i(vmf)*1e6
-let dq = abs(v(xc0.q) - v(xc0.qb))
+let ir = i(vmf)[n]*1e6
+let dq = abs(v(xc0.q)[n] - v(xc0.qb)[n])
+let dq = min(dq, abs(v(xc1.q)[n] - v(xc1.qb)[n]))
+let dq = min(dq, abs(v(xc2.q)[n] - v(xc2.qb)[n]))
+let dq = min(dq, abs(v(xc3.q)[n] - v(xc3.qb)[n]))
+let dq = min(dq, abs(v(xc4.q)[n] - v(xc4.qb)[n]))
+let dq = min(dq, abs(v(xc5.q)[n] - v(xc5.qb)[n]))
+let dq = min(dq, abs(v(xc6.q)[n] - v(xc6.qb)[n]))
+let dq = min(dq, abs(v(xc7.q)[n] - v(xc7.qb)[n]))
+let dq = min(dq, abs(v(xc8.q)[n] - v(xc8.qb)[n]))
+let dq = min(dq, abs(v(xc9.q)[n] - v(xc9.qb)[n]))
+let dq = min(dq, abs(v(xc10.q)[n] - v(xc10.qb)[n]))
+let dq = min(dq, abs(v(xc11.q)[n] - v(xc11.qb)[n]))
+let dq = min(dq, abs(v(xc12.q)[n] - v(xc12.qb)[n]))
+let dq = min(dq, abs(v(xc13.q)[n] - v(xc13.qb)[n]))
+let dq = min(dq, abs(v(xc14.q)[n] - v(xc14.qb)[n]))
+let dq = min(dq, abs(v(xc15.q)[n] - v(xc15.qb)[n]))
 let dmin = vsup/2
 if dq < dmin
-  echo "error: the reading row lost its data (xc0 dq = $&dq)"
+  echo "error: a reading cell lost its data (smallest dq = $&dq)"
   quit 1
 end
 echo "vg_read_mv = $&vgm"

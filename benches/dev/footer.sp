@@ -1,12 +1,13 @@
 * footer: the array's virtual ground in retention and in a read (schematic, development deck).
-* 16 x 16 rrs_array and 16 rrs_rcell (all wordlines low, every bitline and the replica bitline
-* at VDD, as the precharge holds them in retention) on rrs_footer. The footer's VSS and the
+* 16 x 16 rrs_array and the replica column's cells as generated (rrs_rcol; all wordlines low,
+* every bitline and the replica bitline at VDD, as the precharge holds them in retention) on
+* rrs_footer. The footer's VSS and the
 * array's VSS each return through their own 0 V source, so the footer current is read apart.
 * Retention (ACT=0): operating point, by continuation in ACT, at gmin 1e-15, 1e-16 and 1e-12
 * (ngspice puts gmin across every junction, which at tt is many times the array's leakage),
 * then a transient from VGND at VSS (the state just after ACT falls) to show that the
 * operating point is where VGND settles.
-* Read (ACT=VDD): row 0 and four replica wordlines high, bitlines held at VDD (the worst case
+* Read (ACT=VDD): row 0 and the replica wordline (all 16 replica cells) high, bitlines held at VDD (the worst case
 * for the current), operating point: VGND bounce and the footer current.
 * Corner: set the .lib section, VDD and TEMP below (tt 1.8 27, ss 1.62 -40, ff 1.98 85,
 * fs 1.62 -40 = slow n fast p, sf 1.62 85 = fast n slow p), and tstop in .control (the cold
@@ -16,6 +17,7 @@
 .include ../../cells/rrs_rcell.sp
 .include ../../cells/rrs_footer.sp
 .include ../../cells/rrs_array.sp
+.include ../../cells/rrs_rcol.sp
 .param vdd=1.8
 .temp 27
 .option gmin=1e-15
@@ -31,23 +33,8 @@ vma vssa 0 0
 vmf vssf 0 0
 xa bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl bl
 + wl0 wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl vgnd vdd vssa rrs_array
-* replica: 16 cells on the replica bitline; four of them (xr0-xr3) read in a read
-xr0 bl wlr wl vgnd vdd vssa rrs_rcell
-xr1 bl wlr wl vgnd vdd vssa rrs_rcell
-xr2 bl wlr wl vgnd vdd vssa rrs_rcell
-xr3 bl wlr wl vgnd vdd vssa rrs_rcell
-xr4 bl wl wl vgnd vdd vssa rrs_rcell
-xr5 bl wl wl vgnd vdd vssa rrs_rcell
-xr6 bl wl wl vgnd vdd vssa rrs_rcell
-xr7 bl wl wl vgnd vdd vssa rrs_rcell
-xr8 bl wl wl vgnd vdd vssa rrs_rcell
-xr9 bl wl wl vgnd vdd vssa rrs_rcell
-xr10 bl wl wl vgnd vdd vssa rrs_rcell
-xr11 bl wl wl vgnd vdd vssa rrs_rcell
-xr12 bl wl wl vgnd vdd vssa rrs_rcell
-xr13 bl wl wl vgnd vdd vssa rrs_rcell
-xr14 bl wl wl vgnd vdd vssa rrs_rcell
-xr15 bl wl wl vgnd vdd vssa rrs_rcell
+* replica column: every cell drives the replica bitline in a read
+xcol bl wlr vgnd vdd vssa rrs_rcol
 xf vgnd act vdd vssf rrs_footer
 * stored data: checkerboard (the operating point would otherwise find every cell metastable)
 .nodeset v(xa.xr0c0.q)=1.6 v(xa.xr0c0.qb)=0.2 v(xa.xr0c1.q)=0.2 v(xa.xr0c1.qb)=1.6 v(xa.xr0c2.q)=1.6 v(xa.xr0c2.qb)=0.2 v(xa.xr0c3.q)=0.2 v(xa.xr0c3.qb)=1.6 v(xa.xr0c4.q)=1.6 v(xa.xr0c4.qb)=0.2 v(xa.xr0c5.q)=0.2 v(xa.xr0c5.qb)=1.6 v(xa.xr0c6.q)=1.6 v(xa.xr0c6.qb)=0.2 v(xa.xr0c7.q)=0.2 v(xa.xr0c7.qb)=1.6 v(xa.xr0c8.q)=1.6 v(xa.xr0c8.qb)=0.2 v(xa.xr0c9.q)=0.2 v(xa.xr0c9.qb)=1.6 v(xa.xr0c10.q)=1.6 v(xa.xr0c10.qb)=0.2 v(xa.xr0c11.q)=0.2 v(xa.xr0c11.qb)=1.6 v(xa.xr0c12.q)=1.6 v(xa.xr0c12.qb)=0.2 v(xa.xr0c13.q)=0.2 v(xa.xr0c13.qb)=1.6 v(xa.xr0c14.q)=1.6 v(xa.xr0c14.qb)=0.2 v(xa.xr0c15.q)=0.2 v(xa.xr0c15.qb)=1.6
@@ -102,7 +89,7 @@ meas tran i_standby_end find ist at=$tstop
 let th = $tstop/2
 meas tran vgnd_half find v(vgnd) at=$&th
 destroy all
-* read: row 0 and four replica cells on, ACT high
+* read: row 0 and the replica column on, ACT high
 alter vact dc = $vs
 alter vwl0 dc = $vs
 alter vwr dc = $vs
