@@ -68,6 +68,7 @@ rta2 ta2 0 1k
 rta3 ta3 0 1k
 rtd0 td0 0 1k
 rtd1 td1 0 1k
+rtmargin tmargin 0 1k
 """
 
 
@@ -186,8 +187,8 @@ vclk sclk 0 {clk}
 rclk sclk clk 1k
 vceq sceq 0 {vdd}
 rceq sceq ceq 1k
-{CTRL_IDLE}xctrl clk ret test tce twe ta0 ta1 ta2 ta3 td0 td1 ceq weq rbln rwl vgnd we
-+ gclk dclk testb tnce tnwe tna0 tna1 tna2 tna3 tnd0 tnd1 pchb wlen endn wen sae lat act clmp rdy vdd 0 rrs_ctrl
+{CTRL_IDLE}xctrl clk ret test tce twe ta0 ta1 ta2 ta3 td0 td1 tmargin ceq weq rbln rwl vgnd we
++ gclk dclk testb tnce tnwe tna0 tna1 tna2 tna3 tnd0 tnd1 tnm pchb wlen endn wen sae lat act clmp rdy vdd 0 rrs_ctrl
 crdy rdy 0 20f
 * row 0 selected: group 0's predecode high, row 0's predecode low, as the predecoder settles them
 vpb0 pb0 0 {vdd}
@@ -382,8 +383,8 @@ xrep rbln rblf rwl pchb ms msb vgnd vdd 0 rrs_replica
 * the control, for its gates on RBL (detector, STOP trip, RBL-restored inverter); idle inputs
 vceq ceq 0 {vdd}
 rclk clk 0 1k
-{CTRL_IDLE}xctrl clk ret test tce twe ta0 ta1 ta2 ta3 td0 td1 ceq weq rbln rwl vgnd we
-+ gclk dclk testb tnce tnwe tna0 tna1 tna2 tna3 tnd0 tnd1 cpchb wlen endn cwen csae clat cact clmp rdy vdd 0 rrs_ctrl
+{CTRL_IDLE}xctrl clk ret test tce twe ta0 ta1 ta2 ta3 td0 td1 tmargin ceq weq rbln rwl vgnd we
++ gclk dclk testb tnce tnwe tna0 tna1 tna2 tna3 tnd0 tnd1 tnm cpchb wlen endn cwen csae clat cact clmp rdy vdd 0 rrs_ctrl
 .control
 set num_threads=1
 option reltol=1e-4
@@ -541,11 +542,11 @@ def macro_deck(vdd):
         t = MACRO_T0 + k * MACRO_CYCLE
         clk += [(t, 0), (t + 0.1, vdd), (t + 7.5, vdd), (t + 7.6, 0)]
     lines += [f"vclk sclk 0 {pwl(clk)}", "rclk sclk clk 1k"]
-    for p in ["ret", "margin", "test", "tce", "twe", "ta0", "ta1", "ta2", "ta3", "td0", "td1"]:
+    for p in ["ret", "margin", "test", "tce", "twe", "ta0", "ta1", "ta2", "ta3", "td0", "td1", "tmargin"]:
         lines.append(f"r{p} {p} 0 1k")
     q = " ".join(f"q{b}" for b in range(16))
     d = " ".join(f"d{b}" for b in range(16))
-    lines.append(f"xm clk ce we a0 a1 a2 a3 {d} {q} rdy ret margin test tce twe ta0 ta1 ta2 ta3 td0 td1 vdd 0 rrs_macro")
+    lines.append(f"xm clk ce we a0 a1 a2 a3 {d} {q} rdy ret margin test tce twe ta0 ta1 ta2 ta3 td0 td1 tmargin vdd 0 rrs_macro")
     lines += [f"cq{b} q{b} 0 20f" for b in range(16)] + ["crdy rdy 0 20f"]
     save = " ".join(["v(vdd)", "v(xm.sae)"] + [f"v(q{b})" for b in range(16)]
                     + [f"v(xm.bl{c}) v(xm.blb{c})" for c in range(16)])

@@ -56,10 +56,11 @@ rta2 ta2 0 1k
 rta3 ta3 0 1k
 rtd0 td0 0 1k
 rtd1 td1 0 1k
+rtmargin tmargin 0 1k
 
 xm clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ rdy ret margin test tce twe ta0 ta1 ta2 ta3 td0 td1 vdd vss rrs_macro
++ rdy ret margin test tce twe ta0 ta1 ta2 ta3 td0 td1 tmargin vdd vss rrs_macro
 cq0 q0 0 20f
 cq1 q1 0 20f
 cq2 q2 0 20f

@@ -2,8 +2,8 @@
 * leaks about 57 nA/um at ff 85 C (review R9). The gate primitives are local; their sizes are
 * set per instance, with reasons.
 
-.subckt rrs_ctrl CLK RET TEST TCE TWE TA0 TA1 TA2 TA3 TD0 TD1 CEQ WEQ RBL RWL VGND WE
-+ GCLK DCLK TESTB TNCE TNWE TNA0 TNA1 TNA2 TNA3 TND0 TND1 PCHB WLEN ENDN WEN SAE LAT ACT CLMP RDY VDD VSS
+.subckt rrs_ctrl CLK RET TEST TCE TWE TA0 TA1 TA2 TA3 TD0 TD1 TMARGIN CEQ WEQ RBL RWL VGND WE
++ GCLK DCLK TESTB TNCE TNWE TNA0 TNA1 TNA2 TNA3 TND0 TND1 TNM PCHB WLEN ENDN WEN SAE LAT ACT CLMP RDY VDD VSS
 
 * primitives; junctions W x 0.29 um a lone diffusion end
 .subckt c_inv a y vdd vss wn=0.42 wp=0.84 lenn=0.15 lenp=0.25
@@ -75,6 +75,9 @@ xg4 TA2 TEST TNA2 VDD VSS c_nand2
 xg5 TA3 TEST TNA3 VDD VSS c_nand2
 xg6 TD0 TEST TND0 VDD VSS c_nand2 wn=1.68 wp=1.68
 xg7 TD1 TEST TND1 VDD VSS c_nand2 wn=1.68 wp=1.68
+* the self-test's margin, into the MARGIN flop's test input: gated like the others, so that a
+* floating TMARGIN draws nothing while TEST is low
+xg8 TMARGIN TEST TNM VDD VSS c_nand2
 
 * clock gate (R5)
 xcki CLK CLKB VDD VSS c_inv

@@ -1,4 +1,4 @@
-// March C- self-test of rrs_macro through its test port (TCE, TWE, TA, TD).
+// March C- self-test of rrs_macro through its test port (TCE, TWE, TA, TD, TMARGIN).
 // It launches one operation at every falling edge of clk, so each launch meets the macro's flops
 // half a cycle before and after their rising edge (design review R13). Q and RDY are sampled at
 // the rising edge: a read captured at one rising edge is compared with Q as sampled at the next

@@ -34,7 +34,7 @@ TRIP = "xm.endn"
 PIN_ORDER = (["CLK", "CE", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(N)]
              + [f"Q{i}" for i in range(N)]
              + ["RDY", "RET", "MARGIN", "TEST", "TCE", "TWE"] + [f"TA{i}" for i in range(4)]
-             + ["TD0", "TD1", "VDD", "VSS"])
+             + ["TD0", "TD1", "TMARGIN", "VDD", "VSS"])
 INPUTS = ["CE", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(N)] + ["RET", "MARGIN"]
 BITS = " ".join(str(i) for i in range(N))
 
@@ -155,7 +155,7 @@ def dut_lines(test_port_lines=None):
     out.append("crdy rdy 0 20f")
     if test_port_lines is None:
         # the self-test port held low by its (powered) driver through 1 kOhm; TEST low
-        for p in ["test", "tce", "twe", "ta0", "ta1", "ta2", "ta3", "td0", "td1"]:
+        for p in ["test", "tce", "twe", "ta0", "ta1", "ta2", "ta3", "td0", "td1", "tmargin"]:
             out.append(f"r{p} {p} 0 {R_SRC}")
     else:
         out += test_port_lines
@@ -455,7 +455,7 @@ FLOATING_TEST_PORT = [
     "* output floats; each input is held at mid-supply through 1 MOhm, the worst level for a CMOS",
     "* input. TEST itself is left undriven: only the macro's weak pull-down holds it.",
     "vmid vmid 0 {vdd/2}",
-] + [f"r{p} {p} vmid 1meg" for p in ["tce", "twe", "ta0", "ta1", "ta2", "ta3", "td0", "td1"]]
+] + [f"r{p} {p} vmid 1meg" for p in ["tce", "twe", "ta0", "ta1", "ta2", "ta3", "td0", "td1", "tmargin"]]
 
 # Retention holds long enough for VGND to settle at the slowest corner (cold: the array leaks
 # little, so the footer's level is reached late; the footer-and-array deck put slow_n_fast_p

@@ -25,8 +25,9 @@ abuf tclk mclk clktree
 aclkd [mclk] [sclk] brg_out
 rclk sclk clk 1k
 
-* the always-on pins held still, each through 1 kOhm; TEST rises once the self-test's domain is
-* up and out of reset (review R3)
+* the always-on pins held still, each through 1 kOhm (MARGIN too: the user holds it low; the
+* self-test's margin enters through TMARGIN); TEST rises once the self-test's domain is up and
+* out of reset (review R3)
 vlo slo 0 0
 rce slo ce 1k
 rwe slo we 1k
@@ -51,6 +52,7 @@ rd13 slo d13 1k
 rd14 slo d14 1k
 rd15 slo d15 1k
 rret slo ret 1k
+rmargin slo margin 1k
 vtest stest 0 pwl(0 0 4n 0 4.1n {vdd})
 rtest stest test 1k
 
@@ -64,7 +66,7 @@ vchk schk 0 {checker*vdd_bist}
 
 xm clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 rdy ret margin test
-+ tce twe ta0 ta1 ta2 ta3 td0 td1 vdd vss rrs_macro
++ tce twe ta0 ta1 ta2 ta3 td0 td1 tmargin vdd vss rrs_macro
 cq0 q0 0 20f
 cq1 q1 0 20f
 cq2 q2 0 20f
@@ -96,9 +98,9 @@ abist [tclk d_rst_n d_start d_chk d_rdy d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 
 .model bist d_cosim simulation="ivlng" sim_args=["rrs_bist.vvp"] delay=100p
 
 * out of the self-test at its domain's level with the macro's own 100 ps edges, each through
-* 1 kOhm into the macro (MARGIN too: the self-test holds it high while it runs)
+* 1 kOhm into the macro's test port (TMARGIN too: the self-test holds it high while it runs)
 about [d_tce d_twe d_ta0 d_ta1 d_ta2 d_ta3 d_td0 d_td1 d_margin]
-+ [btce btwe bta0 bta1 bta2 bta3 btd0 btd1 bmargin] brg_out
++ [btce btwe bta0 bta1 bta2 bta3 btd0 btd1 btmargin] brg_out
 rtce btce tce 1k
 rtwe btwe twe 1k
 rta0 bta0 ta0 1k
@@ -107,7 +109,7 @@ rta2 bta2 ta2 1k
 rta3 bta3 ta3 1k
 rtd0 btd0 td0 1k
 rtd1 btd1 td1 1k
-rmargin bmargin margin 1k
+rtmargin btmargin tmargin 1k
 * the result pins, for the checks only
 aflags [d_done d_pass d_fail] [done pass fail] brg_out
 .model brg_out dac_bridge out_low=0 out_high={vdd_bist} out_undef={vdd_bist/2}

@@ -21,15 +21,15 @@ vce sce 0 {vdd}
 rce sce ce 1k
 rret ret 0 1k
 rtest test 0 1k
-x1 clk ret test 0 0 0 0 0 0 0 0 ceq weq rbl rwl vgnd we
-+ gclk dclk testb tnce tnwe tna0 tna1 tna2 tna3 tnd0 tnd1 pchb wlen kill wen sae lat act clmp rdy vdd vss rrs_ctrl
+x1 clk ret test 0 0 0 0 0 0 0 0 0 ceq weq rbl rwl vgnd we
++ gclk dclk testb tnce tnwe tna0 tna1 tna2 tna3 tnd0 tnd1 tnm pchb wlen kill wen sae lat act clmp rdy vdd vss rrs_ctrl
 xfce ce tnce test testb gclk ceq ceqb vdd vss rrs_dff
 xfwe we tnwe test testb gclk weq weqb vdd vss rrs_dff
 xfa0 0 tna0 test testb gclk aq0 aqb0 vdd vss rrs_dff
 xfa1 0 tna1 test testb gclk aq1 aqb1 vdd vss rrs_dff
 xfa2 0 tna2 test testb gclk aq2 aqb2 vdd vss rrs_dff
 xfa3 0 tna3 test testb gclk aq3 aqb3 vdd vss rrs_dff
-xfm 0 vdd 0 vdd gclk ms msb vdd vss rrs_dff
+xfm 0 tnm test testb gclk ms msb vdd vss rrs_dff
 xfd0 0 tnd0 test testb dclk dq0 dqb0 vdd vss rrs_dff
 xfd1 0 tnd1 test testb dclk dq1 dqb1 vdd vss rrs_dff
 xfd2 0 tnd0 test testb dclk dq2 dqb2 vdd vss rrs_dff

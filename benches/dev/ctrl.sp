@@ -28,8 +28,8 @@ vms msi 0 pwl(0 0 20n 0 20.1n {vdd} 29n {vdd} 29.1n 0)
 rms msi ms 1k
 emsb msb 0 vdd ms 1
 vtest test 0 0
-x1 clk ret test 0 0 0 0 0 0 0 0 ce weq rbln rwl vgnd weq
-+ gclk dclk testb tnce tnwe tna0 tna1 tna2 tna3 tnd0 tnd1 pchb wlen endn wen sae lat act clmp rdy vdd vss rrs_ctrl
+x1 clk ret test 0 0 0 0 0 0 0 0 0 ce weq rbln rwl vgnd weq
++ gclk dclk testb tnce tnwe tna0 tna1 tna2 tna3 tnd0 tnd1 tnm pchb wlen endn wen sae lat act clmp rdy vdd vss rrs_ctrl
 * the replica row's group gate and driver, and the four row groups (unselected: PB low) as loads
 xgr vdd wlen endn gbr vgr vdd vss rrs_wlgrp
 xrwl vss vgr gbr clmp rwl vdd vss rrs_wldrv

@@ -9,8 +9,8 @@
 .include ../../cells/rrs_rpch.sp
 .include ../../cells/rrs_replica.sp
 .include ../../cells/rrs_wldrv.sp
-x1 clk ret test tce twe ta0 ta1 ta2 ta3 td0 td1 ceq weq rbln rwl vgnd we
-+ gclk dclk testb tnce tnwe tna0 tna1 tna2 tna3 tnd0 tnd1 pchb wlen kill wen sae lat act clmp rdy vdd vss rrs_ctrl
+x1 clk ret test tce twe ta0 ta1 ta2 ta3 td0 td1 tmargin ceq weq rbln rwl vgnd we
++ gclk dclk testb tnce tnwe tna0 tna1 tna2 tna3 tnd0 tnd1 tnm pchb wlen kill wen sae lat act clmp rdy vdd vss rrs_ctrl
 * control-side flops on GCLK
 xfce ce tnce test testb gclk ceq ceqb vdd vss rrs_dff
 xfwe we tnwe test testb gclk weq weqb vdd vss rrs_dff
@@ -18,7 +18,7 @@ xfa0 a0in tna0 test testb gclk aq0 aqb0 vdd vss rrs_dff
 xfa1 0 tna1 test testb gclk aq1 aqb1 vdd vss rrs_dff
 xfa2 0 tna2 test testb gclk aq2 aqb2 vdd vss rrs_dff
 xfa3 0 tna3 test testb gclk aq3 aqb3 vdd vss rrs_dff
-xfm margin vdd 0 vdd gclk ms msb vdd vss rrs_dff
+xfm margin tnm test testb gclk ms msb vdd vss rrs_dff
 * data flops on DCLK
 xfd0 da tnd0 test testb dclk dq0 dqb0 vdd vss rrs_dff
 xfd1 db tnd1 test testb dclk dq1 dqb1 vdd vss rrs_dff

@@ -27,6 +27,7 @@ rta1 ta1 0 1k
 rta2 ta2 0 1k
 rta3 ta3 0 1k
 rmg margin 0 1k
+rtmg tmargin 0 1k
 va0 a0in da 0
 .include ctrl_loads.sp
 .control

@@ -59,9 +59,10 @@ rta2 ta2 0 1k
 rta3 ta3 0 1k
 rtd0 td0 0 1k
 rtd1 td1 0 1k
+rtmargin tmargin 0 1k
 * control and flops
-xc clk ret test tce twe ta0 ta1 ta2 ta3 td0 td1 ceq weq rbln rwl vgnd
-+ gclk testb tnce tnwe tna0 tna1 tna2 tna3 tnd0 tnd1 pchb wlen endn wen sae lat act clmp rdy vdd vss rrs_ctrl
+xc clk ret test tce twe ta0 ta1 ta2 ta3 td0 td1 tmargin ceq weq rbln rwl vgnd
++ gclk testb tnce tnwe tna0 tna1 tna2 tna3 tnd0 tnd1 tnm pchb wlen endn wen sae lat act clmp rdy vdd vss rrs_ctrl
 xfce ce tnce test testb gclk ceq ceqb vdd vss rrs_dff
 xfwe we tnwe test testb gclk weq weqb vdd vss rrs_dff
 xfa0 a0 tna0 test testb gclk aq0 aqb0 vdd vss rrs_dff
@@ -70,7 +71,7 @@ xfa2 a2 tna2 test testb gclk aq2 aqb2 vdd vss rrs_dff
 xfa3 a3 tna3 test testb gclk aq3 aqb3 vdd vss rrs_dff
 xfd0 d0 tnd0 test testb gclk dq0 dqb0 vdd vss rrs_dff
 xfd1 d1 tnd1 test testb gclk dq1 dqb1 vdd vss rrs_dff
-xfm margin vdd vss vdd gclk ms msb vdd vss rrs_dff
+xfm margin tnm test testb gclk ms msb vdd vss rrs_dff
 crdy rdy 0 20f
 * predecode, group gates, wordline drivers
 xpd aq0 aq1 aq2 aq3 npa0 npa1 npa2 npa3 pb0 pb1 pb2 pb3 vdd vss rrs_predec

@@ -37,8 +37,8 @@ rms msi ms 1k
 vmsb msbi 0 {vdd}
 rmsb msbi msb 1k
 rtest test 0 1k
-x1 clk 0 test 0 0 0 0 0 0 0 0 ceq weq rbln rwl vgnd
-+ gclk testb tnce tnwe tna0 tna1 tna2 tna3 tnd0 tnd1 pchb wlen kill wen sae lat act clmp rdy vdd vss rrs_ctrl
+x1 clk 0 test 0 0 0 0 0 0 0 0 0 ceq weq rbln rwl vgnd
++ gclk testb tnce tnwe tna0 tna1 tna2 tna3 tnd0 tnd1 tnm pchb wlen kill wen sae lat act clmp rdy vdd vss rrs_ctrl
 xrwl vdd vdd wlen kill clmp rwl vdd vss rrs_wldrv
 xo0 0 vdd wlen kill clmp wo0 vdd vss rrs_wldrv
 xo1 0 vdd wlen kill clmp wo1 vdd vss rrs_wldrv

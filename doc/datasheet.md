@@ -25,16 +25,19 @@ schematic with estimated wire loads); "schematic" that every block was.
 | Q[15:0] | out | always-on | read data, valid t_access after the edge, held until the next read; drives 20 fF |
 | RDY | out | always-on | 1: idle, lines restored, VGND near VSS, CLK accepted |
 | RET | in | always-on | 1: retention; taken only while idle; accesses refused until RET falls and RDY rises |
-| MARGIN | in | always-on | 1: sense-enable fires early from fewer replica cells (production test); sampled at CLK |
-| TEST | in | always-on | 1: the test port replaces CE, WE, A and D; weak long-L pull-down (about 4 uA when driven high) |
+| MARGIN | in | always-on | 1: sense-enable fires early from fewer replica cells (production test); sampled at CLK while TEST is 0 |
+| TEST | in | always-on | 1: the test port replaces CE, WE, A, D and MARGIN; weak long-L pull-down (about 4 uA when driven high) |
 | TCE, TWE, TA[3:0] | in | self-test (VDDB) | test port: CE, WE, A while TEST is 1 |
 | TD[1:0] | in | self-test (VDDB) | test data: TD[0] drives the even columns, TD[1] the odd |
+| TMARGIN | in | self-test (VDDB) | test port: MARGIN while TEST is 1 |
 
-Only TCE, TWE, TA and TD come from the self-test's switched domain, each through a NAND with
-TEST whose series pull-down is cut while TEST is 0: a floating test input draws no crowbar
-current. TEST falls before VDDB goes down and rises after VDDB is good and the self-test is out
-of reset (benches/dev/test_port.sp, ff, 85 C, schematic: three test inputs swept 0 to 1.98 V with
-TEST low raise the control's current by 0.11 nA).
+Only TCE, TWE, TA, TD and TMARGIN come from the self-test's switched domain, each through a NAND
+with TEST whose series pull-down is cut while TEST is 0, into its flop's test input: a floating
+test input draws no crowbar current. MARGIN is an always-on pin that the user holds; the
+self-test's margin output drives TMARGIN. TEST falls before VDDB goes down and rises after VDDB
+is good and the self-test is out of reset (benches/dev/test_port.sp, ff, 85 C, schematic: all
+nine test inputs swept together 0 to 1.98 V with TEST low raise the current of the control and
+the MARGIN flop by 0.29 nA).
 
 ## Modes
 
@@ -55,12 +58,12 @@ TEST low raise the control's current by 0.11 nA).
   screening weak cells and sense amplifiers.
 - **Self-test** (TEST=1, VDDB on): rtl/rrs_bist.sv runs March C- {up(w0); up(r0,w1);
   up(r1,w0); down(r0,w1); down(r1,w0); up(r0)} over the 16 words on a solid or a checkerboard
-  background with MARGIN high. It launches one operation at every falling CLK edge and samples
+  background with TMARGIN high. It launches one operation at every falling CLK edge and samples
   Q and RDY at the rising edge: a read is compared with Q as sampled one clock period after its
   capture, and a rising edge that finds RDY low (an operation the macro refused) fails the run.
   The clock period must cover the access and RDY's return. FAIL is sticky, DONE ends the run,
   PASS = DONE and not FAIL. Its ports: clk (the macro's CLK), rst_n, start, checker, rdy, q[15:0]
-  in; tce, twe, ta[3:0], td[1:0], margin, done, pass, fail out; 218 sky130hd cells.
+  in; tce, twe, ta[3:0], td[1:0], margin (to TMARGIN), done, pass, fail out; 218 sky130hd cells.
 
 ## Timing
 
