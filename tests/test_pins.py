@@ -100,3 +100,22 @@ def test_margin_flop_takes_the_gated_test_input():
     assert flops["xfce"][2:4] == ["TEST", "TESTB"]
     gate = [c.split() for c in cards(CTRL) if re.match(r"x\S+ TMARGIN TEST TNM ", c)]
     assert len(gate) == 1
+
+
+def test_model_decks_instantiate_the_macro_and_control_with_every_pin(tmp_path):
+    """benches/model.py writes its decks as text: its macro deck drives every pin, its control
+    instances carry every pin of the control."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    mb = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mb)
+    macro = tmp_path / "macro.sp"
+    macro.write_text(mb.macro_deck(1.8))
+    (name, nodes), = instances(macro, "rrs_macro")
+    assert nodes == [p.lower() for p in gb.PIN_ORDER[:-1]] + ["0"]
+    n_ctrl = len(subckt_pins(CTRL, "rrs_ctrl"))
+    for k, text in enumerate([mb.path_deck(1.8, "q", "qb"), mb.replica_deck(1.8, [0.9])]):
+        deck = tmp_path / f"ctrl{k}.sp"
+        deck.write_text(text)
+        found = instances(deck, "rrs_ctrl")
+        assert found and all(len(nodes) == n_ctrl for _, nodes in found)
