@@ -5,7 +5,9 @@
 .include ../cells/rrs_array.sp
 .include ../cells/rrs_replica.sp
 .include ../cells/rrs_macro.sp
-vdd vdd 0 {vdd}
+* supply: 0 to vdd in 5 ns, so the operating point is the one with every node at 0 V, not one
+* among the array's and the latches' metastable states (design notes)
+vdd vdd 0 pwl(0 0 5n {vdd})
 vss vss 0 0
 
 * the tester's clock, 8.5 ns: the self-test launches an operation at every falling edge and
@@ -122,6 +124,8 @@ aflags [d_done d_pass d_fail] [done pass fail] brg_out
 .control
 set num_threads=1
 option klu
+* KLU pivots at 0.1 of the column's largest entry (design notes)
+option pivrel=0.1
 * XSPICE lowers trtol to 1 when an A device is present; 7, its default, is what the other macro
 * benches run and were shown converged at
 set xtrtol=7

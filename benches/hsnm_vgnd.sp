@@ -35,6 +35,8 @@ xf vgnd act vdd vss rrs_footer
 .control
 set num_threads=1
 option klu
+* KLU pivots at 0.1 of the column's largest entry (design notes)
+option pivrel=0.1
 * retention VGND by a transient from the active state: a DC continuation in ACT failed to
 * converge on some mismatch samples at ff, while gear settles the idle array in large steps
 * (the slowest corner, slow_n_fast_p, is within 1 mV of its level after about 150 ms)

@@ -511,7 +511,7 @@ echo "sa_noise_in_vrms = $&vin"
 """
 
 
-MACRO_T0 = 40.0  # first CLK rise, ns (the sequencer may finish an access of its own from the op)
+MACRO_T0 = 40.0  # first CLK rise, ns (the sequencer may finish an access of its own after the ramp)
 MACRO_CYCLE = 15.0
 MACRO_ACCESSES = [("w", 5, 0x5555), ("w", 10, 0xAAAA), ("r", 5, 0x5555), ("r", 10, 0xAAAA)]
 
@@ -537,7 +537,8 @@ def macro_deck(vdd):
     lines = [".include \"{}\"".format(ROOT / "cells/rrs_array.sp"),
              ".include \"{}\"".format(ROOT / "cells/rrs_replica.sp"),
              ".include \"{}\"".format(ROOT / "cells/rrs_macro.sp"),
-             f"vdd vdd 0 {vdd}"]
+             "* supply: 0 to vdd in 5 ns, so the operating point is the one with every node at 0",
+             f"vdd vdd 0 pwl(0 0 5n {vdd})"]
     drive = {"ce": [vdd] * n, "we": [vdd if a[0] == "w" else 0 for a in MACRO_ACCESSES]}
     for b in range(4):
         drive[f"a{b}"] = [vdd * ((a[1] >> b) & 1) for a in MACRO_ACCESSES]
@@ -564,7 +565,7 @@ def macro_deck(vdd):
     lines += [f"cq{b} q{b} 0 20f" for b in range(16)] + ["crdy rdy 0 20f"]
     save = " ".join(["v(vdd)", "v(xm.sae)"] + [f"v(q{b})" for b in range(16)]
                     + [f"v(xm.bl{c}) v(xm.blb{c})" for c in range(16)])
-    ctl = [".control", "set num_threads=1", "option klu", "option method=gear reltol=1e-3", f"save {save}",
+    ctl = [".control", "set num_threads=1", "option klu", "option pivrel=0.1", "option method=gear reltol=1e-3", f"save {save}",
            f"tran 50p {t_end:.1f}n 0 500p", "rusage traniter tranpoints",
            "let np = length(time)", "echo \"macro_tran_points = $&np\"",
            f"let vh = {vdd}/2", "let err = 0"]

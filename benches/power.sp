@@ -10,7 +10,9 @@
 .include ../cells/rrs_array.sp
 .include ../cells/rrs_replica.sp
 .include ../cells/rrs_macro.sp
-vdd vdd 0 {vdd}
+* supply: 0 to vdd in 5 ns, so the operating point is the one with every node at 0 V, not one
+* among the array's and the latches' metastable states (design notes)
+vdd vdd 0 pwl(0 0 5n {vdd})
 vss vss 0 0
 
 * pins through 1 kOhm with 150 ps edges; inputs move 250 ns after each CLK rise
@@ -93,6 +95,8 @@ vstep sstep 0 pwl(0 0
 .control
 set num_threads=1
 option klu
+* KLU pivots at 0.1 of the column's largest entry (design notes)
+option pivrel=0.1
 option reltol=1e-3 method=gear
 save v(vdd) v(rdy) v(xm.wen) v(xm.pchb) i(vdd)
 save i(v.xm.vparr) i(v.xm.vprep) i(v.xm.vpcol) i(v.xm.vpwl) i(v.xm.vpctl)

@@ -3,7 +3,7 @@ Design review table
 
 One row for each finding: the review of the first architecture (R1-R13), the four cases of a
 second reading of the plan (C1-C4), and the review of the first cut (F1-F7) with the second
-reading of its fixes (S1-S5). Each gives the failing case, its severity (high: a row or the
+reading of its fixes (S1-S5), and the review of the corners and the drawn core (D1-D7). Each gives the failing case, its severity (high: a row or the
 function fails; medium: a figure or a mode is wrong in some case; low: a name or a cost), the
 fix or the reason for none, and the test or run that covers it. The figures of the sign-off's
 rows are in the README's results table, each with its run; figures here name their own run.
@@ -207,3 +207,55 @@ Design notes are in design-notes.md beside this file.
      - high
      - no .ic in any sign-off deck; every word is written before it is read
      - rw, retention, startup decks (tools/gen_benches.py)
+   * - D1
+     - the footer's read bounce met on benches that loaded six of the sixteen replica cells:
+       60.6 mV at ff with all sixteen (limit 50)
+     - high
+     - benches/core/footer.sp and rsnm load the footer with the replica column as generated;
+       switch 18 um in six fingers; hsnm's retention VGND from the extracted array and replica
+       column (design note 89)
+     - core sign-off: footer_bounce at five corners (41.1 mV at ff); rsnm and hsnm at five
+       corners, 30 samples
+   * - D2
+     - the self-test's margin output reached the MARGIN flop ungated: 1.95 uA at tt, 14.8 uA
+       at ff with the self-test's domain off
+     - high
+     - TMARGIN gated by TEST into the MARGIN flop's test input; MARGIN an always-on pin
+       (design note 90)
+     - retention with every self-test input floated (rows retention, standby_tt, standby_ff);
+       benches/dev/test_port.sp; tests/test_pins.py
+   * - D3
+     - one ENDN and one WLEN into all five group gates: about 0.4 pF moved in every access
+     - medium
+     - open: built and measured in a working copy (each group gate makes its enable from GOB
+       and its select and its end line from TRIPR and STOP, idling high), with the energy by
+       net, but not landed: its decks cost about three times the Newton iterations in idle
+       (design note 92)
+     - power at tt on that copy (design note 92); the row active_current stays pending
+   * - D4
+     - the co-simulation ran beside the sign-off, outside its verdict
+     - medium
+     - the bench bist in signoff/rrs.toml, first in the locked rows, so `signoff run` starts it
+       first; one `signoff run -j 7`
+     - .ci/run (row bist_cosim)
+   * - D5
+     - RBL is driven about 0.2-0.3 V below VSS as the replica wordline falls, forward-biasing
+       the replica pass gates' drains
+     - low
+     - printed at every corner (rw: rbl_min_mv, rbl_over_vdd_mv) and its harm bounded: the
+       forward current is nanoamperes against the microamperes that hold a cell (design note 93)
+     - rw at five corners
+   * - D6
+     - failure probabilities quoted far past what a Gaussian tail can say (1e-177 to 1e-247)
+     - low
+     - the model prints the read margin in sigma and states the probability with a 7-sigma
+       floor (p_fail_macro), beside the Gaussian figure
+     - model at five corners; tests/test_model.py
+   * - D7
+     - the datasheet's shortest cycle held for a write followed by a read only: after a read
+       at 9 ns the next edge finds RDY low and is dropped
+     - medium
+     - the cycle bench times every pair of operations; the datasheet gives each pair's
+       shortest cycle and one cycle for any sequence, after the rule that an edge while RDY is
+       low is dropped whole
+     - make cycle (tt, ss, fast_n_slow_p; tools/cycle.toml)

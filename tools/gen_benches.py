@@ -23,9 +23,9 @@ RELTOL = "1e-3"
 TMAX = "500p"
 GUARD_NS = 1.0
 ACTIVE_NS = 11.0    # the part of a cycle after its CLK edge that the guard covers
-# The first CLK edge: from the operating point the sequencer may sit half set, finish an access
-# of its own when CE first rises, and raise RDY about 12 ns later (slow_n_fast_p); a user waits
-# for RDY, so the benches' first edge comes well after it.
+# The first CLK edge: after the supply's ramp the sequencer may sit half set, finish an access of
+# its own when CE first rises, and raise RDY about 12 ns later (slow_n_fast_p); a user waits for
+# RDY, so the benches' first edge comes well after it.
 START_NS = 40.0
 # the node whose fall marks the replica detector's trip (the split's tracked part ends there):
 # ENDN, one gate after the detector, which ends the wordline
@@ -168,9 +168,15 @@ HEADER = """* {title}
 .include ../cells/rrs_array.sp
 .include ../cells/rrs_replica.sp
 .include ../cells/rrs_macro.sp
-vdd vdd 0 {{vdd}}
+{supply}
 vss vss 0 0
 """
+# Every macro deck but startup ramps the supply from 0 in 5 ns: its operating point is then the
+# trivial one with every node at 0, not one among the array's and the latches' metastable states,
+# which the solver failed to find on some netlists (design notes). RDY is high well before
+# START_NS.
+SUPPLY_RAMP = """* supply: 0 to vdd in 5 ns (the operating point at 0 V)
+vdd vdd 0 pwl(0 0 5n {vdd})"""
 
 
 def vec(name, values):
@@ -261,6 +267,8 @@ def control_common(tstop_ns, save, tmax=TMAX, reltol=RELTOL, method=METHOD):
         ".control",
         "set num_threads=1",
         "option klu",
+        "* KLU pivots at 0.1 of the column's largest entry (design notes)",
+        "option pivrel=0.1",
         f"option method={method} reltol={reltol}",
         "save " + " ".join(save),
         f"tran 50p {tstop_ns:.1f}n 0 {tmax}",
@@ -440,7 +448,7 @@ def rw_seq():
 def bench_rw():
     seq = rw_seq()
     n_normal = 4 * N
-    lines = [HEADER.format(title="rw: whole macro, checkerboard and its inverse written to every word and read back")]
+    lines = [HEADER.format(supply=SUPPLY_RAMP, title="rw: whole macro, checkerboard and its inverse written to every word and read back")]
     lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0})
     lines += dut_lines()
     save = save_reads() + ["v(xm.rwl)", "v(xm.rbln)"] + [f"v(xm.wl{r})" for r in range(N)]
@@ -467,7 +475,7 @@ def bench_walk():
     write_read_pass(seq, walking, False)
     write_read_pass(seq, walking, True)
     seq.add(None, clk=False, CE=0)
-    lines = [HEADER.format(title="walk: whole macro, walking one and its inverse written to every word and read back")]
+    lines = [HEADER.format(supply=SUPPLY_RAMP, title="walk: whole macro, walking one and its inverse written to every word and read back")]
     lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0})
     lines += dut_lines()
     c = control_common(seq.end(), save_reads(with_split=False))
@@ -528,7 +536,7 @@ def bench_retention(hold_ms=HOLD_MS, inverse=False):
     title = "retention: pattern written, footer engaged with no clock edge until VGND settles, standby current, read back"
     if inverse:
         title = title.replace("pattern written", "inverse checkerboard written")
-    lines = [HEADER.format(title=title)]
+    lines = [HEADER.format(supply=SUPPLY_RAMP, title=title)]
     lines.append("* leakage is measured: the simulator's junction conductance floor is set far below it (review R10)")
     lines.append(".option gmin=1e-15")
     lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0})
@@ -588,8 +596,8 @@ def bench_startup():
     for a in STARTUP_WORDS:
         access(seq, "r", a, walking(a, a % 2 == 1))
     seq.add(None, clk=False, CE=0)
-    head = HEADER.format(title="startup: supply ramp with no reset, footer engaged then released, four words written and read")
-    head = head.replace("vdd vdd 0 {vdd}", "* supply ramp 0 to vdd in 2 us\nvdd vdd 0 pwl(0 0 2u {vdd})")
+    head = HEADER.format(supply=SUPPLY_RAMP, title="startup: supply ramp with no reset, footer engaged then released, four words written and read")
+    head = head.replace(SUPPLY_RAMP, "* supply ramp 0 to vdd in 2 us\nvdd vdd 0 pwl(0 0 2u {vdd})")
     lines = [head]
     st = stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0})
     # RET follows the supply up and falls at 3 us
@@ -635,7 +643,7 @@ def bench_margin():
     extra = {"MARGIN": [(t_after - 2.0, 0), (t_late + 2.0, 1), (t_late + 10.0, 0)]}
     # the Seq change of MARGIN back to 0 is replaced by the edge 2 ns before the CLK
     seq.cycles[k_after - 1][0].pop("MARGIN", None)
-    lines = [HEADER.format(title="margin: MARGIN held 20 us, then cleared just before a read (review R6)")]
+    lines = [HEADER.format(supply=SUPPLY_RAMP, title="margin: MARGIN held 20 us, then cleared just before a read (review R6)")]
     lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0}, extra=extra)
     lines += dut_lines()
     lines += guard(seq)
@@ -672,7 +680,7 @@ def bench_converge(reference=False):
     """converge: rw's settings, or (reference) reltol 1e-4 and half the maximum step."""
     seq = converge_seq()
     what = "reference: reltol 1e-4, half the step" if reference else "the macro benches' settings"
-    lines = [HEADER.format(title=f"converge: a short macro deck at {what}")]
+    lines = [HEADER.format(supply=SUPPLY_RAMP, title=f"converge: a short macro deck at {what}")]
     lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0})
     lines += dut_lines()
     if reference:
@@ -690,7 +698,7 @@ def bench_read_wave():
     """read_wave: the converge deck's accesses, with the read path's nodes written to
     read_waves.txt for the datasheet's read waveform (tools/plots.py)."""
     seq = converge_seq()
-    lines = [HEADER.format(title="read_wave: the converge deck's accesses, read path written out")]
+    lines = [HEADER.format(supply=SUPPLY_RAMP, title="read_wave: the converge deck's accesses, read path written out")]
     lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0})
     lines += dut_lines()
     nodes = ["v(clk)", "v(xm.wl0)", "v(xm.wl15)", "v(xm.rwl)", "v(xm.rbln)", "v(xm.endn)",
@@ -806,7 +814,7 @@ def bench_race():
             # and back to the write's own level at the next cycle's change time
             extra[pin].append((seq.clk_time(k) + seq.T / 2 + 0.5, levels.get(pin, lvl)))
     # CLK: normal cycles plus the extra edges
-    lines = [HEADER.format(title="race: RET and CLK edges racing accesses (reviews R4, R5), every word read back")]
+    lines = [HEADER.format(supply=SUPPLY_RAMP, title="race: RET and CLK edges racing accesses (reviews R4, R5), every word read back")]
     lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0}, clk_extra=clk_ev, extra=extra)
     lines += dut_lines()
     save = save_reads(with_split=False) + [f"v(xm.wl{r})" for r in range(N)]
@@ -942,7 +950,7 @@ def bench_cycle():
     extra["CE"].append((t_fall, 0))
     seq = Seq(period_ns=T0, t0_ns=START_NS)
 
-    lines = [HEADER.format(title="cycle: every pair of operations at a shrinking cycle (reviews R5, D7), every word read back")]
+    lines = [HEADER.format(supply=SUPPLY_RAMP, title="cycle: every pair of operations at a shrinking cycle (reviews R5, D7), every word read back")]
     lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0}, clk_extra=clk_ev, extra=extra)
     lines += dut_lines()
     save = ["v(clk)", "v(rdy)", "v(vdd)", "v(xm.gclk)"] + [f"v(q{i})" for i in range(N)]

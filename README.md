@@ -13,12 +13,13 @@ The datasheet is `doc/datasheet.md`.
 ## Block diagram
 
 ```
- always-on pins: CLK CE WE A[3:0] D[15:0] RET MARGIN TEST      self-test domain: TCE TWE TA[3:0] TD[1:0]
+ always-on pins: CLK CE WE A[3:0] D[15:0] RET MARGIN TEST   self-test domain: TCE TWE TA[3:0] TD[1:0] TMARGIN
    |                                                                  | (NAND-gated by TEST)
  +-v------------------------------------------------------------------v-+
  | rrs_ctrl: test gating, RDY clock gate, data-clock gate, sequencer,   |--ACT--> rrs_footer
  | read detector -> ENDN, RET arbiter, VGND-low detector -> RDY         |   (VGND <-> VSS, clamp)
- | rrs_dff x23: CE WE A MARGIN on GCLK, D[15:0] on DCLK (writes only)   |
+ | rrs_dff x23: CE WE A MARGIN on GCLK (MARGIN's test input TMARGIN),   |
+ | D[15:0] on DCLK (writes only)                                        |
  +--AQ[3:0]--WLEN--ENDN--PCHB--WEN--SAE--LAT--MS/MSB (margin, sampled)--+
       |        |     |
  rrs_predec -> rrs_wlgrp x5 (four row groups + the replica row): GB/VG gated by WLEN, ENDN, PB

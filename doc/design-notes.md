@@ -596,3 +596,95 @@ ramp test of the detector alone (build only).
     setup, and the self-test samples RDY 1 ns before the macro's edge (RDY is high about 6 ns
     after it at tt). The solid run of the last CI (delay 100 ps) did not meet a rejected cut
     step; nothing in the deck made that certain.
+
+## Review of the corners and the core (D1-D7)
+
+89. **The footer's read bounce was met on a bench that loaded six replica cells** (D1). The
+    footer deck and rsnm's read-state VGND typed a count of six driving replica cells into the
+    deck; the macro reads with all sixteen, and with them the 12 um switch lifted VGND by
+    60.6 mV at ff (limit 50). Fix: benches/core/footer.sp and benches/rsnm.sp load the footer with
+    the replica column as generated (rrs_rcol, its sixteen driving cells) beside one drawn row;
+    the switch is 18 um in six 3 um fingers (cells/rrs_footer.sp, layout/rrs_footer.tcl); hsnm
+    takes its retention VGND from a deck of the extracted array and replica column
+    (benches/hsnm_vgnd.sp). `signoff run signoff/core.toml` (drawn footer, extracted): footer_bounce
+    34.3, 27.9, 41.1, 28.5 and 29.8 mV at tt, ss, ff, slow_n_fast_p and fast_n_slow_p; rsnm's read
+    VGND over 30 samples 27.6-41.5 mV; hold SNM at mean - 3 sigma of 30 at least 382.5 mV and
+    read SNM at least 377.3 mV, both at fast_n_slow_p (`signoff sim signoff/rrs.toml hsnm rsnm`,
+    five corners).
+90. **The self-test's margin output reached the macro ungated** (D2). MARGIN was the self-test's
+    margin output and an always-on flop's D at once, so with the self-test's domain off a
+    floating MARGIN drew 1.95 uA at tt and 14.8 uA at ff. Fix: TMARGIN, a self-test input gated
+    by TEST in a NAND like TCE, drives the MARGIN flop's test input (TNM); MARGIN stays an
+    always-on pin that the user holds. The retention bench floats TMARGIN at mid-supply through
+    1 MOhm with the other self-test inputs at every corner; benches/dev/test_port.sp sweeps all
+    nine test inputs together (ff, 85 C: 0.29 nA more in the control and the MARGIN flop);
+    tests/test_pins.py holds every deck's macro instance to the pin list and every self-test
+    input to one NAND with TEST.
+91. **The solver lost the start of a run** (the netlists of note 92's attempt). On those
+    netlists the power deck at tt and rw at ss stopped within 5 ps of the start ("Timestep too
+    small", once "initial timepoint: trouble with node xm.do1"), each time after the operating
+    point had printed "Dynamic gmin stepping failed"; removing any one group of 0 V probes let
+    the same deck start, and Sparse 1.3 started it, so no circuit fault was found. KLU's
+    pivoting threshold at 0.1 (`option pivrel=0.1`, default 1e-3) let dynamic gmin stepping
+    complete and those runs start, at no cost on the present netlists (power at tt, 6 min 3 s
+    against 6 min 0 s); but with the next change the power deck's operating point failed
+    outright (gmin stepping, source stepping and the transient operating point; the MARGIN
+    flop's slave node ran to 10.7 V). The operating point of a deck that starts at full supply
+    is one among the array's 256 and the latches' metastable states, which the solver may or
+    may not find. Fix: every macro deck but startup ramps VDD from 0 in 5 ns
+    (tools/gen_benches.py SUPPLY_RAMP, power.sp, bist.sp, the model's macro deck), so the
+    operating point is the trivial one at 0 V and the macro powers up as in the startup bench;
+    pivrel 0.1 is kept. The first CLK edge stays at 40 ns, well after RDY rises.
+92. **The active current's fourth attempt, the access's energy by net, is not landed** (power,
+    tt, schematic cells with the array extracted, decks of a working copy). It changed: each
+    group gate makes its own enable (WLL = NOR(GOB, NPB)) and end line from the control's GOB,
+    TRIPR and STOP and its select, so only the selected group's lines move (D3; one ENDN into
+    five groups carried about 0.4 pF); the bitlines' MIM loads switched off the lines in writes
+    (a PMOS switch per line, held at VDD by a keeper while open) so a write swings the lines'
+    28 fF and not 71 fF; the minimum-write-width chain gated by WE; 0 V probes on every block
+    and every control line's driver, so power prints the energy of each net. Its first version
+    gave 11.21 pJ a cycle (11.20 a write cycle, 11.21 a read) against 12.40 pJ on the present
+    netlists (6.89 uA), so about 6.2 uA: still over 5 uA. Its energy a cycle by block, write and
+    read averaged: control logic 3.98 pJ, of it the last drivers of GCLK 0.32, DCLK 0.28, PCHB
+    0.43, WEN 0.16, the write switch line 0.13, SAE 0.25, LAT 0.15, GOB 0.17, TRIPR 0.13, STOP
+    0.24 and the write-width chain 0.09 (0.18 in a write, 0.003 in a read); data flops 1.18
+    (1.45 a write, 0.90 a read: a D change runs through the mux into the transparent master);
+    control-side flops 0.34; predecoder 0.14; the selected group gate with its wordline about
+    1.2 pJ an access and the replica's group 1.07; bitlines and precharge 1.65 (1.87 a write,
+    1.44 a read); sense amplifiers 0.31; output latches and Q 0.61 (1.23 a read: sixteen 20 fF
+    loads toggled); replica column 0.52; array 0.16.
+    Two faults of its own came out of it. The end line of an idle group sat low and rose only
+    once the address selected it, so a read in a newly selected group started its wordline
+    0.2 ns after the replica's and split 231 mV against 285 mV in the same group (converge, tt,
+    a waveform copy); fixed by an end line that idles high, ENDN = not (PB and (TRIPR or STOP)),
+    and the predecoder's NAND (NPB) into the enable gate: converge at tt then read 0 bits wrong,
+    split 287-298 mV, access 3.49 ns (3.34 ns on the present netlists: the enable NOR's series
+    PMOS), and rw at ss met every row (0 wrong bits, access 5.25 ns, split 305-320 mV, margin
+    69.6 %, write width 1.18 ns). The second is not understood: the power deck on these
+    netlists needs about 15 Newton iterations a time point in the idle microseconds (6,337
+    points, 96,959 iterations, about 40 minutes, against 4,260 points, 15,348 iterations and
+    6 minutes on the present netlists), and rw at ss 6.8 a point against 4.5, which CI's
+    budget cannot carry. The netlists stay out until that cost is found. What each lever would
+    take, from these figures: the loads off the bitlines in writes about 1.1 pJ; the group's
+    own lines about 0.6 pJ; the chain quiet in reads 0.09 pJ; precharge devices sized for the
+    28 fF line that a write leaves (PCHB's 140 fF of gate) about 0.2 pJ; a lighter GB line
+    (the 20 um header's gate and four 8 um pull-downs, 0.13 pF, in both the selected and the
+    replica group) about 0.3 pJ; the data flops' master closed outside writes about 0.8 pJ;
+    the control's other 1.6 pJ (delay chains and the sequencer's gates) not split yet. Together
+    about 4 pJ against the 3.6 pJ to remove: the row can be met, and stays on the pending list
+    with 6.89 uA until these are landed with every row held.
+93. **RBL is driven below VSS as the replica wordline falls** (D5). The sixteen replica pass
+    gates' channel charge and overlap dump onto RBLN when RWL falls, so RBL sits 0.2-0.3 V below
+    VSS for about 1.5 ns before the precharge (rw prints rbl_min_mv and rbl_over_vdd_mv at every
+    corner; the README gives them). Each pass gate's drain on RBLN is then forward-biased:
+    0.122 um2 and 1.42 um of junction, with the kit's nfet jss 3.75e-4 A/m2 and jsws
+    5.84e-11 A/m, 2.1 fA of saturation current for the sixteen at 27 C and about 4 pA at 85 C
+    (T^3 exp(-Eg/kT), Eg 1.12 eV). At 0.3 V forward that is 0.2 nA at 27 C and about 66 nA at
+    85 C (at 0.2 V, 5 pA and 2.6 nA); at -40 C, where the dip is deepest, under 0.1 pA. The
+    simulation carries this current (the kit's junction diodes are in every device), so the
+    replica column's own charge is right; what it leaves out is the part of those minority
+    carriers that the substrate carries to a neighbouring node. Even all of it, 66 nA for
+    1.5 ns (0.1 fC), into one stored node of a static cell is against a pull-up or pull-down
+    that holds that node with microamperes: it moves the node by millivolts, and no cell of
+    the array has a node on RBLN. Judged harmless; not bounded by a circuit change, so that the
+    replica's timing stays as the split rows were met.
