@@ -42,53 +42,52 @@ VGND rises on the array's leakage until the clamp bounds it; on wake RDY waits u
 
 ## Results
 
-From the sign-off run of `.ci/run` on a fresh clone (2026-12-26, commit f55785a), at the
-benches' converged settings (gear, reltol 1e-3, design note 25). The array, the replica
-column's cells and the footer are simulated from their extracted layouts (the array's coupling
-capacitance grounded at both its nets, design note 62); the rest of the macro is schematic with
-estimated wire loads. hsnm and rsnm run the extracted cell and footer with seeded mismatch.
-The verdict is **SIGNOFF OPEN**: what fails is on `signoff/pending`, with its figure.
+From the sign-off run of `.ci/run` on a fresh clone (2026-12-26, commit d391209), at the
+benches' converged settings (gear, reltol 1e-3, KLU, design notes 25 and 91). The array, the
+replica column's cells and the footer are simulated from their extracted layouts (the array's
+coupling capacitance grounded at both its nets, design note 62); the rest of the macro is
+schematic with estimated wire loads. hsnm and rsnm run the extracted cell and footer with seeded
+mismatch. The verdict is **SIGNOFF OPEN**: what fails is on `signoff/pending`, with its figure.
 
 | row (limit) | bench | tt | ss | ff | slow_n_fast_p | fast_n_slow_p |
 |---|---|---|---|---|---|---|
 | function_tt, function: wrong bits of 512 read (0) | rw | 0 | 0 | 0 | 0 | 0 |
 | startup: wrong bits (0) | startup | 0 | 0 | 0 | 0 | 0 |
-| retention: wrong bits (0) | retention (*) | 0 | 0 | 0 | 0 | 0 |
-| split at SAE, mV (80-400) | rw | 271.4-284.1 | 284.3-298.6 | 303.4-318.8 | 257.5-271.3 | 247.9-260.9 |
-| access, CLK to Q of the slowest bit, ns (8 at ss, array extracted) | rw | 3.35 | **5.03** | 2.61 | 4.03 | 4.40 |
-| untracked share of the split, % (project, 30) | rw | 23.6 | 20.9 | 24.6 | 22.5 | 23.2 |
-| margin split / normal split, % (project, 70 at tt) | rw | **68.1** | 67.2 | 66.4 | 71.4 | 67.3 |
+| retention: wrong bits (0), every self-test input floated | retention (*) | 0 | 0 | 0 | 0 | 0 |
+| split at SAE, mV (80-400) | rw | 274.0-287.2 | 286.9-301.3 | 306.8-322.2 | 260.9-274.6 | 251.0-263.6 |
+| access, CLK to Q of the slowest bit, ns (8 at ss, array extracted) | rw | 3.34 | **5.02** | 2.60 | 4.01 | 4.39 |
+| untracked share of the split, % (project, 30) | rw | 23.9 | 21.2 | 24.8 | 22.8 | 23.4 |
+| margin split / normal split, % (project, 70 at tt) | rw | **68.3** | 67.6 | 66.6 | 71.4 | 67.6 |
 | margin-mode reads: wrong bits (project, 0 at tt) | rw | 0 | 0 | 0 | 0 | 0 |
-| write: flip before WL falls, ns (project, 0.1) | rw | 0.48 | 0.96 | 0.22 | 0.67 | 0.68 |
+| write: flip before WL falls, ns (project, 0.1) | rw | 0.46 | 0.95 | 0.20 | 0.66 | 0.66 |
+| RBL's lowest level in a read, mV (printed, design note 93) | rw | -206 | -275 | -223 | -232 | -193 |
+| RBL's highest level above VDD in a read, mV (printed) | rw | 138 | 95 | 179 | 110 | 122 |
 | MARGIN held then cleared: wrong bits (project, 0 at tt) | margin | 0 | | | | |
-| standby, nA (20 at tt, 1,500 at ff) | retention (*) | **0.218** | 0.024 | **17.1** | 0.021 | 11.4 |
-| retention VGND, mV (project, 400) | retention (*) | 252.8 | 319.5 | 267.7 | 325.2 | 254.3 |
-| VGND within 2 mV of its level after, ms (drift over the last fifth under 0.81 mV) | retention (*) | 9.5 | 78.0 | 0.36 | 106.5 | 0.35 |
-| leak_ratio, footer bypassed / engaged (stretch, 4 at tt) | retention (*) | **6.09** | 13.3 | 3.90 | 11.5 | 3.78 |
-| hold SNM, mean - 3 sigma of 30, mV (200) | hsnm | 517.7 | 446.3 | 526.4 | 499.4 | **382.3** |
-| read SNM, mean - 3 sigma of 30, mV (90) | rsnm | 475.1 | 439.3 | 462.7 | 448.3 | **368.6** |
-| mean current at 1 MHz, uA (5 at tt) | power | **6.89** | | | | |
+| standby, nA (20 at tt, 1,500 at ff) | retention (*) | **0.235** | 0.024 | **18.9** | 0.021 | 13.0 |
+| retention VGND, mV (project, 400) | retention (*) | 252.4 | 319.5 | 265.9 | 325.2 | 252.8 |
+| VGND within 2 mV of its level after, ms (drift over the last fifth under 0.83 mV) | retention (*) | 9.6 | 78.3 | 0.37 | 106.7 | 0.34 |
+| leak_ratio, footer bypassed / engaged (stretch, 4 at tt) | retention (*) | **6.04** | 11.4 | 3.87 | 10.8 | 3.76 |
+| hold SNM, mean - 3 sigma of 30, mV (200) | hsnm | 517.3 | 445.8 | 526.6 | 498.9 | **382.5** |
+| read SNM, mean - 3 sigma of 30, mV (90) | rsnm | 482.7 | 442.7 | 471.6 | 447.2 | **377.3** |
+| read VGND in rsnm (the footer with the replica column), mV | rsnm | 34.0-34.8 | 27.6-28.3 | 40.8-41.5 | 28.2-28.9 | 29.5-30.2 |
+| mean current at 1 MHz, uA (5 at tt) | power | **6.87** | | | | |
 
-(*) Retention runs its holds at a largest step of 100 us. At the 2 ms step of the previous
-sign-off run (commit 0f8d2f0) the solver put every written cell on its metastable point at
-fast_n_slow_p in one step and kept it there (148 wrong bits, VGND 538 mV; design note 83); at
-100 us, and at 50 us in a separate run at fast_n_slow_p, every word reads back and the figures
-agree to 0.01 nA and 0.01 mV.
+(*) Retention runs its holds at a largest step of 100 us (design note 83); the bench floats
+TCE, TWE, TA, TD and TMARGIN at mid-supply through 1 MOhm at every corner (design note 90).
 
-Every binding row of the stage is met but one: the active current, 6.89 uA (13.51 pJ a write
-cycle, 11.32 pJ a read cycle; by branch, a cycle: control and flops 5.90 pJ, columns 3.66,
-wordlines 2.18, replica 0.51, array 0.16), after three recorded attempts (design note 67); it
-stands on the pending list. The control's repairs of design notes 86-87 added 0.13 uA to it
-(6.76 uA in the run of commit 5cabc41). The sign-off labels the macro's rows "on the
-schematic" because its periphery is schematic; the array, the replica column and the footer in
-them are extracted. Standby by supply branch at tt: array
-0.044 nA, replica 0.003, columns 0.055, wordline drivers 0.016, control and flops 0.100; at ff:
-1.45, 0.18, 6.28, 1.32, 7.88 nA (retention). The drawn blocks' own rows (signoff/core.toml,
-extracted, five corners): the cell's read N-curve 602-714 mV, the replica cell's current within
-0.0003 % of the cell's, bitline 13.5-18.0 fF, the replica column's discharge 0.22-0.30 ns, VGND
-bounce in a read 29-42 mV; the cell is 25.6 um2 at pitch (29.2 um2 bounding box), about four
-times the kit's dual-port special-rule OpenRAM cell (6.16 um2), being drawn to logic rules with
-2 um pass gates.
+Every binding row of the stage is met but one: the active current, 6.87 uA (13.39 pJ a write
+cycle, 11.33 pJ a read cycle; by branch, a cycle: control and flops 5.90 pJ, columns 3.64,
+wordlines 2.18, replica 0.51, array 0.13), after four recorded attempts (design notes 67 and
+92; the fourth, with the energy by net, was measured on a working copy and is not landed); it
+stands on the pending list. The sign-off labels the macro's rows "on the schematic" because its
+periphery is schematic; the array, the replica column and the footer in them are extracted.
+The drawn blocks' own rows (`signoff run signoff/core.toml`, extracted, five corners, in the
+same `.ci/run`): the cell's read N-curve, the replica cell's current against the cell's, the
+bitline's capacitance, the replica column's discharge, and the VGND bounce in a read through the
+drawn 18 um footer with the replica column as generated, 34.3, 27.9, 41.1, 28.5 and 29.8 mV at
+tt, ss, ff, slow_n_fast_p and fast_n_slow_p (limit 50; design note 89). The cell is 25.6 um2 at
+pitch (29.2 um2 bounding box), about four times the kit's dual-port special-rule OpenRAM cell
+(6.16 um2), being drawn to logic rules with 2 um pass gates.
 
 ### Error model (bench model)
 
@@ -96,22 +95,28 @@ times the kit's dual-port special-rule OpenRAM cell (6.16 um2), being drawn to l
 read current and its threshold sensitivities, bitline and replica-bitline capacitance, the
 replica's pull-down, the detector's trip and the time from trip to wordline off, the sense
 amplifier's offset sensitivities and its `.noise`), and the transistors' split from a short
-macro deck at the same corner (two writes, two reads toggling every bit). Runs: the
-sign-off run of commit f55785a (array, replica cells and footer extracted).
+macro deck at the same corner (two writes, two reads toggling every bit); the sense
+amplifier's offset sigma comes from its own block bench (sa_offset). Runs: the sign-off run of
+commit d391209 (array, replica cells and footer extracted).
 
-| corner | model split, mV | macro split (smallest of 32), mV | split_error_pct (15) | SA offset sigma, mV (project, 15) | SA noise, mV rms | p_fail_macro (stretch, 1e-6 at ss) |
-|---|---|---|---|---|---|---|
-| tt | 292.8 | 272.3 | 7.56 | 9.01 | 0.83 | 5.2e-202 |
-| ss | 287.3 | 286.3 | 0.33 | 7.99 | 0.73 | 3.3e-225 |
-| ff | 336.0 | 304.1 | 10.50 | 9.42 | 0.91 | 1.1e-247 |
-| slow_n_fast_p | 259.8 | 258.8 | 0.38 | 8.29 | 0.73 | 1.0e-177 |
-| fast_n_slow_p | 270.2 | 249.2 | 8.40 | 8.78 | 0.91 | 2.4e-181 |
+| corner | model split, mV | macro split (smallest of 32), mV | split_error_pct (15) | SA offset sigma, mV (project, 15) | SA noise, mV rms | read margin, sigma | Gaussian estimate a macro | p_fail_macro stated (stretch, 1e-6 at ss) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 296.5 | 274.7 | 7.95 | 9.01 | 0.83 | 30.9 | 4.0e-207 | 6.6e-10 |
+| ss | 291.9 | 288.9 | 1.03 | 7.99 | 0.73 | 32.7 | 2.0e-232 | 6.6e-10 |
+| ff | 339.7 | 307.4 | 10.50 | 9.42 | 0.91 | 34.2 | 2.7e-253 | 6.6e-10 |
+| slow_n_fast_p | 264.3 | 262.3 | 0.76 | 8.29 | 0.73 | 29.1 | 7.1e-184 | 6.6e-10 |
+| fast_n_slow_p | 273.1 | 252.0 | 8.40 | 8.78 | 0.91 | 29.2 | 2.1e-185 | 6.6e-10 |
 
 The offset sigma is each device's simulated sensitivity times the kit's Pelgrom coefficient
 (the command bench's header carries no mismatch); the noise is the sense amplifier's output
-noise over its gain, tracking its bitlines just before SAE; the failure probability is an
-estimate over 512 cell sides and 16 sense amplifiers from these, and is far below the stretch
-goal because the split is 28 sigma of the offset.
+noise over its gain, tracking its bitlines just before SAE. The read margin is the model's
+split over the root sum of the cell's and the replica's split spread, the offset sigma and
+the noise: 29-34 sigma at every corner. The Gaussian tail at that margin, over 512 cell sides
+and 16 sense amplifiers, is the estimate in the eighth column, and it says nothing about
+silicon: the distributions' shape that far out is not known. The model stands behind its
+figure only to 7 sigma (model/rrs_model.py, TRUSTED_SIGMA), so p_fail_macro states the tail at
+the smaller of the margin and 7 sigma: 6.6e-10 a macro at every corner, the floor, which meets
+the stretch goal of 1e-6 at ss and claims no more than that.
 
 ### Self-test (bist_rtl, bist_flow, bist)
 
@@ -123,29 +128,31 @@ goal because the split is 28 sigma of the offset.
   0.526 and 0.139 ns, 218 cells, 84 s.
 - bist, the co-simulation (`benches/bist.sp`, d_cosim with Icarus, tt, margin mode, solid
   background, array extracted, d_cosim delay 1 ns, design note 88): pass, 160 operations in 165
-  cycles of 8.5 ns, 30,087 accepted time points (42,117 with the rejected) and 199,274 Newton
-  iterations, 89 minutes beside the sign-off's six runs (`.ci/run` on commit f55785a). It runs
-  in `.ci/run` beside the sign-off (tools/bist.toml), since `signoff run` would start it after
-  about an hour of other runs (signoff/pending). `make bist-checkerboard` (same control and
-  delay): pass, 160 operations, 30,585 time points. `make bist-miscompare` (one bitcell's Q
-  shorted to VDD on the schematic array, present control and delay): FAIL raised after 18
-  operations, at 196.6 ns.
+  cycles of 8.5 ns, 30,075 accepted time points (42,089 with the rejected) and 204,988 Newton
+  iterations, 60 minutes, started first by the one `signoff run -j 7` of `.ci/run` on commit
+  d391209 (row bist_cosim). `make bist-checkerboard` (run on earlier netlists, before KLU and the
+  TMARGIN pin; not run again since): pass, 160 operations, 30,585 time points. `make bist-miscompare` (one
+  bitcell's Q shorted to VDD on the schematic array): FAIL raised after 18 operations, at
+  196.6 ns.
 
 ### Convergence (`make converge`)
 
-The converge deck (two writes, four reads that toggle every bit) at the benches' settings
-against reltol 1e-4 at half the maximum step, on the same netlists (commit 3ae635b's, with the
-array extracted; `make converge`, 2026-12-26):
+The converge deck (two writes, four reads that toggle every bit) at the benches' settings (gear,
+reltol 1e-3, KLU with pivrel 0.1, the supply ramped from 0 V) against reltol 1e-4 at half the
+maximum step, on the same netlists (commit d391209's, with the array extracted; `make
+converge`, 2026-12-26, the four runs side by side):
 
 | corner | wrong bits | split, mV | access, ns | time points |
 |---|---|---|---|---|
-| tt, benches' settings | 0 | 272.3-284.4 | 3.3522 | 1,512 |
-| tt, reference | 0 | 274.0-287.1 | 3.3414 | 3,895 |
-| ss, benches' settings | 0 | 286.4-300.0 | 5.0373 | 1,475 |
-| ss, reference | 0 | 287.7-301.5 | 5.0294 | 3,858 |
+| tt, benches' settings | 0 | 275.6-287.7 | 3.3388 | 1,507 |
+| tt, reference | 0 | 277.2-289.2 | 3.3293 | 3,935 |
+| ss, benches' settings | 0 | 288.7-301.5 | 5.0225 | 1,502 |
+| ss, reference | 0 | 290.8-303.4 | 5.0108 | 3,989 |
 
-Equal errors, the split within 2.7 mV and the access within 0.33 %: converged (limits 5 mV,
-1 %). On commit 5cf5d93's netlists it was within 2 mV and 0.15 %.
+Equal errors, the split within 2.1 mV and the access within 0.29 % at tt and 0.23 % at ss:
+converged (limits 5 mV, 1 %). On the same netlists before the ramp and pivrel (KLU alone) the
+converge deck at tt gave the same access (3.3388 ns) and a split of 275.6-289.4 mV. On commit
+3ae635b's netlists with Sparse 1.3 it was within 2.7 mV and 0.33 %.
 
 ### Other runs
 
@@ -153,8 +160,9 @@ Equal errors, the split within 2.7 mV and the access within 0.33 %: converged (l
   mean - 3 sigma.
 - `make r10` (footer-and-array deck): gmin 1e-15 against 1e-12 at ss, VGND 301.9 against
   320.6 mV, array and replica 0.0106 against 2.12 nA; 1e-16 gives 301.7 mV and 0.0084 nA.
-- benches/dev/test_port.sp (review R3, ff, 85 C): three self-test inputs swept 0 to 1.98 V with
-  TEST low raise the control's current by 0.11 nA.
+- benches/dev/test_port.sp (reviews R3 and D2, ff, 85 C, schematic): all nine self-test inputs
+  (TCE, TWE, TA, TD, TMARGIN) swept together 0 to 1.98 V with TEST low raise the current of the
+  control and the MARGIN flop by 0.29 nA.
 - `make walk` (tt, converged, array extracted): 0 wrong bits, 18,326 time points, 32 minutes.
 - `make race` (converged, array extracted): no wrong bit and one wordline at a time at tt, ss
   and fast_n_slow_p (rows race and one_wordline of tools/race.toml; 11,792, 11,921 and 11,090
@@ -165,10 +173,12 @@ Equal errors, the split within 2.7 mV and the access within 0.33 %: converged (l
   under 15 mV), and no flop is wrong with A and D moved 0.3 ns after the edge; D moved 0.15 ns
   after it is taken as moved. DCLK follows CLK by 0.36, 0.54 and 0.47 ns.
 - `make cycle` (benches/cycle.sp, converged settings, array extracted, the three corners side
-  by side): read after inverse write at cycles of 15, 12, 10, 9, 8, 7, 6.5, 6 and 5 ns reads no
-  bit wrong, with one wordline at a time, at tt, ss and fast_n_slow_p; both accesses of a pair
-  ran down to 6, 9 and 8 ns (t_cycle_min), and every shorter read edge was refused whole
-  (5,064, 4,490 and 4,277 time points).
+  by side, commit d391209's netlists): every pair of operations (write then read, read then
+  read, read then write, write then write) at cycles of 15 down to 5 ns reads and writes no bit
+  wrong, with one wordline at a time and no runt clock, at tt, ss and fast_n_slow_p. Shortest
+  cycle with both edges taken: 6 ns for every pair at tt; 9, 10, 10 and 9 ns at ss; 8 ns for
+  every pair at fast_n_slow_p; every shorter second edge was refused whole (15,506, 13,237 and
+  12,863 time points, 26 minutes for the three).
 - `make retention-inverse` (benches/retention_inv.sp, the inverse checkerboard through
   retention; converged, array extracted, the five corners side by side): no wrong bit at any
   corner; standby 0.218, 0.024, 17.1, 0.021 and 11.4 nA and VGND 252.8, 319.5, 267.7, 325.2 and
@@ -181,16 +191,34 @@ Equal errors, the split within 2.7 mV and the access within 0.33 %: converged (l
 
 ### Bench minutes
 
-`.ci/run` on a fresh clone of commit f55785a, eight cores: 90 minutes in all; the sign-off
-(`signoff run -j 6`, six runs side by side) 78 minutes, with the self-test's co-simulation
-beside it ending at 89 minutes; 526 CPU minutes of simulation; the drawn core's sign-off about
-one minute. Each macro run, time points and Newton iterations: rw 17,888-20,342 and
-80,469-93,865 (66 accesses); retention 12,606-13,835 and 48,086-54,388 (32 accesses and two
-150 ms holds at a 100 us largest step); startup 2,617-3,043 and 11,971-15,051 (8 accesses);
-power 4,260 and 15,348; margin 3,086 and 12,399; the co-simulation 42,117 and 199,274 (165
-cycles). hsnm and rsnm take seconds a sample; the model bench 2.5 to 5 minutes a corner, and
-again at every corner under each of its two planted faults. A converged access costs about 270
-time points and 1,300 iterations.
+`.ci/run` on a fresh clone of commit d391209, eight cores, CI=true and an empty HOME: 69
+minutes in all; the sign-off (`signoff run -j 7 signoff/rrs.toml`, the co-simulation started
+first) 68 minutes; **394 CPU minutes of simulation**, over the 330 that the cost target sets
+(open, below); the drawn core's sign-off under a minute. Each bench's minutes, one ngspice
+thread a run, so its CPU minutes (the wall minutes of its runs, summed over corners and samples;
+time points and Newton iterations of each macro run):
+
+| bench | corners, runs | CPU minutes | time points | Newton iterations |
+|---|---|---|---|---|
+| rw | five | 133.0 (25.1-28.2 each) | 17,988-20,195 | 80,591-92,468 |
+| retention | five | 78.5 (14.5-16.6 each) | 12,726-13,897 | 48,501-55,575 |
+| bist (co-simulation) | tt | 60.3 | 42,089 (30,075 accepted) | 204,988 |
+| rsnm | five, 30 samples each | 37.9 | | |
+| hsnm | five, 30 samples each | 23.0 | | |
+| startup | five | 21.8 (3.9-4.8 each) | 2,605-2,949 | 11,617-14,067 |
+| model | five | 13.4 | | |
+| the planted fault replica_margin_swapped (model again, five corners) | five | 20.7 | | |
+| power | tt | 4.9 | 4,313 | 15,752 |
+| margin | tt | 4.0 | 3,197 | 13,160 |
+| bist_flow, sa_offset and its fault, bist_rtl and its fault | | 2.3 | | |
+
+A converged access costs about 270 time points and 1,300 iterations, on KLU about 24 s (rw:
+26 minutes for its 66 accesses). The cost target of 330 CPU minutes is missed by 64: rw at five
+corners is a third of it, and its accesses are what its rows ask (every word written and read
+back with the checkerboard and with its inverse, and the margin-mode reads); the SNM samples,
+150 runs a bench of 9-15 s each, are a sixth; the model's planted fault reruns the model's
+macro deck at five corners. Not built yet: the SNM samples of a corner in one deck, and that
+fault aimed at a block bench as the sense amplifier's fault is.
 
 ## Required tools
 

@@ -67,13 +67,15 @@ the MARGIN flop by 0.29 nA).
 
 ## Timing
 
+rw's figures are from the sign-off run of `.ci/run` on commit d391209; the others name their run.
+
 | figure | tt, 1.8 V, 27 C | ss, 1.62 V, -40 C | run |
 |---|---|---|---|
-| CLK to Q, slowest bit of a toggling read | 3.35 ns | 5.03 ns (limit 8) | rw, extracted |
-| bitline split at sense-enable | 271-284 mV | 284-299 mV (limits 80-400) | rw, extracted |
-| written nodes cross before the wordline falls | 0.48 ns | 0.96 ns (limit 0.1) | rw, extracted |
+| CLK to Q, slowest bit of a toggling read | 3.34 ns | 5.02 ns (limit 8) | rw, extracted |
+| bitline split at sense-enable | 274-287 mV | 287-301 mV (limits 80-400) | rw, extracted |
+| written nodes cross before the wordline falls | 0.46 ns | 0.95 ns (limit 0.1) | rw, extracted |
 | cycle the benches run | 15 ns | 15 ns | rw |
-| shortest cycle, read after inverse write | 6 ns (5 ns refused) | 9 ns (8 ns refused) | cycle, extracted |
+| shortest cycle, any sequence of operations (each pair below) | 6 ns (5 ns refused) | 10 ns (9 ns refused after a read) | cycle, extracted |
 | D held after the CLK rise | 0.3 ns taken right, 0.15 ns not | 0.3 ns taken right, 0.15 ns not | dev/hold_edge, schematic |
 | A, CE, WE held after the CLK rise | 0.15 ns taken right | 0.15 ns taken right | dev/hold_edge, schematic |
 | CLK high, shortest shown | 0.5 ns | 0.5 ns | dev/hold_edge, race |
@@ -89,14 +91,34 @@ waits for RDY before the next edge: in the read waveform below (read_wave, tt, e
 is low from 1.1 ns to 6.0 ns after the edge, and ENDN, which ends the wordline, is back at
 94 % of VDD just before RDY rises; Q moves 3.35 ns after the edge.
 
-The cycle bench (`make cycle`, extracted) writes a word and, T later, reads a word holding its
-inverse, for T from 15 down to 5 ns (CLK high for T/2, inputs changed at its fall): no bit is
-read wrong and no two wordlines are high at once at tt, ss and fast_n_slow_p. Both accesses ran
-down to 6 ns at tt, 9 ns at ss and 8 ns at fast_n_slow_p, and every shorter read edge was
-refused whole (no clock pulse inside, Q kept). The bench's cycles are 15, 12, 10, 9, 8, 7, 6.5,
-6 and 5 ns, so the edge lies between each figure and the next shorter cycle. The last taken
-read edge came with RDY rising, at 1.55 V at tt and 1.16 V at ss, and read right: one sample
-of that window each, not a margin.
+The rule first: an edge that comes while RDY is low is dropped whole (no clock pulse inside,
+no flop moves, Q kept), so a user who waits for RDY before each edge keeps no cycle time at
+all. The cycle bench (`make cycle`, benches/cycle.sp, converged settings, array extracted, the
+three corners side by side) times every pair of operations: write then read (the read returns
+the inverse of the word just written), read then read, read then write and write then write,
+each read's word the inverse of what Q shows, so every output moves. For each pair the two CLK
+edges are T apart, T = 15, 12, 10, 9, 8, 7, 6.5, 6 and 5 ns (CLK high for T/2, inputs changed
+at its fall), and pairs are 15 ns apart. No bit was read or written wrong, no two wordlines were
+high at once and no edge gave a runt clock at any of the three corners; the shortest T at which
+both edges of every pair of a kind were taken:
+
+| pair of operations | tt, 1.8 V, 27 C | ss, 1.62 V, -40 C | fast_n_slow_p, 1.62 V, 85 C |
+|---|---|---|---|
+| write then read | 6 ns | 9 ns | 8 ns |
+| read then read | 6 ns | 10 ns | 8 ns |
+| read then write | 6 ns | 10 ns | 8 ns |
+| write then write | 6 ns | 9 ns | 8 ns |
+| any sequence (the longest of the four) | 6 ns | 10 ns | 8 ns |
+
+Every shorter second edge was refused whole (make cycle on commit d391209's netlists: 15,506,
+13,237 and 12,863 time points, 26 minutes for the three side by side). After a read the next
+edge needs the longer cycle at ss: a read's access ends only after its LAT pulse (DONE in the
+control), a write's once its end is set and the wordline is down. The bench's cycles are
+discrete, so each figure lies between itself and the next shorter cycle; at the
+shortest taken cycle some second edges came while RDY was still rising (0.78 and 0.89 V of
+1.8 V at tt after a read, 1.19 V of 1.62 V at ss after a write) and were taken and read right:
+one sample of that window each, not a margin. A cycle that holds for any sequence without
+watching RDY is therefore 10 ns at ss with that caveat; RDY is the timing to design to.
 
 ![a read at tt](ds_read.png)
 
@@ -104,23 +126,25 @@ of that window each, not a margin.
 
 The README's results table gives every row with its bench, corner and run, and whether the run
 was schematic or extracted; that table is the datasheet's. In short, from the sign-off run of
-`.ci/run` on commit f55785a, at the converged settings (gear, reltol 1e-3):
+`.ci/run` on commit d391209, at the converged settings (gear, reltol 1e-3, KLU):
 
 - function, start-up: no wrong bit at any of the five corners (rw, startup, extracted);
-- standby in retention: 0.218 nA at tt (limit 20) and 17.1 nA at ff, 1.98 V, 85 C (limit 1,500)
-  (retention, extracted); retention itself below;
+- standby in retention, with every self-test input floated at mid-supply: 0.235 nA at tt
+  (limit 20) and 18.9 nA at ff, 1.98 V, 85 C (limit 1,500) (retention, extracted);
 - hold SNM with the footer engaged, mean - 3 sigma of 30: 382 mV at the worst corner (limit
-  200); read SNM 369 mV (limit 90) (hsnm, rsnm, extracted cell, seeded mismatch);
-- mean current at 1 MHz alternating reads and writes: 6.89 uA at tt against 5 uA, an open row
+  200); read SNM 377 mV (limit 90), with the footer loaded by the replica column as the macro
+  reads (hsnm, rsnm, extracted cell, seeded mismatch);
+- VGND bounce in a read, drawn footer and replica column: 41.1 mV at ff, the worst corner
+  (limit 50; core sign-off);
+- mean current at 1 MHz alternating reads and writes: 6.87 uA at tt against 5 uA, an open row
   (power, extracted);
-- footer gain (array leakage, footer bypassed over engaged): 6.09 at tt (stretch 4).
+- footer gain (array leakage, footer bypassed over engaged): 6.04 at tt (stretch 4).
 
-Retention, with the holds' largest step at 100 us (the previous sign-off run's 2 ms step left
-the cells on their metastable point at fast_n_slow_p, a solver artefact; design note 83): no
-wrong bit at any corner; standby 0.218 nA at tt, 17.1 nA at ff, 11.4 nA at fast_n_slow_p; VGND
-252.8-325.2 mV over the five corners (retention, extracted). The inverse checkerboard held
-through retention reads back without a wrong bit at the five corners too, with the present
-control (make retention-inverse, extracted; standby 0.218 nA at tt, 17.1 nA at ff).
+Retention, with the holds' largest step at 100 us (design note 83): no wrong bit at any
+corner; standby 0.235 nA at tt, 18.9 nA at ff, 13.0 nA at fast_n_slow_p; VGND 252.4-325.2 mV
+over the five corners (retention, extracted, commit d391209). The inverse checkerboard held
+through retention read back without a wrong bit at the five corners on earlier netlists (make
+retention-inverse, before the 18 um footer and TMARGIN; not run again since).
 
 At tt and 1.8 V the standby current is 0.082 nA at -40 C, 0.235 nA at 27 C and 5.75 nA at 85 C
 (retention at each temperature, extracted, on commit 5cabc41's control, whose standby at
@@ -132,17 +156,20 @@ Self-test and model:
 
 - March C- co-simulated against the macro (d_cosim with Icarus, tt, margin mode, array
   extracted): the solid background passes, 160 operations in 165 cycles of 8.5 ns (bist, in the
-  .ci/run of commit f55785a), and so does the checkerboard (make bist-checkerboard); with one
-  bitcell's Q shorted to VDD on the schematic array the self-test raised FAIL after 18
-  operations (make bist-miscompare).
+  sign-off run of commit d391209); the checkerboard passed on earlier netlists (make
+  bist-checkerboard); with one bitcell's Q shorted to VDD on the schematic array the self-test
+  raised FAIL after 18 operations (make bist-miscompare).
 - The self-test routed through the stock OpenROAD flow on sky130hd at a 15 ns clock with a 5 %
   derate: 0 violations, setup slack 0.696 ns at the slow corner, hold slack 0.139 ns at the fast
   corner (bist_flow).
-- The error model's split agrees with the transistors' within 0.3-10.5 % at the five corners
-  (limit 15 %); the sense amplifier's offset sigma is 8.0-9.4 mV and its noise 0.7-0.9 mV rms;
-  the read-failure probability, an estimate built from .noise and mismatch, is below 1e-170 a
-  macro at every corner (model bench, sign-off run of commit f55785a; the picture below is
-  from the model runs on commit 5cabc41's control).
+- The error model's split agrees with the transistors' within 0.8-10.5 % at the five corners
+  (limit 15 %); the sense amplifier's offset sigma is 8.0-9.4 mV and its noise 0.7-0.9 mV rms
+  (model and sa_offset, sign-off run of commit d391209). The read's margin is 29-34 sigma of
+  the cell's and replica's spread, the offset and the noise at every corner. A Gaussian tail
+  that far out (1e-184 to 1e-253 a macro) says nothing about silicon, so the model states the
+  read-failure probability at no more than 7 sigma: 6.6e-10 a macro, the floor it stands
+  behind, at every corner (stretch goal 1e-6 at ss). The picture below is from the model runs
+  on an earlier control.
 
 ![split over the corners](ds_split.png)
 

@@ -664,7 +664,8 @@ ramp test of the detector alone (build only).
     netlists needs about 15 Newton iterations a time point in the idle microseconds (6,337
     points, 96,959 iterations, about 40 minutes, against 4,260 points, 15,348 iterations and
     6 minutes on the present netlists), and rw at ss 6.8 a point against 4.5, which CI's
-    budget cannot carry. The netlists stay out until that cost is found. What each lever would
+    budget cannot carry. The netlists stay out until that cost is found (the working copy is
+    kept on the branch energy). What each lever would
     take, from these figures: the loads off the bitlines in writes about 1.1 pJ; the group's
     own lines about 0.6 pJ; the chain quiet in reads 0.09 pJ; precharge devices sized for the
     28 fF line that a write leaves (PCHB's 140 fF of gate) about 0.2 pJ; a lighter GB line
@@ -686,5 +687,10 @@ ramp test of the detector alone (build only).
     carriers that the substrate carries to a neighbouring node. Even all of it, 66 nA for
     1.5 ns (0.1 fC), into one stored node of a static cell is against a pull-up or pull-down
     that holds that node with microamperes: it moves the node by millivolts, and no cell of
-    the array has a node on RBLN. Judged harmless; not bounded by a circuit change, so that the
-    replica's timing stays as the split rows were met.
+    the array has a node on RBLN. The rise above VDD as RWL rises (95-179 mV, highest at ff)
+    forward-biases the replica precharge's PMOS drain into its n-well by as much, a junction of
+    the same order: nanoamperes for a nanosecond into the well, which VDD holds. Judged
+    harmless; not bounded by a circuit change, so that the replica's timing stays as the split
+    rows were met. In the sign-off run of commit d391209 (rw, array extracted) RBL's lowest
+    level is -206, -275, -223, (slow_n_fast_p below) and -193 mV at tt, ss, ff and
+    fast_n_slow_p: at ff, 85 C, 0.22 V forward gives about 5 nA for the sixteen.
