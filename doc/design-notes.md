@@ -694,3 +694,14 @@ ramp test of the detector alone (build only).
     rows were met. In the sign-off run of commit d391209 (rw, array extracted) RBL's lowest
     level is -206, -275, -223, (slow_n_fast_p below) and -193 mV at tt, ss, ff and
     fast_n_slow_p: at ff, 85 C, 0.22 V forward gives about 5 nA for the sixteen.
+94. **Dev decks found broken, and a runt at a late WE** (benches/dev, tt, schematic, read by
+    running each deck once on the working copy of note 92). On the present netlists ctrl,
+    readslice, sense_latch, macro_split and readchain_macro lack `.include` lines for rrs_rcol
+    (readchain_macro also rrs_wlgrp); readslice and sense_latch give the control no WE or DCLK
+    pins, sense_latch instantiates the old eight-pin wordline driver, readchain_macro probes
+    nodes that no longer exist, and column's "restore after write" measures the PCHB fall after
+    the following read. They are mended only on the working copy, not here. clkgate_setup, with
+    WE falling 0 to 20 ps before the CLK rise, gives two DCLK runts (peaks 1.10 and 0.41 V) and
+    no write without DCLK, on the present netlists as on that copy: an input moved inside 20 ps
+    of the edge, far inside the half cycle that the datasheet asks for setup, so no row covers
+    it; open.
