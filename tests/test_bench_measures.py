@@ -160,7 +160,7 @@ class Stub:
 
 def header(title):
     """The generator's deck header with its .include lines replaced by the vdd parameter."""
-    h = [l for l in gb.HEADER.format(supply=gb.SUPPLY_RAMP, title=title).splitlines() if not l.startswith(".include")]
+    h = [l for l in gb.HEADER.format(title=title).splitlines() if not l.startswith(".include")]
     return h[:3] + [".param vdd=1.8"] + h[3:]
 
 
