@@ -3,8 +3,10 @@
 
 Usage: python3 benches/snm.py hsnm|rsnm [FILE]
 
-Reads the two half-cell transfer curves that benches/hsnm.sp or benches/rsnm.sp wrote with
-wrdata (default FILE: $SIGNOFF_DIR/<kind>_vtc.txt) and prints "<kind>_mv = X".
+Reads the two half-cell transfer curves that benches/hsnm_butterfly.sp or
+benches/rsnm_butterfly.sp wrote with wrdata (default FILE: $SIGNOFF_DIR/<kind>_vtc.txt) and
+prints "<kind>_mv = X". The command benches benches/hsnm.py and benches/rsnm.py call snm() on
+the same file themselves.
 
 The file holds a header "v-sweep v(q1) v(qb2)" and one row a sweep point: the shared input
 VIN, Q1 = f(VIN) (left half-cell, input QB, output Q) and QB2 = g(VIN) (right half-cell, input

@@ -1,4 +1,5 @@
-"""Tests of benches/snm.py (largest-square SNM) and of the SNM benches' half-cells.
+"""Tests of benches/snm.py (largest-square SNM), of the SNM benches' half-cells, and of
+benches/rsnm.py end to end on stand-in blocks.
 
 Run from the project root: python3 -m pytest tests/test_snm.py
 """
@@ -231,7 +232,7 @@ def test_bitcell_has_six_devices():
     assert len(BITCELL) == 6
 
 
-@pytest.mark.parametrize("bench", ["hsnm_butterfly.sp", "rsnm.sp"])
+@pytest.mark.parametrize("bench", ["hsnm_butterfly.sp", "rsnm_butterfly.sp"])
 def test_half_cells_are_the_bitcell_devices(bench):
     path = ROOT / "benches" / bench
     left = subckt_devices(path, "snm_half_l")
@@ -244,7 +245,7 @@ def test_half_cells_are_the_bitcell_devices(bench):
     assert sorted(d.split()[0] for d in right) == ["xpd2", "xpg2", "xpu2"]
 
 
-@pytest.mark.parametrize("bench", ["hsnm_butterfly.sp", "rsnm.sp"])
+@pytest.mark.parametrize("bench", ["hsnm_butterfly.sp", "rsnm_butterfly.sp"])
 def test_bench_port_order_matches_the_bitcell_nodes(bench):
     text = (ROOT / "benches" / bench).read_text().lower()
     assert ".subckt snm_half_l bl wl q qb vgnd vdd vss" in text
@@ -252,3 +253,160 @@ def test_bench_port_order_matches_the_bitcell_nodes(bench):
     # both halves placed, with their sources on the held VGND copy
     assert re.search(r"^xhl \S+ \S+ q1 vin vhs \S+ vss snm_half_l$", text, re.M)
     assert re.search(r"^xhr \S+ \S+ vin qb2 vhs \S+ vss snm_half_r$", text, re.M)
+
+
+def test_read_butterfly_is_the_read_state():
+    text = (ROOT / "benches" / "rsnm_butterfly.sp").read_text().lower()
+    # the halves' own supply is VDD, and it is also their wordline and bitlines
+    assert re.search(r"^vdh vdh 0 \{vdd\}$", text, re.M)
+    assert re.search(r"^xhl vdh vdh q1 vin vhs vdh vss snm_half_l$", text, re.M)
+    assert re.search(r"^xhr vdh vdh vin qb2 vhs vdh vss snm_half_r$", text, re.M)
+    # sources at the level the first run found, swept over the whole supply in 2 mV steps
+    assert re.search(r"^vhs vhs 0 \{vg_read\}$", text, re.M)
+    assert re.search(r"^dc vin 0 vdd_volts 0\.002$", text, re.M)
+    assert "wrdata rsnm_vtc.txt v(q1) v(qb2)" in text
+
+
+# --- benches/rsnm.py end to end, on stand-ins ----------------------------------------------------
+# ngspice runs the bench's own two decks on stand-in blocks: cells whose read current and stored
+# state are resistors, and level-1 MOSFETs under the kit's device names (no PDK models), so the
+# VGND has a known answer and the butterfly is a real one.
+
+STAND_IN_HEADER = """\
+.param vdd=1.8
+.model tn nmos level=1 vto=0.5 kp=200u lambda=0.05
+.model tp pmos level=1 vto=-0.5 kp=60u lambda=0.05
+.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
+m1 d g s b tn w={w*1e-6} l={l*1e-6}
+.ends
+.subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
+m1 d g s b tp w={w*1e-6} l={l*1e-6}
+.ends
+"""
+
+# each cell draws VDD/36k into VGND, the replica column VDD/4.5k, and the footer is 40 Ohm
+STAND_IN_CELLS = """\
+.subckt rrs_bitcell BL BLB WL VGND VDD VSS
+rrd VDD VGND 36k
+rq q VGND 1k
+rqb qb VDD 1k
+.ends rrs_bitcell
+.subckt rrs_rcol RBLN RWL VGND VDD VSS
+rrd VDD VGND 4.5k
+.ends rrs_rcol
+.subckt rrs_rpch RBLN RBLF RWL PCHB MS MSB VDD VSS
+rj RBLN RBLF 10
+.ends rrs_rpch
+.subckt rrs_footer VGND ACT VDD VSS
+rsw VGND VSS 40
+.ends rrs_footer
+"""
+
+# a cell that lost its data: Q and QB both at VDD
+LOST_CELL = """\
+.subckt rrs_bitcell_lost BL BLB WL VGND VDD VSS
+rrd VDD VGND 36k
+rq q VDD 1k
+rqb qb VDD 1k
+.ends rrs_bitcell_lost
+"""
+
+
+def run_rsnm(tmp_path, header=STAND_IN_HEADER, cells=STAND_IN_CELLS, benches=None):
+    """Run benches/rsnm.py as signoff would, on stand-ins; benches: a folder with altered decks."""
+    (tmp_path / "run").mkdir()
+    (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "cells.spice").write_text(cells)
+    env = dict(os.environ)
+    env.update(SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_VDD="1.8",
+               SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+               SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
+    script = ROOT / "benches" / "rsnm.py"
+    if benches is not None:
+        # the same script beside altered decks, with the project's snm.py and cells
+        (benches / "rsnm.py").write_text(script.read_text())
+        (benches / "snm.py").write_text((ROOT / "benches" / "snm.py").read_text())
+        (benches.parent / "cells").symlink_to(ROOT / "cells")
+        script = benches / "rsnm.py"
+    return subprocess.run([sys.executable, str(script)], capture_output=True, text=True,
+                          env=env, cwd=ROOT)
+
+
+def printed(stdout):
+    return dict((k, float(v)) for k, v in re.findall(r"^(\w+) = (\S+)$", stdout, re.M))
+
+
+def test_rsnm_prints_the_three_figures(tmp_path):
+    r = run_rsnm(tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    got = printed(r.stdout)
+    assert sorted(got) == ["i_read_ua", "rsnm_mv", "vg_read_mv"]
+    assert len(r.stdout.splitlines()) == 3
+    g = 16 / 36e3 + 1 / 4.5e3
+    vg = 1.8 * g / (g + 1 / 40)
+    assert got["vg_read_mv"] == pytest.approx(1000 * vg, rel=1e-4)
+    assert got["i_read_ua"] == pytest.approx(1e6 * vg / 40, rel=1e-4)
+    # the butterfly ran at that VGND, and its margin is the largest square of the curves written
+    deck = (tmp_path / "run" / "rsnm_butterfly.sp").read_text()
+    level = float(re.search(r"^\.param vg_read=(\S+)$", deck, re.M).group(1))
+    assert 1000 * level == pytest.approx(got["vg_read_mv"], rel=1e-4)
+    assert re.search(r"^dc vin 0 1\.8 0\.002$", deck, re.M)
+    vin, f, g2 = snm.read_vtc(str(tmp_path / "run" / "rsnm_vtc.txt"))
+    assert len(vin) == 901
+    assert got["rsnm_mv"] == pytest.approx(1000 * snm.snm(vin, f, g2), abs=0.01)
+    assert got["rsnm_mv"] > 100
+
+
+def test_rsnm_butterfly_sees_the_read_vgnd(tmp_path):
+    # a higher VGND (a weaker footer) raises the low level of both curves and shrinks the margin
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    base = run_rsnm(tmp_path / "a")
+    weak = run_rsnm(tmp_path / "b", cells=STAND_IN_CELLS.replace("rsw VGND VSS 40", "rsw VGND VSS 400"))
+    assert base.returncode == 0 and weak.returncode == 0, base.stderr + weak.stderr
+    a, b = printed(base.stdout), printed(weak.stdout)
+    assert b["vg_read_mv"] > 5 * a["vg_read_mv"]
+    assert b["rsnm_mv"] < a["rsnm_mv"] - 10
+
+
+@pytest.mark.parametrize("cell", [0, 7, 15])
+def test_rsnm_lost_data_fails(tmp_path, cell):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    deck = (ROOT / "benches" / "rsnm_vgnd.sp").read_text()
+    line = f"xc{cell} bl bl wl vgnd vdd vss rrs_bitcell\n"
+    assert line in deck
+    (benches / "rsnm_vgnd.sp").write_text(deck.replace(line, line[:-1] + "_lost\n"))
+    (benches / "rsnm_butterfly.sp").write_text((ROOT / "benches" / "rsnm_butterfly.sp").read_text())
+    r = run_rsnm(tmp_path, cells=STAND_IN_CELLS + LOST_CELL, benches=benches)
+    assert r.returncode != 0
+    assert r.stdout == ""
+    assert "lost its data" in (tmp_path / "run" / "rsnm_vgnd.log").read_text()
+
+
+def test_rsnm_failed_run_fails(tmp_path):
+    # no footer in the netlist: ngspice cannot build the first deck
+    cells = STAND_IN_CELLS.split(".subckt rrs_footer")[0]
+    r = run_rsnm(tmp_path, cells=cells)
+    assert r.returncode != 0 and r.stdout == ""
+
+
+def test_rsnm_missing_figure_fails(tmp_path):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    deck = (ROOT / "benches" / "rsnm_vgnd.sp").read_text()
+    assert 'echo "i_read_ua = $&ir"\n' in deck
+    (benches / "rsnm_vgnd.sp").write_text(deck.replace('echo "i_read_ua = $&ir"\n', ""))
+    (benches / "rsnm_butterfly.sp").write_text((ROOT / "benches" / "rsnm_butterfly.sp").read_text())
+    r = run_rsnm(tmp_path, benches=benches)
+    assert r.returncode != 0 and r.stdout == ""
+
+
+def test_rsnm_malformed_curve_fails(tmp_path):
+    # inverters that never switch (NMOS open, PMOS a resistor): both curves stay at VDD
+    header = re.sub(r"^m1 d g s b tn .*$", "r1 d s 1e9", STAND_IN_HEADER, flags=re.M)
+    header = re.sub(r"^m1 d g s b tp .*$", "r1 d s 1k", header, flags=re.M)
+    assert header.count("r1 d s") == 2
+    r = run_rsnm(tmp_path, header=header)
+    assert r.returncode != 0 and r.stdout == ""
+    assert "does not fall" in r.stderr

@@ -1,19 +1,14 @@
-* rsnm: read static noise margin of one cell, wordline and both bitlines at VDD.
-* 1. Read-state VGND: one row of 16 rrs_bitcell with its wordline and all bitlines at VDD, and
-*    the replica column as the macro wires it (rrs_replica: rrs_rcol, every cell driving, and
-*    rrs_rpch with its segments joined and precharge off) with RWL at VDD and RBL held at VDD,
-*    on VGND behind rrs_footer with ACT=VDD. Holding the lines at VDD takes the read current at
-*    its largest, at the start of the read. The other 15 rows are left out: they leak nA
-*    against about 0.8 mA. VGND is the settled read state: the footer switch's drop at one
-*    row's and the replica column's read current (about 35 mV).
-* 2. Butterfly: the cell's two half-cells with the loop broken, built with exactly the
-*    devices of rrs_bitcell (tests/test_snm.py holds the lines equal), WL, BL and BLB at VDD,
-*    NMOS sources on VHS, a source set to the found VGND. One sweep of the shared input VIN
-*    writes both transfer curves: Q1 = f(QB) of the left half and QB2 = g(Q) of the right.
-*    benches/snm.py rsnm (run as post) reads rsnm_vtc.txt and prints rsnm_mv (max square).
-* Figures: vg_read_mv (VGND in the read), i_read_ua (the footer's current).
-* rsnm_mv is printed by the post script.
-.include ../cells/rrs_replica.sp
+* rsnm_vgnd: the virtual ground in the read (first run of benches/rsnm.py, which adds the models,
+* this sample's mismatch and the netlists that the macro simulates: the drawn cell and replica
+* column as extracted, rrs_rpch and the footer, then the generated level cells/rrs_replica.sp).
+* One row of 16 rrs_bitcell with its wordline and all bitlines at VDD, and the replica column as
+* the macro wires it (rrs_replica: rrs_rcol, every cell driving, and rrs_rpch with its segments
+* joined and precharge off) with RWL at VDD and RBL held at VDD, on VGND behind rrs_footer with
+* ACT=VDD. Holding the lines at VDD takes the read current at its largest, at the start of the
+* read. The other 15 rows are left out: they leak nA against about 0.8 mA. VGND is the settled
+* read state: the footer switch's drop at one row's and the replica column's read current
+* (about 35 mV). Prints vg_read_mv (VGND in the read), i_read_ua (the footer's current) and
+* vg_read_v (the level that benches/rsnm.py hands to the butterfly); fails if a cell lost its data.
 vdd vdd 0 {vdd}
 vss vss 0 0
 vbl bl 0 {vdd}
@@ -43,29 +38,12 @@ xf vgnd act vdd vssf rrs_footer
 * stored data: alternating, held through the first operating point and then released (every
 * cell reads either way)
 .ic v(xc0.q)=1.6 v(xc0.qb)=0.05 v(xc1.q)=0.05 v(xc1.qb)=1.6 v(xc2.q)=1.6 v(xc2.qb)=0.05 v(xc3.q)=0.05 v(xc3.qb)=1.6 v(xc4.q)=1.6 v(xc4.qb)=0.05 v(xc5.q)=0.05 v(xc5.qb)=1.6 v(xc6.q)=1.6 v(xc6.qb)=0.05 v(xc7.q)=0.05 v(xc7.qb)=1.6 v(xc8.q)=1.6 v(xc8.qb)=0.05 v(xc9.q)=0.05 v(xc9.qb)=1.6 v(xc10.q)=1.6 v(xc10.qb)=0.05 v(xc11.q)=0.05 v(xc11.qb)=1.6 v(xc12.q)=1.6 v(xc12.qb)=0.05 v(xc13.q)=0.05 v(xc13.qb)=1.6 v(xc14.q)=1.6 v(xc14.qb)=0.05 v(xc15.q)=0.05 v(xc15.qb)=1.6
-* half-cells: the devices of rrs_bitcell, line for line
-.subckt snm_half_l BL WL Q QB VGND VDD VSS
-xpg1 BL WL Q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0 pd=1.42 ps=0
-xpd1 Q QB VGND VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xpu1 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-.ends snm_half_l
-.subckt snm_half_r BLB WL Q QB VGND VDD VSS
-xpg2 BLB WL QB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0 pd=1.42 ps=0
-xpd2 QB Q VGND VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xpu2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-.ends snm_half_r
-* butterfly: own supply and wordline; VHS holds the sources
-vdh vdh 0 {vdd}
-vhs vhs 0 0
-vin vin 0 0
-xhl vdh vdh q1 vin vhs vdh vss snm_half_l
-xhr vdh vdh vin qb2 vhs vdh vss snm_half_r
 .control
 set num_threads=1
 option klu
-* 1. VGND in the read: the data held by .ic through the first operating point, then a settling
-* transient (an operating point alone can fall onto the cells' metastable point when gmin
-* stepping drops the node guesses)
+* the data held by .ic through the first operating point, then a settling transient (an
+* operating point alone can fall onto the cells' metastable point when gmin stepping drops the
+* node guesses)
 option method=gear reltol=1e-3
 save v(vdd) v(vgnd) i(vmf) v(xc0.q) v(xc0.qb) v(xc1.q) v(xc1.qb) v(xc2.q) v(xc2.qb) v(xc3.q)
 + v(xc3.qb) v(xc4.q) v(xc4.qb) v(xc5.q) v(xc5.qb) v(xc6.q) v(xc6.qb) v(xc7.q) v(xc7.qb) v(xc8.q)
@@ -74,7 +52,6 @@ save v(vdd) v(vgnd) i(vmf) v(xc0.q) v(xc0.qb) v(xc1.q) v(xc1.qb) v(xc2.q) v(xc2.
 tran 10p 10n
 let n = length(v(vgnd)) - 1
 let vsup = v(vdd)[n]
-set vs = "$&vsup"
 let vg = v(vgnd)[n]
 let vgm = vg*1000
 let ir = i(vmf)[n]*1e6
@@ -101,12 +78,5 @@ if dq < dmin
 end
 echo "vg_read_mv = $&vgm"
 echo "i_read_ua = $&ir"
-* 2. read butterfly at that VGND
-alter vhs dc = $&vg
-save v(q1) v(qb2)
-dc vin 0 $vs 0.002
-set wr_singlescale
-set wr_vecnames
-wrdata rsnm_vtc.txt v(q1) v(qb2)
+echo "vg_read_v = $&vg"
 .endc
-.end
