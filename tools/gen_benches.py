@@ -493,9 +493,13 @@ FLOATING_TEST_PORT = [
 
 # Retention holds long enough for VGND to settle at the slowest corner (cold: the array leaks
 # little, so the footer's level is reached late; the footer-and-array deck put slow_n_fast_p
-# within 2 mV of its level after about 100 ms: 298 mV at 100 ms, 299.8 at 150). The idle hold
-# before it, footer on, is as long, for leak_ratio.
+# within 2 mV of its level after about 100 ms: 298 mV at 100 ms, 299.8 at 150).
 HOLD_MS = 150.0
+# The idle hold before it (footer on, VGND held near VSS by the footer) has no slow node: it only
+# gives the idle leakage for leak_ratio, averaged over its last fifth like the retention hold. At
+# 150 ms, as long as the retention hold, it cost about 1,500 of a retention run's 13,000 time
+# points; 10 ms gives the same figures (design notes).
+IDLE_MS = 10.0
 # the holds' largest step. With 2 ms steps the solver once landed every cell on its metastable
 # point in a single step at fast_n_slow_p (both nodes at 0.93 V, VGND 538 mV) and the damping of
 # so long a step kept them there; the cells' regeneration is never resolved at such steps
@@ -504,12 +508,12 @@ HOLD_TMAX = "100u"
 BRANCHES = ["arr", "rep", "col", "wl", "ctl"]
 
 
-def retention_seq(hold_ms=HOLD_MS, inverse=False):
+def retention_seq(hold_ms=HOLD_MS, inverse=False, idle_ms=IDLE_MS):
     seq = Seq(period_ns=15.0, t0_ns=START_NS)
     for a in range(N):
         access(seq, "w", a, checkerboard(a, inverse))
     k_idle = len(seq.cycles)
-    seq.add(None, clk=False, length=hold_ms * 1e6, CE=0)
+    seq.add(None, clk=False, length=idle_ms * 1e6, CE=0)
     k_ret = len(seq.cycles)
     seq.add(None, clk=False, length=hold_ms * 1e6, RET=1)
     seq.add(None, clk=False, length=60.0, RET=0)
