@@ -660,20 +660,19 @@ ramp test of the detector alone (build only).
     and the predecoder's NAND (NPB) into the enable gate: converge at tt then read 0 bits wrong,
     split 287-298 mV, access 3.49 ns (3.34 ns on the present netlists: the enable NOR's series
     PMOS), and rw at ss met every row (0 wrong bits, access 5.25 ns, split 305-320 mV, margin
-    69.6 %, write width 1.18 ns). The second is not understood: the power deck on these
-    netlists needs about 15 Newton iterations a time point in the idle microseconds (6,337
+    69.6 %, write width 1.18 ns). The second: the power deck on these
+    netlists needed about 15 Newton iterations a time point in the idle microseconds (6,337
     points, 96,959 iterations, about 40 minutes, against 4,260 points, 15,348 iterations and
-    6 minutes on the present netlists), and rw at ss 6.8 a point against 4.5, which CI's
-    budget cannot carry. The netlists stay out until that cost is found (the working copy is
-    kept on the branch energy). What each lever would
+    6 minutes on the present netlists), which CI's budget cannot carry; its cause was the 0 V
+    probes (note 95). The working copy is kept on the branch energy; note 98 gives why it is
+    still not landed. What each lever would
     take, from these figures: the loads off the bitlines in writes about 1.1 pJ; the group's
     own lines about 0.6 pJ; the chain quiet in reads 0.09 pJ; precharge devices sized for the
     28 fF line that a write leaves (PCHB's 140 fF of gate) about 0.2 pJ; a lighter GB line
     (the 20 um header's gate and four 8 um pull-downs, 0.13 pF, in both the selected and the
-    replica group) about 0.3 pJ; the data flops' master closed outside writes about 0.8 pJ;
-    the control's other 1.6 pJ (delay chains and the sequencer's gates) not split yet. Together
-    about 4 pJ against the 3.6 pJ to remove: the row can be met, and stays on the pending list
-    with 6.89 uA until these are landed with every row held.
+    replica group) about 0.3 pJ; the data flops' master closed outside writes about 0.8 pJ
+    (an estimate that note 98 takes back); the control's other 1.6 pJ (delay chains and the
+    sequencer's gates) not split yet. Together about 4 pJ against the 3.6 pJ to remove.
 93. **RBL is driven below VSS as the replica wordline falls** (D5). The sixteen replica pass
     gates' channel charge and overlap dump onto RBLN when RWL falls, so RBL sits 0.2-0.3 V below
     VSS for about 1.5 ns before the precharge (rw prints rbl_min_mv and rbl_over_vdd_mv at every
@@ -705,3 +704,74 @@ ramp test of the detector alone (build only).
     no write without DCLK, on the present netlists as on that copy: an input moved inside 20 ps
     of the edge, far inside the half cycle that the datasheet asks for setup, so no row covers
     it; open.
+95. **The fourth attempt's idle cost was its 0 V probes** (note 92). A deck of the power
+    bench's first three cycles (tt, array extracted, 3 us, one thread) took 1,654 time points
+    and 6,109 Newton iterations (2 min 37 s) on the present netlists; on note 92's netlists,
+    with 48 0 V probe sources in series with the blocks' and the control lines' drivers'
+    supplies (14 by block in the macro, 12 in the control, one in each of the five group gates
+    and the seventeen wordline drivers), it had not finished after 20 minutes. The same deck
+    with those probes written as 1 Ohm resistors took 1,646 points and 6,105 iterations. Each
+    0 V source adds its branch current to the solver's unknowns, and that current, picoamperes
+    in idle, must converge like any other; which of them held the solver was not isolated.
+    Fix, on the working copy (branch energy): the 48 probes are 10 mOhm resistors (a wire when
+    drawn) and power reads each one's current as the device's own (@r...[i]); the five branch probes that the retention bench
+    reads stay 0 V sources, as before. The power deck at tt then took 4,310 points and 15,648
+    iterations (6 minutes; 4,313 and 15,752 on the earlier netlists) and printed 11.24 pJ a
+    cycle, against 11.21 with the sources. A trap met on the way: in ngspice's control
+    language a loop variable followed by [i] reads as an index ("extra wildcard values
+    ignored", every integral 0), so the deck copies each probe's current into a plain vector
+    before its loops.
+96. **Retention's idle hold was as long as its retention hold** (retention, ss). The idle hold,
+    footer on, only gives the idle leakage for leak_ratio, and VGND sits at VSS behind the
+    footer, so nothing in it settles slowly; it was 150 ms like the retention hold. At 10 ms,
+    retention at ss (the present netlists, array extracted) took 12,305 time points and 51,989
+    iterations against 13,670 and 54,535, and printed the same figures: 0 wrong bits, standby
+    0.02427 against 0.02425 nA, VGND 319.513 mV both, settling 78.32 against 78.35 ms,
+    leak_ratio 11.414 against 11.415. The saving is small (a point of an idle hold takes about
+    two iterations); the accesses are most of the run.
+97. **The read SNM's butterfly solved the whole read row at every point** (rsnm). The deck ran
+    its 900-point DC sweep of the two half-cells with the sixteen reading cells, the replica
+    column and the footer still in the circuit, so every point solved about 200 devices; under
+    the sign-off's compatibility mode a sample cost about 14.6 s (signoff sim -j 1, tt), 38 CPU
+    minutes over the 150 samples. Fix: rsnm is a command bench like hsnm (benches/rsnm.py):
+    benches/rsnm_vgnd.sp finds the read VGND with the same circuit and transient, and
+    benches/rsnm_butterfly.sp sweeps the two half-cells alone at that VGND; 3.3-3.8 s a sample.
+    VGND and the footer's current are the same sample by sample (tt, fast_n_slow_p); with no
+    mismatch rsnm_mv is equal (540.57 mV at tt, 433.33 at fast_n_slow_p), and each old
+    sample's six half-cell threshold shifts fed into the new deck gave its old rsnm_mv within
+    0.006 mV. The spread is not the same: the half-cells now take their own draws, and at 30
+    samples mean - 3 sigma is 458.9 mV at tt and 353.3 at fast_n_slow_p against 482.7 and
+    377.3 (limit 90). At 100 samples at tt the old deck's sigma was 12.6 mV and the new one's
+    17.7, against 16.0 over 400 independent draws at the kit's sigmas: the old figure was
+    likely optimistic.
+98. **The fourth attempt is still not landed: margin mode and the co-simulation** (a sign-off
+    run of the working copy, commit 7140afd on the branch energy, note 95's probes, -j 6,
+    stopped after 97 minutes). rw read and wrote every bit right at the five corners (access
+    5.25 ns at ss; split 262-327 mV; write width 0.29-1.18 ns; untracked share 4.9-14.3 %),
+    startup read 0 bits wrong at the five corners, and retention 0 bits wrong with standby
+    0.307 nA at tt and 21.6 nA at ff (0.235 and 18.9 on the present netlists: the loads'
+    switches and keepers). But margin mode's split at tt was 71.07 % of the normal one (project
+    row margin_split_tt, 70; 68.3 % on the present netlists), a row once met and now missed, and
+    the co-simulation (bist, tt) had run 90 CPU minutes without finishing (60.3 on the present
+    netlists; its limit is 100) when the run was stopped. Its power at tt (signoff sim, same
+    netlists): 11.24 pJ a cycle (11.13 a write cycle, 11.36 a read), 6.25 uA, still over 5.
+    Energy a cycle by block (write and read averaged): control 4.05 pJ, of which the listed
+    nets 2.44 (GCLK 0.32, DCLK 0.28, PCHB 0.43, WEN 0.16, WRS 0.13, SAE 0.24, LAT 0.15, GOB 0.17,
+    TRIPR 0.15, STOP 0.32, the write-width chain 0.09, WLEN 0.01) and its other gates 1.61; data
+    flops 1.18; control-side flops 0.34; predecoder 0.13; the selected group 0.81 an access, of
+    which its wordline's pull-up 0.48; the replica's group 1.09, of which RWL's pull-up 0.71;
+    precharge and bitlines 1.63 (1.81 a write, 1.45 a read); sense amplifiers 0.33; output
+    latches with Q 0.62 (1.25 a read, of which the sixteen 20 fF loads about 1.04); replica
+    column 0.53; array 0.14. Note 92's data-flop lever is taken back: the 0.90 pJ of a read
+    cycle is the next write's data entering the masters (the bench moves D in the read cycle,
+    250 ns after its edge, for the write that follows), and a master closed outside writes
+    would still open for that write's data before its edge. The levers left (precharge 0.2, a
+    lighter GB 0.3, STOP and TRIPR into the selected group only about 0.2, the data flops' mux
+    and master sized down perhaps 0.2, part of the control's other 1.6) add to about 1-1.5 pJ
+    against the 2.3 pJ still to go; the rest would have to come from the read's bitline and
+    replica energy (the 43 fF loads and the replica's level, retuned together with the drawn
+    replica column). The row stays pending at 6.87 uA, the figure of the netlists that stand.
+    The branch's dev decks, each run once at tt with raw ngspice and a 15-minute limit: twelve
+    ran to their end; macro_split's access measures fail on the bits that do not toggle;
+    clkgate_setup and readchain_macro reached the limit; ctrl_loads is included by others and
+    bist_standin runs under the sign-off (tools/bist_standin.toml), so neither runs alone.
