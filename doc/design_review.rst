@@ -229,9 +229,11 @@ Design notes are in design-notes.md beside this file.
      - medium
      - open: built and measured in a working copy (each group gate makes its enable from GOB
        and its select and its end line from TRIPR and STOP, idling high), with the energy by
-       net, but not landed: its decks cost about three times the Newton iterations in idle
-       (design note 92)
-     - power at tt on that copy (design note 92); the row active_current stays pending
+       net, but not landed: the idle cost of its decks was its 0 V probes and is mended there
+       (design note 95), but its margin-mode split at tt is 71.07 % (row 70) and its
+       co-simulation did not finish in 90 CPU minutes (design note 98)
+     - power at tt and a sign-off run on that copy (design notes 92, 95, 98); the row
+       active_current stays pending
    * - D4
      - the co-simulation ran beside the sign-off, outside its verdict
      - medium

@@ -42,7 +42,7 @@ VGND rises on the array's leakage until the clamp bounds it; on wake RDY waits u
 
 ## Results
 
-From the sign-off run of `.ci/run` on a fresh clone (2026-12-26, commit d391209), at the
+From the sign-off run of `.ci/run` on a fresh clone (2026-12-26, commit 3b0dc8d), at the
 benches' converged settings (gear, reltol 1e-3, KLU, design notes 25 and 91). The array, the
 replica column's cells and the footer are simulated from their extracted layouts (the array's
 coupling capacitance grounded at both its nets, design note 62); the rest of the macro is
@@ -68,18 +68,23 @@ mismatch. The verdict is **SIGNOFF OPEN**: what fails is on `signoff/pending`, w
 | VGND within 2 mV of its level after, ms (drift over the last fifth under 0.83 mV) | retention (*) | 9.6 | 78.3 | 0.37 | 106.7 | 0.34 |
 | leak_ratio, footer bypassed / engaged (stretch, 4 at tt) | retention (*) | **6.04** | 11.4 | 3.87 | 10.8 | 3.76 |
 | hold SNM, mean - 3 sigma of 30, mV (200) | hsnm | 517.3 | 445.8 | 526.6 | 498.9 | **382.5** |
-| read SNM, mean - 3 sigma of 30, mV (90) | rsnm | 482.7 | 442.7 | 471.6 | 447.2 | **377.3** |
+| read SNM, mean - 3 sigma of 30, mV (90) | rsnm | 458.9 | 428.9 | 445.1 | 441.3 | **353.3** |
 | read VGND in rsnm (the footer with the replica column), mV | rsnm | 34.0-34.8 | 27.6-28.3 | 40.8-41.5 | 28.2-28.9 | 29.5-30.2 |
 | mean current at 1 MHz, uA (5 at tt) | power | **6.87** | | | | |
 
-(*) Retention runs its holds at a largest step of 100 us (design note 83); the bench floats
-TCE, TWE, TA, TD and TMARGIN at mid-supply through 1 MOhm at every corner (design note 90).
+(*) Retention runs its holds at a largest step of 100 us (design note 83), the idle hold before
+retention 10 ms (design note 96); the bench floats TCE, TWE, TA, TD and TMARGIN at mid-supply
+through 1 MOhm at every corner (design note 90). Read SNM: each sample's butterfly runs apart
+from the read row since commit 60bfb02 and takes its own mismatch draws, so its spread differs
+from the run of commit d391209 (377.3 mV at fast_n_slow_p then; design note 97).
 
 Every binding row of the stage is met but one: the active current, 6.87 uA (13.39 pJ a write
 cycle, 11.33 pJ a read cycle; by branch, a cycle: control and flops 5.90 pJ, columns 3.64,
-wordlines 2.18, replica 0.51, array 0.13), after four recorded attempts (design notes 67 and
-92; the fourth, with the energy by net, was measured on a working copy and is not landed); it
-stands on the pending list. The sign-off labels the macro's rows "on the schematic" because its
+wordlines 2.18, replica 0.51, array 0.13), after four recorded attempts (design notes 67, 92,
+95 and 98). The fourth, per-group enable and end lines (review D3), the bitline loads off in
+writes and the energy by net, measured 11.24 pJ a cycle (6.25 uA) on a working copy and is not
+landed: on it margin mode's split at tt is 71.07 % (project row 70). The row stands on the
+pending list. The sign-off labels the macro's rows "on the schematic" because its
 periphery is schematic; the array, the replica column and the footer in them are extracted.
 The drawn blocks' own rows (`signoff run signoff/core.toml`, extracted, five corners, in the
 same `.ci/run`): the cell's read N-curve, the replica cell's current against the cell's, the
@@ -96,8 +101,9 @@ read current and its threshold sensitivities, bitline and replica-bitline capaci
 replica's pull-down, the detector's trip and the time from trip to wordline off, the sense
 amplifier's offset sensitivities and its `.noise`), and the transistors' split from a short
 macro deck at the same corner (two writes, two reads toggling every bit); the sense
-amplifier's offset sigma comes from its own block bench (sa_offset). Runs: the sign-off run of
-commit d391209 (array, replica cells and footer extracted).
+amplifier's offset sigma comes from its own block bench (sa_offset). Runs: the sign-off runs of
+commits d391209 and 3b0dc8d, which gave the same figures (array, replica cells and footer
+extracted).
 
 | corner | model split, mV | macro split (smallest of 32), mV | split_error_pct (15) | SA offset sigma, mV (project, 15) | SA noise, mV rms | read margin, sigma | Gaussian estimate a macro | p_fail_macro stated (stretch, 1e-6 at ss) |
 |---|---|---|---|---|---|---|---|---|
@@ -130,7 +136,8 @@ the stretch goal of 1e-6 at ss and claims no more than that.
   background, array extracted, d_cosim delay 1 ns, design note 88): pass, 160 operations in 165
   cycles of 8.5 ns, 30,075 accepted time points (42,089 with the rejected) and 204,988 Newton
   iterations, 60 minutes, started first by the one `signoff run -j 7` of `.ci/run` on commit
-  d391209 (row bist_cosim). `make bist-checkerboard` (run on earlier netlists, before KLU and the
+  d391209 (row bist_cosim); the same pass, time points and iterations in 72 minutes in the run
+  of commit 3b0dc8d. `make bist-checkerboard` (run on earlier netlists, before KLU and the
   TMARGIN pin; not run again since): pass, 160 operations, 30,585 time points. `make bist-miscompare` (one
   bitcell's Q shorted to VDD on the schematic array): FAIL raised after 18 operations, at
   196.6 ns.
@@ -187,38 +194,42 @@ converge deck at tt gave the same access (3.3388 ns) and a split of 275.6-289.4 
   ff_low_supply (ff, 1.62 V, 85 C), ss_low_cap (ss, 1.62 V, -40 C, low MIM and junction
   capacitance) and ff_high_cap (ff, 1.98 V, 85 C, high): split 230.3-241.8, 314.3-331.2 and
   262.7-274.0 mV, access 3.91, 5.50 and 2.80 ns, untracked share 25.9, 22.4 and 23.9 %; hold
-  and read SNM at ff_low_supply, mean - 3 sigma of 30: 435.0 and 402.4 mV.
+  and read SNM at ff_low_supply, mean - 3 sigma of 30: 435.0 and 402.4 mV (rsnm as it was
+  before design note 97).
 
 ### Bench minutes
 
-`.ci/run` on a fresh clone of commit d391209, eight cores, CI=true and an empty HOME: 69
+`.ci/run` on a fresh clone of commit 3b0dc8d, eight cores, CI=true and an empty HOME: 83
 minutes in all; the sign-off (`signoff run -j 7 signoff/rrs.toml`, the co-simulation started
-first) 68 minutes; **394 CPU minutes of simulation**, over the 330 that the cost target sets
-(open, below); the drawn core's sign-off under a minute. Each bench's minutes, one ngspice
-thread a run, so its CPU minutes (the wall minutes of its runs, summed over corners and samples;
-time points and Newton iterations of each macro run):
+first) 81 minutes; **426.8 CPU minutes of simulation**, over the 330 that the cost target sets,
+and the wall time over its 70 (open, below); the drawn core's sign-off under a minute. Each
+bench's minutes, one ngspice thread a run, so its CPU minutes (the wall minutes of its runs,
+summed over corners and samples), with the run of commit d391209 beside it (time points and
+Newton iterations of each macro run, equal in both runs unless given twice):
 
-| bench | corners, runs | CPU minutes | time points | Newton iterations |
-|---|---|---|---|---|
-| rw | five | 133.0 (25.1-28.2 each) | 17,988-20,195 | 80,591-92,468 |
-| retention | five | 78.5 (14.5-16.6 each) | 12,726-13,897 | 48,501-55,575 |
-| bist (co-simulation) | tt | 60.3 | 42,089 (30,075 accepted) | 204,988 |
-| rsnm | five, 30 samples each | 37.9 | | |
-| hsnm | five, 30 samples each | 23.0 | | |
-| startup | five | 21.8 (3.9-4.8 each) | 2,605-2,949 | 11,617-14,067 |
-| model | five | 13.4 | | |
-| the planted fault replica_margin_swapped (model again, five corners) | five | 20.7 | | |
-| power | tt | 4.9 | 4,313 | 15,752 |
-| margin | tt | 4.0 | 3,197 | 13,160 |
-| bist_flow, sa_offset and its fault, bist_rtl and its fault | | 2.3 | | |
+| bench | corners, runs | CPU minutes, 3b0dc8d | d391209 | time points | Newton iterations |
+|---|---|---|---|---|---|
+| rw | five | 169.4 (32.1-35.8 each) | 133.0 | 17,988-20,195 | 80,591-92,468 |
+| retention | five | 77.6 (14.4-16.6 each) | 78.5 | 11,329-12,503 (12,726-13,897) | 45,703-52,866 (48,501-55,575) |
+| bist (co-simulation) | tt | 72.3 | 60.3 | 42,089 (30,075 accepted) | 204,988 |
+| startup | five | 29.0 (4.5-7.2 each) | 21.8 | 2,605-2,949 | 11,617-14,067 |
+| hsnm | five, 30 samples each | 24.0 | 23.0 | | |
+| model | five | 16.2 | 13.4 | | |
+| the planted fault replica_margin_swapped (model again, five corners) | five | 16.0 | 20.7 | | |
+| rsnm | five, 30 samples each | 7.5 | 37.9 | | |
+| power | tt | 5.7 | 4.9 | 4,313 | 15,752 |
+| margin | tt | 4.5 | 4.0 | 3,197 | 13,160 |
+| bist_flow, sa_offset and its fault, bist_rtl and its fault | | 2.5 | 2.3 | | |
 
-A converged access costs about 270 time points and 1,300 iterations, on KLU about 24 s (rw:
-26 minutes for its 66 accesses). The cost target of 330 CPU minutes is missed by 64: rw at five
-corners is a third of it, and its accesses are what its rows ask (every word written and read
-back with the checkerboard and with its inverse, and the margin-mode reads); the SNM samples,
-150 runs a bench of 9-15 s each, are a sixth; the model's planted fault reruns the model's
-macro deck at five corners. Not built yet: the SNM samples of a corner in one deck, and that
-fault aimed at a block bench as the sense amplifier's fault is.
+The host of this run was slower than that of commit d391209's: rw, startup, power and margin
+ran the same time points and iterations 15-33 % longer (rw at tt 86,455 iterations both times,
+33 against 25.7 minutes). Two costs were cut: rsnm runs the butterfly apart from the read row
+(7.5 CPU minutes against 37.9; design note 97) and retention's idle hold is 10 ms (about 2,500
+fewer iterations a corner; design note 96). Scaled by rw's ratio, this run would have taken
+about 335 CPU minutes on the earlier host: still over 330. A converged access costs about 270
+time points and 1,300 iterations; rw's 66 accesses at five corners are two fifths of the total,
+and its accesses are what its rows ask (every word written and read back with the checkerboard
+and with its inverse, and the margin-mode reads).
 
 ## Required tools
 

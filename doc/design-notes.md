@@ -752,8 +752,10 @@ ramp test of the detector alone (build only).
     0.307 nA at tt and 21.6 nA at ff (0.235 and 18.9 on the present netlists: the loads'
     switches and keepers). But margin mode's split at tt was 71.07 % of the normal one (project
     row margin_split_tt, 70; 68.3 % on the present netlists), a row once met and now missed, and
-    the co-simulation (bist, tt) had run 90 CPU minutes without finishing (60.3 on the present
-    netlists; its limit is 100) when the run was stopped. Its power at tt (signoff sim, same
+    the co-simulation (bist, tt) had run 90 CPU minutes without finishing when the run was
+    stopped (its limit is 100; on the present netlists 60.3 in the sign-off run of commit
+    d391209 and 72.3 in that of commit 3b0dc8d, the latter on a host that ran rw's unchanged
+    iterations 27 % slower, so how much of the 90 is the netlists' is not known). Its power at tt (signoff sim, same
     netlists): 11.24 pJ a cycle (11.13 a write cycle, 11.36 a read), 6.25 uA, still over 5.
     Energy a cycle by block (write and read averaged): control 4.05 pJ, of which the listed
     nets 2.44 (GCLK 0.32, DCLK 0.28, PCHB 0.43, WEN 0.16, WRS 0.13, SAE 0.24, LAT 0.15, GOB 0.17,
