@@ -326,6 +326,7 @@ def run_rsnm(tmp_path, header=STAND_IN_HEADER, cells=STAND_IN_CELLS, benches=Non
         # the same script beside altered decks, with the project's snm.py and cells
         (benches / "rsnm.py").write_text(script.read_text())
         (benches / "snm.py").write_text((ROOT / "benches" / "snm.py").read_text())
+        (benches / "subdeck.py").write_text((ROOT / "benches" / "subdeck.py").read_text())
         (benches.parent / "cells").symlink_to(ROOT / "cells")
         script = benches / "rsnm.py"
     return subprocess.run([sys.executable, str(script)], capture_output=True, text=True,
