@@ -33,7 +33,8 @@ def main() -> int:
     drift = subdeck.figure("hsnm", text, "vg_drift_last_fifth_mv")
     ia = subdeck.figure("hsnm", text, "i_array_na")
     second = (ROOT / "benches" / "hsnm_butterfly.sp").read_text().replace("VDD_VOLTS", repr(vdd))
-    subdeck.run("hsnm", folder, "hsnm_butterfly", f".param vg_ret={vg!r}\n" + second)
+    subdeck.run("hsnm", folder, "hsnm_butterfly", f".param vg_ret={vg!r}\n" + second,
+                includes=("snm_halfcells.sp",))
     vin, f, g = snm.read_vtc(folder / "hsnm_vtc.txt")
     print(f"vg_ret_mv = {vg_mv:.2f}")
     print(f"vg_drift_last_fifth_mv = {drift:.3f}")

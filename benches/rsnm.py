@@ -38,7 +38,8 @@ def main() -> int:
                             (ROOT / "benches" / "rsnm_butterfly.sp").read_text(), flags=re.M)
     if found != 1:
         raise SystemExit("rsnm: benches/rsnm_butterfly.sp holds no sweep 'dc vin 0 VDD_VOLTS ...'")
-    subdeck.run("rsnm", folder, "rsnm_butterfly", f".param vg_read={vg!r}\n" + second)
+    subdeck.run("rsnm", folder, "rsnm_butterfly", f".param vg_read={vg!r}\n" + second,
+                includes=("snm_halfcells.sp",))
     try:
         vin, f, g = snm.read_vtc(folder / "rsnm_vtc.txt")
         margin = snm.snm(vin, f, g)

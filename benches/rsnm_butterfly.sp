@@ -1,22 +1,12 @@
 * rsnm_butterfly: read butterfly of one cell at the read VGND (second run of benches/rsnm.py,
 * which sets .param vg_read from the first run and adds the models and this sample's mismatch).
-* The cell's two half-cells with the loop broken, built with exactly the devices of rrs_bitcell
-* (tests/test_snm.py holds the lines equal); WL, BL and BLB at VDD; NMOS sources on VHS =
+* The cell's two half-cells with the loop broken, the devices of rrs_bitcell
+* (benches/snm_halfcells.sp); WL, BL and BLB at VDD; NMOS sources on VHS =
 * vg_read. One sweep of the shared input VIN in 2 mV steps writes both transfer curves to
 * rsnm_vtc.txt: Q1 = f(QB) of the left half and QB2 = g(Q) of the right; benches/snm.py's
 * largest square gives rsnm_mv. VDD_VOLTS is the corner's supply, set by benches/rsnm.py.
 vss vss 0 0
-* half-cells: the devices of rrs_bitcell, line for line
-.subckt snm_half_l BL WL Q QB VGND VDD VSS
-xpg1 BL WL Q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0 pd=1.42 ps=0
-xpd1 Q QB VGND VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xpu1 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-.ends snm_half_l
-.subckt snm_half_r BLB WL Q QB VGND VDD VSS
-xpg2 BLB WL QB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0 pd=1.42 ps=0
-xpd2 QB Q VGND VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xpu2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-.ends snm_half_r
+* half-cells: snm_half_l and snm_half_r from benches/snm_halfcells.sp
 * butterfly: its own supply, which is also the wordline and both bitlines; VHS holds the sources
 vdh vdh 0 {vdd}
 vhs vhs 0 {vg_read}

@@ -1,7 +1,7 @@
 """Run one ngspice deck of a command bench (hsnm, rsnm) and read the figures it prints.
 
 A deck is the bench's body after the sign-off header (models, this sample's seed) and netlist
-(the blocks listed in the bench's cell), plus any generated levels from cells/. Any ngspice
+(the blocks listed in the bench's cell), plus any generated levels from cells/ and shared subcircuits from benches/. Any ngspice
 error, non-zero exit, figure printed other than once, or figure that is not a finite number
 ends the bench with a non-zero exit and a message naming the bench.
 """
@@ -16,12 +16,13 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too sm
                    r"Undefined parameter|Unable to open", re.I | re.M)
 
 
-def run(bench: str, folder: pathlib.Path, name: str, body: str, levels=()) -> str:
+def run(bench: str, folder: pathlib.Path, name: str, body: str, levels=(), includes=()) -> str:
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     deck = folder / f"{name}.sp"
     lines = [f"* {name}", f".include \"{header}\"", f".include \"{netlist}\""]
     lines += [f".include \"{ROOT / 'cells' / level}\"" for level in levels]
+    lines += [f".include \"{ROOT / 'benches' / inc}\"" for inc in includes]
     deck.write_text("\n".join(lines) + f"\n{body}\n.end\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr

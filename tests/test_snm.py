@@ -232,9 +232,11 @@ def test_bitcell_has_six_devices():
     assert len(BITCELL) == 6
 
 
-@pytest.mark.parametrize("bench", ["hsnm_butterfly.sp", "rsnm_butterfly.sp"])
-def test_half_cells_are_the_bitcell_devices(bench):
-    path = ROOT / "benches" / bench
+HALF_CELLS = ROOT / "benches" / "snm_halfcells.sp"
+
+
+def test_half_cells_are_the_bitcell_devices():
+    path = HALF_CELLS
     left = subckt_devices(path, "snm_half_l")
     right = subckt_devices(path, "snm_half_r")
     assert len(left) == 3 and len(right) == 3
@@ -245,11 +247,25 @@ def test_half_cells_are_the_bitcell_devices(bench):
     assert sorted(d.split()[0] for d in right) == ["xpd2", "xpg2", "xpu2"]
 
 
-@pytest.mark.parametrize("bench", ["hsnm_butterfly.sp", "rsnm_butterfly.sp"])
-def test_bench_port_order_matches_the_bitcell_nodes(bench):
-    text = (ROOT / "benches" / bench).read_text().lower()
+def test_half_cell_port_order_matches_the_bitcell_nodes():
+    text = HALF_CELLS.read_text().lower()
     assert ".subckt snm_half_l bl wl q qb vgnd vdd vss" in text
     assert ".subckt snm_half_r blb wl q qb vgnd vdd vss" in text
+
+
+@pytest.mark.parametrize("bench", ["hsnm", "rsnm"])
+def test_butterflies_take_the_shared_half_cells(bench):
+    # each butterfly defines no half-cell of its own, and its script includes the shared file
+    text = (ROOT / "benches" / f"{bench}_butterfly.sp").read_text().lower()
+    assert ".subckt" not in text
+    script = (ROOT / "benches" / f"{bench}.py").read_text()
+    assert f'subdeck.run("{bench}", folder, "{bench}_butterfly"' in script
+    assert 'includes=("snm_halfcells.sp",)' in script
+
+
+@pytest.mark.parametrize("bench", ["hsnm_butterfly.sp", "rsnm_butterfly.sp"])
+def test_bench_places_both_halves(bench):
+    text = (ROOT / "benches" / bench).read_text().lower()
     # both halves placed, with their sources on the held VGND copy
     assert re.search(r"^xhl \S+ \S+ q1 vin vhs \S+ vss snm_half_l$", text, re.M)
     assert re.search(r"^xhr \S+ \S+ vin qb2 vhs \S+ vss snm_half_r$", text, re.M)
@@ -327,6 +343,7 @@ def run_rsnm(tmp_path, header=STAND_IN_HEADER, cells=STAND_IN_CELLS, benches=Non
         (benches / "rsnm.py").write_text(script.read_text())
         (benches / "snm.py").write_text((ROOT / "benches" / "snm.py").read_text())
         (benches / "subdeck.py").write_text((ROOT / "benches" / "subdeck.py").read_text())
+        (benches / "snm_halfcells.sp").write_text(HALF_CELLS.read_text())
         (benches.parent / "cells").symlink_to(ROOT / "cells")
         script = benches / "rsnm.py"
     return subprocess.run([sys.executable, str(script)], capture_output=True, text=True,
