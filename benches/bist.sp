@@ -130,6 +130,9 @@ option pivrel=0.1
 * benches run and were shown converged at
 set xtrtol=7
 option method=gear reltol=1e-3
+* device bypass: a device whose voltages and current moved less than the Newton tolerances
+* since its last evaluation keeps it (about a fifth of the run; make converge holds it, design notes)
+option bypass=1
 shell iverilog -g2012 -o rrs_bist.vvp $ROOT/rtl/rrs_bist_cosim.sv $ROOT/rtl/rrs_bist.sv
 shell python3 -c "open('bist_clock.txt', 'w').write(chr(10).join(['0 0s'] + ['%.4fe-9 %ds' % (10 + (k // 2) * 8.5 + (k % 2) * 7, 1 - k % 2) for k in range(350)]) + chr(10))"
 save v(sclk) v(tce) v(done) v(pass) v(fail) v(vdd)

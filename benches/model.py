@@ -565,7 +565,8 @@ def macro_deck(vdd):
     lines += [f"cq{b} q{b} 0 20f" for b in range(16)] + ["crdy rdy 0 20f"]
     save = " ".join(["v(vdd)", "v(xm.sae)"] + [f"v(q{b})" for b in range(16)]
                     + [f"v(xm.bl{c}) v(xm.blb{c})" for c in range(16)])
-    ctl = [".control", "set num_threads=1", "option klu", "option pivrel=0.1", "option method=gear reltol=1e-3", f"save {save}",
+    # the macro benches' settings, device bypass with them (design notes)
+    ctl = [".control", "set num_threads=1", "option klu", "option pivrel=0.1", "option method=gear reltol=1e-3", "option bypass=1", f"save {save}",
            f"tran 50p {t_end:.1f}n 0 500p", "rusage traniter tranpoints",
            "let np = length(time)", "echo \"macro_tran_points = $&np\"",
            f"let vh = {vdd}/2", "let err = 0"]

@@ -260,9 +260,17 @@ def read_checks(seq: Seq, with_split=True, with_access=True, trip=TRIP):
     return c
 
 
-def control_common(tstop_ns, save, tmax=TMAX, reltol=RELTOL, method=METHOD):
+BYPASS_LINES = [
+    "* device bypass: a device whose voltages and current moved less than the Newton tolerances",
+    "* since its last evaluation keeps it (about a fifth of the run; make converge holds it, design notes)",
+    "option bypass=1",
+]
+
+
+def control_common(tstop_ns, save, tmax=TMAX, reltol=RELTOL, method=METHOD, bypass=True):
     """The transient and the figures' starting values. The step is left to the truncation-error
-    control, at most tmax, and bounded inside accesses by the guard source."""
+    control, at most tmax, and bounded inside accesses by the guard source. Device bypass is off
+    where leakage is measured (its current test is abstol, 1 pA a device) and in the reference."""
     return [
         ".control",
         "set num_threads=1",
@@ -270,6 +278,7 @@ def control_common(tstop_ns, save, tmax=TMAX, reltol=RELTOL, method=METHOD):
         "* KLU pivots at 0.1 of the column's largest entry (design notes)",
         "option pivrel=0.1",
         f"option method={method} reltol={reltol}",
+    ] + (BYPASS_LINES if bypass else []) + [
         "save " + " ".join(save),
         f"tran 50p {tstop_ns:.1f}n 0 {tmax}",
         "rusage traniter tranpoints",
@@ -547,7 +556,7 @@ def bench_retention(hold_ms=HOLD_MS, inverse=False):
     lines += dut_lines(test_port_lines=FLOATING_TEST_PORT)
     lines += guard(seq)
     save = save_reads(with_split=False) + ["i(vdd)", "v(xm.vgnd)", "v(ret)"] + [f"i(v.xm.vp{b})" for b in BRANCHES]
-    c = control_common(seq.end(), save, tmax=HOLD_TMAX)
+    c = control_common(seq.end(), save, tmax=HOLD_TMAX, bypass=False)
     c += read_checks(seq, with_split=False, with_access=False)
     c += [
         f"* retention {t_ret0:.0f}-{t_ret1:.0f} ns, averaged over its last fifth; idle hold (footer on) likewise",
@@ -611,7 +620,8 @@ def bench_startup():
     lines += dut_lines()
     lines += guard(seq)
     save = save_reads(with_split=False) + ["v(xm.vgnd)", "v(ret)"]
-    c = control_common(seq.end(), save, tmax="50n")
+    # no device bypass: VGND before the wake is set by leakage (it moved 3.4 mV at tt with it)
+    c = control_common(seq.end(), save, tmax="50n", bypass=False)
     c += read_checks(seq, with_split=False, with_access=False)
     c += [
         "meas tran vgr find v(xm.vgnd) at=2.99u",
@@ -688,7 +698,7 @@ def bench_converge(reference=False):
     lines += stimulus(seq, {"CE": 0, "WE": 0, "RET": 0, "MARGIN": 0})
     lines += dut_lines()
     if reference:
-        c = control_common(seq.end(), save_reads(), tmax="250p", reltol="1e-4")
+        c = control_common(seq.end(), save_reads(), tmax="250p", reltol="1e-4", bypass=False)
     else:
         c = control_common(seq.end(), save_reads())
     c += bl_diffs()

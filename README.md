@@ -145,21 +145,23 @@ the stretch goal of 1e-6 at ss and claims no more than that.
 ### Convergence (`make converge`)
 
 The converge deck (two writes, four reads that toggle every bit) at the benches' settings (gear,
-reltol 1e-3, KLU with pivrel 0.1, the supply ramped from 0 V) against reltol 1e-4 at half the
-maximum step, on the same netlists (commit d391209's, with the array extracted; `make
-converge`, 2026-12-26, the four runs side by side):
+reltol 1e-3, KLU with pivrel 0.1, device bypass, the supply ramped from 0 V) against reltol 1e-4
+at half the maximum step with every device evaluated at every iteration, on the present netlists
+(the array extracted; `make converge`, 2026-12-27, the four runs side by side):
 
 | corner | wrong bits | split, mV | access, ns | time points |
 |---|---|---|---|---|
-| tt, benches' settings | 0 | 275.6-287.7 | 3.3388 | 1,507 |
+| tt, benches' settings | 0 | 275.6-287.9 | 3.3386 | 1,504 |
 | tt, reference | 0 | 277.2-289.2 | 3.3293 | 3,935 |
-| ss, benches' settings | 0 | 288.7-301.5 | 5.0225 | 1,502 |
+| ss, benches' settings | 0 | 288.5-302.0 | 5.0191 | 1,507 |
 | ss, reference | 0 | 290.8-303.4 | 5.0108 | 3,989 |
 
-Equal errors, the split within 2.1 mV and the access within 0.29 % at tt and 0.23 % at ss:
-converged (limits 5 mV, 1 %). On the same netlists before the ramp and pivrel (KLU alone) the
-converge deck at tt gave the same access (3.3388 ns) and a split of 275.6-289.4 mV. On commit
-3ae635b's netlists with Sparse 1.3 it was within 2.7 mV and 0.33 %.
+Equal errors, the split within 2.3 mV and the access within 0.28 % at tt and 0.17 % at ss:
+converged (limits 5 mV, 1 %). Without device bypass (the same netlists, commit d391209's run of
+`make converge`) the deck gave 275.6-287.7 mV and 3.3388 ns at tt, 288.7-301.5 mV and 5.0225 ns
+at ss (design note 99). On the same netlists before the ramp and pivrel (KLU alone) the converge
+deck at tt gave the same access (3.3388 ns) and a split of 275.6-289.4 mV. On commit 3ae635b's
+netlists with Sparse 1.3 it was within 2.7 mV and 0.33 %.
 
 ### Other runs
 

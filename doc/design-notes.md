@@ -154,6 +154,41 @@ run that made them (bench or dev deck, corner, schematic).
     transient of 240 ms after ACT falls, from the active operating point; it prints the drift
     over the last fifth. hsnm at ff, 30 samples, schematic: every run completed, VGND 266-281 mV,
     drift under 1 uV, hold SNM mean - 3 sigma 526.7 mV.
+99. **A macro run spent four fifths of its time evaluating devices that had not moved** (cost;
+    a deck of rw's first 137.5 ns, seven writes, tt, array extracted, one thread, ngspice's
+    `rusage all`). Of 200.9 s of transient, 158.8 s was the device load, 20.0 s the KLU
+    factorisation and 3.9 s the solve, for 9,304 Newton iterations on 17,979 equations; in an
+    access fifteen of the sixteen rows and most of the periphery sit still. The earlier finding
+    that `option bypass=1` changed nothing measurable (the tool notes, section ngspice) does not
+    hold on these netlists with KLU: with it a device whose voltages moved less than reltol of their
+    value plus vntol, and whose current less than reltol plus abstol, since its last evaluation
+    keeps that evaluation. The same deck, two runs of each side by side with two other macro
+    runs: 225.0 and 229.6 s of transient without it, 170.0 and 179.8 s with it (load 179.5 and
+    181.9 against 125.3 and 133.1 s), 9,381 iterations against 9,304. No other setting helped:
+    itl4 30 gave the same 9,304 iterations (no step ran out of iterations; the 24 % rejected
+    time points are the truncation-error test's), newtrunc the same, gear of order 3 and 4
+    2.6 % and 5.6 % more iterations. Fix: rw, the co-simulation, margin, the model's macro deck
+    and the make-target decks (walk, race, cycle, read_wave, converge) run with device bypass.
+    Not where leakage sets a figure: its current test is abstol, 1 pA a device, against a
+    standby of 24 pA at ss. Retention at ss with bypass and abstol 1e-16 printed standby 0.02405
+    against 0.02427 nA, leak_ratio 11.81 against 11.41 and VGND within 2 mV after 100.9 against
+    78.3 ms, and startup at tt a VGND before the wake of 549.7 against 546.4 mV, so retention,
+    startup, power, the SNM benches' VGND runs and the converge reference keep evaluating every
+    device. ngspice's `option` between a `stop` and a `resume` did not change bypass (the run's
+    iterations were those of a run with bypass throughout), so it cannot be kept to accesses.
+    Held by `make converge`'s comparison and by rw at the five corners against the sign-off run
+    of commit 3b0dc8d (signoff sim, array extracted): 0 wrong bits at each, the access within
+    0.005 ns (0.11 %), the split within 1.1 mV, the untracked share and the margin split within
+    0.15 points, the write width within 0.002 ns and RBL's extremes within 1.2 mV; rw took
+    26.6-31.6 minutes a corner beside up to six other runs, against 32.1-35.8 in that run.
+    With bypass, the co-simulation passed with its 160 operations (203,480 iterations against
+    204,988; 69.3 minutes beside up to six other runs, against 72.3), the model's split error
+    moved by at most 0.24 points (7.79-10.50 %), margin read 0 bits wrong (smallest split
+    269.86 against 269.80 mV), and `make converge` stayed converged: access 3.3386 against
+    3.3293 ns at tt and 5.0191 against 5.0108 at ss, the split within 1.6 and 2.3 mV. These
+    runs' minutes are of a host slower than that of commit 3b0dc8d's sign-off: the seven-write
+    deck without bypass took 24.4 ms an iteration beside five others, where rw at tt took
+    22.9 in that sign-off and 17.8 in that of commit d391209.
 
 ## Active energy
 
