@@ -173,25 +173,28 @@ netlists with Sparse 1.3 it was within 2.7 mV and 0.33 %.
   (TCE, TWE, TA, TD, TMARGIN) swept together 0 to 1.98 V with TEST low raise the current of the
   control and the MARGIN flop by 0.29 nA.
 - `make walk` (tt, converged, array extracted): 0 wrong bits, 18,326 time points, 32 minutes.
-- `make race` (converged, array extracted): no wrong bit and one wordline at a time at tt, ss
-  and fast_n_slow_p (rows race and one_wordline of tools/race.toml; 11,792, 11,921 and 11,090
-  time points, 28 minutes for the three side by side). The same bench on commit 5cabc41's
-  control read 16, 40 and 16 bits wrong (design notes 85, 86).
+- `make race` (converged settings with device bypass, array extracted, 2026-12-27, the present
+  netlists): no wrong bit and one wordline at a time at tt, ss and fast_n_slow_p (rows race and
+  one_wordline of tools/race.toml; 11,774, 11,948 and 11,101 time points, 23-25 minutes for the
+  three side by side with four other runs). The same bench on commit 5cabc41's control read 16,
+  40 and 16 bits wrong (design notes 85, 86).
 - benches/dev/hold_edge.sp (the control and the 23 flops with their loads, schematic, tt, ss
   and fast_n_slow_p): second edges 1, 2 and 4 ns into a write and a runt are refused (GCLK
   under 15 mV), and no flop is wrong with A and D moved 0.3 ns after the edge; D moved 0.15 ns
   after it is taken as moved. DCLK follows CLK by 0.36, 0.54 and 0.47 ns.
-- `make cycle` (benches/cycle.sp, converged settings, array extracted, the three corners side
-  by side, commit d391209's netlists): every pair of operations (write then read, read then
-  read, read then write, write then write) at cycles of 15 down to 5 ns reads and writes no bit
-  wrong, with one wordline at a time and no runt clock, at tt, ss and fast_n_slow_p. Shortest
-  cycle with both edges taken: 6 ns for every pair at tt; 9, 10, 10 and 9 ns at ss; 8 ns for
-  every pair at fast_n_slow_p; every shorter second edge was refused whole (15,506, 13,237 and
-  12,863 time points, 26 minutes for the three).
+- `make cycle` (benches/cycle.sp, converged settings with device bypass, array extracted, the
+  three corners side by side, 2026-12-27, the present netlists): every pair of operations (write
+  then read, read then read, read then write, write then write) at cycles of 15 down to 5 ns
+  reads and writes no bit wrong, with one wordline at a time and no runt clock, at tt, ss and
+  fast_n_slow_p. Shortest cycle with both edges taken: 6 ns for every pair at tt; 9, 10, 10 and
+  9 ns at ss; 8 ns for every pair at fast_n_slow_p; every shorter second edge was refused whole
+  (15,513, 13,245 and 12,902 time points, 30-34 minutes for the three beside four other runs;
+  the same shortest cycles as on commit d391209's run without bypass).
 - `make retention-inverse` (benches/retention_inv.sp, the inverse checkerboard through
-  retention; converged, array extracted, the five corners side by side): no wrong bit at any
-  corner; standby 0.218, 0.024, 17.1, 0.021 and 11.4 nA and VGND 252.8, 319.5, 267.7, 325.2 and
-  254.3 mV at tt, ss, ff, slow_n_fast_p and fast_n_slow_p (10,545-11,351 time points).
+  retention, every self-test input floated; converged, array extracted, the five corners side
+  by side, 2026-12-27, the present netlists): no wrong bit at any corner; standby 0.235, 0.024,
+  18.9, 0.021 and 13.0 nA and VGND 252.4, 319.5, 265.9, 325.2 and 252.8 mV at tt, ss, ff,
+  slow_n_fast_p and fast_n_slow_p (9,238-9,983 accepted time points, 20-23 minutes each).
 - `make crossings` (converged, array extracted): the converge deck reads every bit right at
   ff_low_supply (ff, 1.62 V, 85 C), ss_low_cap (ss, 1.62 V, -40 C, low MIM and junction
   capacitance) and ff_high_cap (ff, 1.98 V, 85 C, high): split 230.3-241.8, 314.3-331.2 and

@@ -110,8 +110,9 @@ both edges of every pair of a kind were taken:
 | write then write | 6 ns | 9 ns | 8 ns |
 | any sequence (the longest of the four) | 6 ns | 10 ns | 8 ns |
 
-Every shorter second edge was refused whole (make cycle on commit d391209's netlists: 15,506,
-13,237 and 12,863 time points, 26 minutes for the three side by side). After a read the next
+Every shorter second edge was refused whole (make cycle on the present netlists, with device
+bypass, 2026-12-27: 15,513, 13,245 and 12,902 time points; the same cycles as the run of commit
+d391209 without it). After a read the next
 edge needs the longer cycle at ss: a read's access ends only after its LAT pulse (DONE in the
 control), a write's once its end is set and the wordline is down. The bench's cycles are
 discrete, so each figure lies between itself and the next shorter cycle; at the
