@@ -137,8 +137,8 @@ the stretch goal of 1e-6 at ss and claims no more than that.
   cycles of 8.5 ns, 30,075 accepted time points (42,089 with the rejected) and 204,988 Newton
   iterations, 60 minutes, started first by the one `signoff run -j 7` of `.ci/run` on commit
   d391209 (row bist_cosim); the same pass, time points and iterations in 72 minutes in the run
-  of commit 3b0dc8d. `make bist-checkerboard` (run on earlier netlists, before KLU and the
-  TMARGIN pin; not run again since): pass, 160 operations, 30,585 time points. `make bist-miscompare` (one
+  of commit 3b0dc8d. `make bist-checkerboard` (the present netlists, device bypass, 2026-12-27):
+  pass, 160 operations in 165 cycles, 30,628 accepted time points, 68 minutes. `make bist-miscompare` (one
   bitcell's Q shorted to VDD on the schematic array): FAIL raised after 18 operations, at
   196.6 ns.
 

@@ -157,8 +157,8 @@ Self-test and model:
 
 - March C- co-simulated against the macro (d_cosim with Icarus, tt, margin mode, array
   extracted): the solid background passes, 160 operations in 165 cycles of 8.5 ns (bist, in the
-  sign-off runs of commits d391209 and 3b0dc8d); the checkerboard passed on earlier netlists (make
-  bist-checkerboard); with one bitcell's Q shorted to VDD on the schematic array the self-test
+  sign-off runs of commits d391209 and 3b0dc8d); the checkerboard passes too (make
+  bist-checkerboard, the present netlists); with one bitcell's Q shorted to VDD on the schematic array the self-test
   raised FAIL after 18 operations (make bist-miscompare).
 - The self-test routed through the stock OpenROAD flow on sky130hd at a 15 ns clock with a 5 %
   derate: 0 violations, setup slack 0.696 ns at the slow corner, hold slack 0.139 ns at the fast
