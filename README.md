@@ -42,8 +42,9 @@ VGND rises on the array's leakage until the clamp bounds it; on wake RDY waits u
 
 ## Results
 
-From the sign-off run of `.ci/run` on a fresh clone (2026-12-26, commit 3b0dc8d), at the
-benches' converged settings (gear, reltol 1e-3, KLU, design notes 25 and 91). The array, the
+From the sign-off run of `.ci/run` on a fresh clone (2026-12-27, commit 90755f9), at the
+benches' converged settings (gear, reltol 1e-3, KLU, design notes 25 and 91; device bypass in
+rw, margin, bist and the model's macro deck, design note 99). The array, the
 replica column's cells and the footer are simulated from their extracted layouts (the array's
 coupling capacitance grounded at both its nets, design note 62); the rest of the macro is
 schematic with estimated wire loads. hsnm and rsnm run the extracted cell and footer with seeded
@@ -54,14 +55,14 @@ mismatch. The verdict is **SIGNOFF OPEN**: what fails is on `signoff/pending`, w
 | function_tt, function: wrong bits of 512 read (0) | rw | 0 | 0 | 0 | 0 | 0 |
 | startup: wrong bits (0) | startup | 0 | 0 | 0 | 0 | 0 |
 | retention: wrong bits (0), every self-test input floated | retention (*) | 0 | 0 | 0 | 0 | 0 |
-| split at SAE, mV (80-400) | rw | 274.0-287.2 | 286.9-301.3 | 306.8-322.2 | 260.9-274.6 | 251.0-263.6 |
-| access, CLK to Q of the slowest bit, ns (8 at ss, array extracted) | rw | 3.34 | **5.02** | 2.60 | 4.01 | 4.39 |
-| untracked share of the split, % (project, 30) | rw | 23.9 | 21.2 | 24.8 | 22.8 | 23.4 |
-| margin split / normal split, % (project, 70 at tt) | rw | **68.3** | 67.6 | 66.6 | 71.4 | 67.6 |
+| split at SAE, mV (80-400) | rw | 274.2-287.4 | 288.0-301.7 | 307.0-322.1 | 261.2-274.6 | 251.0-263.7 |
+| access, CLK to Q of the slowest bit, ns (8 at ss, array extracted) | rw | 3.34 | **5.02** | 2.60 | 4.02 | 4.39 |
+| untracked share of the split, % (project, 30) | rw | 23.8 | 21.1 | 24.9 | 22.7 | 23.4 |
+| margin split / normal split, % (project, 70 at tt) | rw | **68.4** | 67.7 | 66.6 | 71.4 | 67.5 |
 | margin-mode reads: wrong bits (project, 0 at tt) | rw | 0 | 0 | 0 | 0 | 0 |
 | write: flip before WL falls, ns (project, 0.1) | rw | 0.46 | 0.95 | 0.20 | 0.66 | 0.66 |
-| RBL's lowest level in a read, mV (printed, design note 93) | rw | -206 | -275 | -223 | -232 | -193 |
-| RBL's highest level above VDD in a read, mV (printed) | rw | 138 | 95 | 179 | 110 | 122 |
+| RBL's lowest level in a read, mV (printed, design note 93) | rw | -207 | -275 | -224 | -231 | -194 |
+| RBL's highest level above VDD in a read, mV (printed) | rw | 137 | 95 | 179 | 110 | 123 |
 | MARGIN held then cleared: wrong bits (project, 0 at tt) | margin | 0 | | | | |
 | standby, nA (20 at tt, 1,500 at ff) | retention (*) | **0.235** | 0.024 | **18.9** | 0.021 | 13.0 |
 | retention VGND, mV (project, 400) | retention (*) | 252.4 | 319.5 | 265.9 | 325.2 | 252.8 |
@@ -101,17 +102,17 @@ read current and its threshold sensitivities, bitline and replica-bitline capaci
 replica's pull-down, the detector's trip and the time from trip to wordline off, the sense
 amplifier's offset sensitivities and its `.noise`), and the transistors' split from a short
 macro deck at the same corner (two writes, two reads toggling every bit); the sense
-amplifier's offset sigma comes from its own block bench (sa_offset). Runs: the sign-off runs of
-commits d391209 and 3b0dc8d, which gave the same figures (array, replica cells and footer
-extracted).
+amplifier's offset sigma comes from its own block bench (sa_offset). Run: the sign-off run of
+commit 90755f9 (array, replica cells and footer extracted); the macro deck's device bypass
+moved its split by at most 0.6 mV against the runs of commits d391209 and 3b0dc8d.
 
 | corner | model split, mV | macro split (smallest of 32), mV | split_error_pct (15) | SA offset sigma, mV (project, 15) | SA noise, mV rms | read margin, sigma | Gaussian estimate a macro | p_fail_macro stated (stretch, 1e-6 at ss) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 296.5 | 274.7 | 7.95 | 9.01 | 0.83 | 30.9 | 4.0e-207 | 6.6e-10 |
-| ss | 291.9 | 288.9 | 1.03 | 7.99 | 0.73 | 32.7 | 2.0e-232 | 6.6e-10 |
+| tt | 296.5 | 275.1 | 7.79 | 9.01 | 0.83 | 30.9 | 4.0e-207 | 6.6e-10 |
+| ss | 291.9 | 288.3 | 1.27 | 7.99 | 0.73 | 32.7 | 2.0e-232 | 6.6e-10 |
 | ff | 339.7 | 307.4 | 10.50 | 9.42 | 0.91 | 34.2 | 2.7e-253 | 6.6e-10 |
-| slow_n_fast_p | 264.3 | 262.3 | 0.76 | 8.29 | 0.73 | 29.1 | 7.1e-184 | 6.6e-10 |
-| fast_n_slow_p | 273.1 | 252.0 | 8.40 | 8.78 | 0.91 | 29.2 | 2.1e-185 | 6.6e-10 |
+| slow_n_fast_p | 264.3 | 262.5 | 0.70 | 8.29 | 0.73 | 29.1 | 7.1e-184 | 6.6e-10 |
+| fast_n_slow_p | 273.1 | 252.4 | 8.22 | 8.78 | 0.91 | 29.2 | 2.1e-185 | 6.6e-10 |
 
 The offset sigma is each device's simulated sensitivity times the kit's Pelgrom coefficient
 (the command bench's header carries no mismatch); the noise is the sense amplifier's output
@@ -133,11 +134,12 @@ the stretch goal of 1e-6 at ss and claims no more than that.
   0 violations, setup slack 0.696 ns (ss_n40C_1v60) and 2.001 ns (ff_100C_1v95), hold slack
   0.526 and 0.139 ns, 218 cells, 84 s.
 - bist, the co-simulation (`benches/bist.sp`, d_cosim with Icarus, tt, margin mode, solid
-  background, array extracted, d_cosim delay 1 ns, design note 88): pass, 160 operations in 165
-  cycles of 8.5 ns, 30,075 accepted time points (42,089 with the rejected) and 204,988 Newton
-  iterations, 60 minutes, started first by the one `signoff run -j 7` of `.ci/run` on commit
-  d391209 (row bist_cosim); the same pass, time points and iterations in 72 minutes in the run
-  of commit 3b0dc8d. `make bist-checkerboard` (the present netlists, device bypass, 2026-12-27):
+  background, array extracted, d_cosim delay 1 ns, design note 88, device bypass): pass, 160
+  operations in 165 cycles of 8.5 ns, 30,069 accepted time points (42,157 with the rejected) and
+  203,480 Newton iterations, 75.6 minutes, started first by the one `signoff run -j 7` of
+  `.ci/run` on commit 90755f9 (row bist_cosim); without bypass the same pass in 30,075 and
+  204,988, 60 minutes in the run of commit d391209 and 72 in that of commit 3b0dc8d (hosts of other
+  speeds; Bench minutes). `make bist-checkerboard` (the present netlists, device bypass, 2026-12-27):
   pass, 160 operations in 165 cycles, 30,628 accepted time points, 68 minutes. `make bist-miscompare` (one
   bitcell's Q shorted to VDD on the schematic array): FAIL raised after 18 operations, at
   196.6 ns.
@@ -204,37 +206,40 @@ netlists with Sparse 1.3 it was within 2.7 mV and 0.33 %.
 
 ### Bench minutes
 
-`.ci/run` on a fresh clone of commit 3b0dc8d, eight cores, CI=true and an empty HOME: 83
+`.ci/run` on a fresh clone of commit 90755f9, eight cores, CI=true and an empty HOME: 86
 minutes in all; the sign-off (`signoff run -j 7 signoff/rrs.toml`, the co-simulation started
-first) 81 minutes; **426.8 CPU minutes of simulation**, over the 330 that the cost target sets,
-and the wall time over its 70 (open, below); the drawn core's sign-off under a minute. Each
-bench's minutes, one ngspice thread a run, so its CPU minutes (the wall minutes of its runs,
-summed over corners and samples), with the run of commit d391209 beside it (time points and
-Newton iterations of each macro run, equal in both runs unless given twice):
+first) 85 minutes; **489.8 CPU minutes of simulation**, over the 330 that the cost target
+sets, and the wall time over its 70 (open, below); the drawn core's sign-off under a minute.
+Each bench's minutes, one ngspice thread a run, so its CPU minutes (the wall minutes of its
+runs, summed over corners and samples), with the run of commit 3b0dc8d beside it (time points
+and Newton iterations of each macro run; given twice where device bypass changed them):
 
-| bench | corners, runs | CPU minutes, 3b0dc8d | d391209 | time points | Newton iterations |
+| bench | corners, runs | CPU minutes, 90755f9 | 3b0dc8d | time points | Newton iterations |
 |---|---|---|---|---|---|
-| rw | five | 169.4 (32.1-35.8 each) | 133.0 | 17,988-20,195 | 80,591-92,468 |
-| retention | five | 77.6 (14.4-16.6 each) | 78.5 | 11,329-12,503 (12,726-13,897) | 45,703-52,866 (48,501-55,575) |
-| bist (co-simulation) | tt | 72.3 | 60.3 | 42,089 (30,075 accepted) | 204,988 |
-| startup | five | 29.0 (4.5-7.2 each) | 21.8 | 2,605-2,949 | 11,617-14,067 |
-| hsnm | five, 30 samples each | 24.0 | 23.0 | | |
-| model | five | 16.2 | 13.4 | | |
-| the planted fault replica_margin_swapped (model again, five corners) | five | 16.0 | 20.7 | | |
-| rsnm | five, 30 samples each | 7.5 | 37.9 | | |
-| power | tt | 5.7 | 4.9 | 4,313 | 15,752 |
-| margin | tt | 4.5 | 4.0 | 3,197 | 13,160 |
-| bist_flow, sa_offset and its fault, bist_rtl and its fault | | 2.5 | 2.3 | | |
+| rw (device bypass) | five | 171.6 (32.1-36.7 each) | 169.4 | 17,956-20,179 (17,988-20,195) | 80,807-92,426 (80,591-92,468) |
+| retention | five | 119.4 (22.7-25.3 each) | 77.6 | 11,329-12,503 | 45,703-52,866 |
+| bist (co-simulation, device bypass) | tt | 75.6 | 72.3 | 42,157 (42,089) | 203,480 (204,988) |
+| startup | five | 36.4 (6.6-7.8 each) | 29.0 | 2,605-2,949 | 11,617-14,067 |
+| hsnm | five, 30 samples each | 28.8 | 24.0 | | |
+| model (its macro deck with device bypass) | five | 17.0 | 16.2 | | |
+| the planted fault replica_margin_swapped (model again, five corners) | five | 16.5 | 16.0 | | |
+| rsnm | five, 30 samples each | 8.2 | 7.5 | | |
+| power | tt | 7.6 | 5.7 | 4,313 | 15,752 |
+| margin (device bypass) | tt | 5.1 | 4.5 | 3,180 (3,197) | 13,013 (13,160) |
+| bist_flow, sa_offset and its fault, bist_rtl and its fault | | 2.8 | 2.5 | | |
 
-The host of this run was slower than that of commit d391209's: rw, startup, power and margin
-ran the same time points and iterations 15-33 % longer (rw at tt 86,455 iterations both times,
-33 against 25.7 minutes). Two costs were cut: rsnm runs the butterfly apart from the read row
-(7.5 CPU minutes against 37.9; design note 97) and retention's idle hold is 10 ms (about 2,500
-fewer iterations a corner; design note 96). Scaled by rw's ratio, this run would have taken
-about 335 CPU minutes on the earlier host: still over 330. A converged access costs about 270
-time points and 1,300 iterations; rw's 66 accesses at five corners are two fifths of the total,
-and its accesses are what its rows ask (every word written and read back with the checkerboard
-and with its inverse, and the margin-mode reads).
+This host was slower than that of commit 3b0dc8d's run: the benches whose decks did not change
+took 1.09 (rsnm) to 1.54 (retention) times their minutes there with the same time points and
+iterations (startup 1.26, power 1.33, hsnm 1.20). Device bypass (design note 99) took about a
+fifth off the runs that have it when both were run side by side on one host (the seven-write
+deck of rw, 170-180 s of transient against 225-230); here rw took 1.01 times its minutes of
+that run and the co-simulation 1.05, against the unchanged benches' 1.09-1.54. The wall time is
+the co-simulation's 75.6 minutes plus the planted faults, which the sign-off runs after every
+bench (the model's five corners two at a time, about eight minutes). A converged access costs
+about 270 time points and 1,300 iterations; the sign-off simulates about 750 accesses (rw 330,
+the co-simulation 160, retention 160, startup, power, margin and the model's decks the rest),
+each of which its rows ask (every word written and read back with the checkerboard and with its
+inverse, March C-'s 160 operations, the pattern before and after retention).
 
 ## Required tools
 

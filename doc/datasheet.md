@@ -67,12 +67,13 @@ the MARGIN flop by 0.29 nA).
 
 ## Timing
 
-rw's figures are from the sign-off runs of `.ci/run` on commits d391209 and 3b0dc8d (the same figures); the others name their run.
+rw's figures are from the sign-off run of `.ci/run` on commit 90755f9 (device bypass; within 1.1 mV and
+0.005 ns of the runs of commits d391209 and 3b0dc8d); the others name their run.
 
 | figure | tt, 1.8 V, 27 C | ss, 1.62 V, -40 C | run |
 |---|---|---|---|
 | CLK to Q, slowest bit of a toggling read | 3.34 ns | 5.02 ns (limit 8) | rw, extracted |
-| bitline split at sense-enable | 274-287 mV | 287-301 mV (limits 80-400) | rw, extracted |
+| bitline split at sense-enable | 274-287 mV | 288-302 mV (limits 80-400) | rw, extracted |
 | written nodes cross before the wordline falls | 0.46 ns | 0.95 ns (limit 0.1) | rw, extracted |
 | cycle the benches run | 15 ns | 15 ns | rw |
 | shortest cycle, any sequence of operations (each pair below) | 6 ns (5 ns refused) | 10 ns (9 ns refused after a read) | cycle, extracted |
@@ -127,7 +128,8 @@ watching RDY is therefore 10 ns at ss with that caveat; RDY is the timing to des
 
 The README's results table gives every row with its bench, corner and run, and whether the run
 was schematic or extracted; that table is the datasheet's. In short, from the sign-off run of
-`.ci/run` on commit 3b0dc8d, at the converged settings (gear, reltol 1e-3, KLU):
+`.ci/run` on commit 90755f9, at the converged settings (gear, reltol 1e-3, KLU, device bypass
+in the access decks):
 
 - function, start-up: no wrong bit at any of the five corners (rw, startup, extracted);
 - standby in retention, with every self-test input floated at mid-supply: 0.235 nA at tt
@@ -143,7 +145,7 @@ was schematic or extracted; that table is the datasheet's. In short, from the si
 
 Retention, with the holds' largest step at 100 us (design note 83): no wrong bit at any
 corner; standby 0.235 nA at tt, 18.9 nA at ff, 13.0 nA at fast_n_slow_p; VGND 252.4-325.2 mV
-over the five corners (retention, extracted, commit 3b0dc8d). The inverse checkerboard held
+over the five corners (retention, extracted, commit 90755f9). The inverse checkerboard held
 through retention read back without a wrong bit at the five corners on earlier netlists (make
 retention-inverse, before the 18 um footer and TMARGIN; not run again since).
 
@@ -157,15 +159,15 @@ Self-test and model:
 
 - March C- co-simulated against the macro (d_cosim with Icarus, tt, margin mode, array
   extracted): the solid background passes, 160 operations in 165 cycles of 8.5 ns (bist, in the
-  sign-off runs of commits d391209 and 3b0dc8d); the checkerboard passes too (make
+  sign-off runs of commits d391209, 3b0dc8d and 90755f9); the checkerboard passes too (make
   bist-checkerboard, the present netlists); with one bitcell's Q shorted to VDD on the schematic array the self-test
   raised FAIL after 18 operations (make bist-miscompare).
 - The self-test routed through the stock OpenROAD flow on sky130hd at a 15 ns clock with a 5 %
   derate: 0 violations, setup slack 0.696 ns at the slow corner, hold slack 0.139 ns at the fast
   corner (bist_flow).
-- The error model's split agrees with the transistors' within 0.8-10.5 % at the five corners
+- The error model's split agrees with the transistors' within 0.7-10.5 % at the five corners
   (limit 15 %); the sense amplifier's offset sigma is 8.0-9.4 mV and its noise 0.7-0.9 mV rms
-  (model and sa_offset, sign-off runs of commits d391209 and 3b0dc8d, the same figures). The read's margin is 29-34 sigma of
+  (model and sa_offset, sign-off run of commit 90755f9). The read's margin is 29-34 sigma of
   the cell's and replica's spread, the offset and the noise at every corner. A Gaussian tail
   that far out (1e-184 to 1e-253 a macro) says nothing about silicon, so the model states the
   read-failure probability at no more than 7 sigma: 6.6e-10 a macro, the floor it stands
