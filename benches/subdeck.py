@@ -1,9 +1,10 @@
 """Run one ngspice deck of a command bench (hsnm, rsnm) and read the figures it prints.
 
 A deck is the bench's body after the sign-off header (models, this sample's seed) and netlist
-(the blocks listed in the bench's cell), plus any generated levels from cells/ and shared subcircuits from benches/. Any ngspice
-error, non-zero exit, figure printed other than once, or figure that is not a finite number
-ends the bench with a non-zero exit and a message naming the bench.
+(the blocks listed in the bench's cell), plus any generated levels from cells/ and shared
+subcircuits from benches/. Any ngspice error, non-zero exit, figure printed other than once, or
+figure that is not a finite number ends the bench with a non-zero exit and a message naming the
+bench.
 """
 import os
 import pathlib
