@@ -3,11 +3,12 @@ Design review table
 
 One row for each finding: the review of the first architecture (R1-R13), the four cases of a
 second reading of the plan (C1-C4), and the review of the first cut (F1-F7) with the second
-reading of its fixes (S1-S5), and the review of the corners and the drawn core (D1-D7). Each gives the failing case, its severity (high: a row or the
-function fails; medium: a figure or a mode is wrong in some case; low: a name or a cost), the
-fix or the reason for none, and the test or run that covers it. The figures of the sign-off's
-rows are in the README's results table, each with its run; figures here name their own run.
-Design notes are in design-notes.md beside this file.
+reading of its fixes (S1-S5), and the review of the corners and the drawn core (D1-D7), then a
+later reading of the datasheet's conditions (P1). Each gives the failing case, its severity (high:
+a row or the function fails; medium: a figure or a mode is wrong in some case; low: a name or a
+cost), the fix or the reason for none, and the test or run that covers it. The figures of the
+sign-off's rows are in the README's results table, each with its run; figures here name their own
+run. Design notes are in design-notes.md beside this file.
 
 .. list-table::
    :header-rows: 1
@@ -257,7 +258,14 @@ Design notes are in design-notes.md beside this file.
      - the datasheet's shortest cycle held for a write followed by a read only: after a read
        at 9 ns the next edge finds RDY low and is dropped
      - medium
-     - the cycle bench times every pair of operations; the datasheet gives each pair's
-       shortest cycle and one cycle for any sequence, after the rule that an edge while RDY is
-       low is dropped whole
+     - the cycle bench times every pair of operations from rest; the datasheet gives each
+       pair's shortest cycle and the rule that an edge while RDY is low is dropped whole, and
+       states no cycle for a stream of accesses, which fails at the pairs' 6 ns at tt: wait for
+       RDY before each edge
      - make cycle (tt, ss, fast_n_slow_p; tools/cycle.toml)
+   * - P1
+     - the standby figures did not say that CLK was held low; a clock in retention switches the
+       control's clock path
+     - medium
+     - datasheet and README: standby figures for CLK held low
+     - retention, CLK held low (rows standby_tt, standby_ff)

@@ -64,7 +64,7 @@ mismatch. The verdict is **SIGNOFF OPEN**: what fails is on `signoff/pending`, w
 | RBL's lowest level in a read, mV (printed, design note 93) | rw | -207 | -275 | -224 | -231 | -194 |
 | RBL's highest level above VDD in a read, mV (printed) | rw | 137 | 95 | 179 | 110 | 123 |
 | MARGIN held then cleared: wrong bits (project, 0 at tt) | margin | 0 | | | | |
-| standby, nA (20 at tt, 1,500 at ff) | retention (*) | **0.235** | 0.024 | **18.9** | 0.021 | 13.0 |
+| standby, nA (20 at tt, 1,500 at ff), every self-test input floated, CLK held low | retention (*) | **0.235** | 0.024 | **18.9** | 0.021 | 13.0 |
 | retention VGND, mV (project, 400) | retention (*) | 252.4 | 319.5 | 265.9 | 325.2 | 252.8 |
 | VGND within 2 mV of its level after, ms (drift over the last fifth under 0.83 mV) | retention (*) | 9.6 | 78.3 | 0.37 | 106.7 | 0.34 |
 | leak_ratio, footer bypassed / engaged (stretch, 4 at tt) | retention (*) | **6.04** | 11.4 | 3.87 | 10.8 | 3.76 |

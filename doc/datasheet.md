@@ -52,7 +52,9 @@ the MARGIN flop by 0.29 nA).
 - **Retention** (RET=1 while idle): the footer's switch opens, every wordline is clamped low,
   and VGND rises on the array's leakage until the footer's clamp bounds it; each cell's '0' node
   sits at VGND, cutting the drain-to-source leakage. When RET falls, RDY rises only once VGND is
-  back under about 50 mV. Cells hold their data; no access is taken in retention.
+  back under about 50 mV. Cells hold their data; no access is taken in retention. Hold CLK low
+  in retention: the standby figures are for CLK held low, and a clock running in retention adds
+  switching current in the control.
 - **Margin** (MARGIN=1 at the edge): the far segment of the replica bitline is cut off, so fewer
   replica cells load RBL and sense-enable fires with about two thirds of the normal split,
   screening weak cells and sense amplifiers.
@@ -76,7 +78,7 @@ rw's figures are from the sign-off run of `.ci/run` on commit 90755f9 (device by
 | bitline split at sense-enable | 274-287 mV | 288-302 mV (limits 80-400) | rw, extracted |
 | written nodes cross before the wordline falls | 0.46 ns | 0.95 ns (limit 0.1) | rw, extracted |
 | cycle the benches run | 15 ns | 15 ns | rw |
-| shortest cycle, any sequence of operations (each pair below) | 6 ns (5 ns refused) | 10 ns (9 ns refused after a read) | cycle, extracted |
+| shortest cycle of a pair of operations from rest (each pair below) | 6 ns (5 ns refused) | 10 ns (9 ns refused after a read) | cycle, extracted |
 | D held after the CLK rise | 0.3 ns taken right, 0.15 ns not | 0.3 ns taken right, 0.15 ns not | dev/hold_edge, schematic |
 | A, CE, WE held after the CLK rise | 0.15 ns taken right | 0.15 ns taken right | dev/hold_edge, schematic |
 | CLK high, shortest shown | 0.5 ns | 0.5 ns | dev/hold_edge, race |
@@ -109,7 +111,7 @@ both edges of every pair of a kind were taken:
 | read then read | 6 ns | 10 ns | 8 ns |
 | read then write | 6 ns | 10 ns | 8 ns |
 | write then write | 6 ns | 9 ns | 8 ns |
-| any sequence (the longest of the four) | 6 ns | 10 ns | 8 ns |
+| longest of the four pairs | 6 ns | 10 ns | 8 ns |
 
 Every shorter second edge was refused whole (make cycle on the present netlists, with device
 bypass, 2026-12-27: 15,513, 13,245 and 12,902 time points; the same cycles as the run of commit
@@ -119,8 +121,9 @@ control), a write's once its end is set and the wordline is down. The bench's cy
 discrete, so each figure lies between itself and the next shorter cycle; at the
 shortest taken cycle some second edges came while RDY was still rising (0.78 and 0.89 V of
 1.8 V at tt after a read, 1.19 V of 1.62 V at ss after a write) and were taken and read right:
-one sample of that window each, not a margin. A cycle that holds for any sequence without
-watching RDY is therefore 10 ns at ss with that caveat; RDY is the timing to design to.
+one sample of that window each, not a margin. A stream of accesses at the pairs' 6 ns at tt
+fails: edges are dropped and words are read wrong. No cycle is stated for a stream; wait for RDY
+before each edge.
 
 ![a read at tt](ds_read.png)
 
@@ -132,8 +135,9 @@ was schematic or extracted; that table is the datasheet's. In short, from the si
 in the access decks):
 
 - function, start-up: no wrong bit at any of the five corners (rw, startup, extracted);
-- standby in retention, with every self-test input floated at mid-supply: 0.235 nA at tt
-  (limit 20) and 18.9 nA at ff, 1.98 V, 85 C (limit 1,500) (retention, extracted);
+- standby in retention, with every self-test input floated at mid-supply and CLK held low:
+  0.235 nA at tt (limit 20) and 18.9 nA at ff, 1.98 V, 85 C (limit 1,500) (retention,
+  extracted);
 - hold SNM with the footer engaged, mean - 3 sigma of 30: 382 mV at the worst corner (limit
   200); read SNM 353 mV (limit 90), with the footer loaded by the replica column as the macro
   reads (hsnm, rsnm, extracted cell, seeded mismatch);
