@@ -260,8 +260,7 @@ run. Design notes are in design-notes.md beside this file.
      - medium
      - the cycle bench times every pair of operations from rest; the datasheet gives each
        pair's shortest cycle and the rule that an edge while RDY is low is dropped whole, and
-       states no cycle for a stream of accesses, which fails at the pairs' 6 ns at tt: wait for
-       RDY before each edge
+       states no cycle for a stream of accesses: wait for RDY before each edge
      - make cycle (tt, ss, fast_n_slow_p; tools/cycle.toml)
    * - P1
      - the standby figures did not say that CLK was held low; a clock in retention switches the
